@@ -1,0 +1,55 @@
+# tempbridge: build and design targets. `make help` lists them.
+BUILD   := build
+VENV    := $(CURDIR)/$(BUILD)/venv
+PY      := $(VENV)/bin/python3
+PYPATH  := PYTHONPATH=$(CURDIR)/python
+# the benches' `python3` is the project's environment
+export PATH := $(VENV)/bin:$(PATH)
+export TMPDIR ?= /tmp
+export PDK_ROOT ?= /opt/pdk
+
+.PHONY: help setup gmid scaling rtl test check conv clean
+
+help:
+	@echo "make setup    Debian packages and the Python environment (build/venv); the other targets call it"
+	@echo "make gmid     gm/ID tables of sg13_hv_nmos/pmos from ngspice sweeps at tt (build/gmid, generated)"
+	@echo "make scaling  coefficient scaling of the paper's section III for the 3.3 V swing budget"
+	@echo "make rtl      compile the sequencer for ngspice's d_cosim (build/rtl)"
+	@echo "make test     pytest"
+	@echo "make check    pytest, then signoff run on each configuration in signoff/, then the pending list"
+	@echo "make conv     one two-half 128-clock transistor conversion at typical (VIN=0.32 by default)"
+
+setup: $(VENV)/.done
+
+$(VENV)/.done: tools/setup.sh
+	bash tools/setup.sh
+
+gmid: setup
+	$(PYPATH) $(PY) -m tempbridge.gmid --out $(BUILD)/gmid
+
+scaling: setup
+	$(PYPATH) $(PY) -m tempbridge.scaling
+
+rtl: $(BUILD)/rtl/sequencer.vvp
+
+$(BUILD)/rtl/sequencer.vvp: rtl/sequencer.sv
+	mkdir -p $(BUILD)/rtl
+	iverilog -g2012 -o $@ rtl/sequencer.sv
+
+test: setup
+	$(PYPATH) $(PY) -m pytest -q tests
+
+# The whole check: the project's tests, then the sign-off of every configuration, then what is still open.
+# Its status is signoff's: SIGNOFF OPEN (exit 0) passes CI while every open item is on signoff/pending.
+check: test rtl
+	@status=0; for cfg in signoff/*.toml; do \
+	  case $$cfg in *.limits.toml) continue;; esac; \
+	  echo "== signoff run $$cfg"; signoff run $$cfg || status=1; done; \
+	echo "== signoff/pending (what is not met or not built yet)"; cat signoff/pending; exit $$status
+
+VIN ?= 0.32
+conv: setup rtl
+	signoff sim signoff/tempbridge.toml conv --corner tt --at vin=$(VIN)
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,142 @@
+clkgen_t: non-overlapping clock generator, phase timing and supply current at 2 MHz
+* clk, pol and rst come from PULSE sources with 1 ns edges through kit buffers on vddd (as the
+* sequencer drives them). Every phase line carries 0.5 pF (about 40 transmission gates); pc/pcb
+* drive a comparator (the chip's load); polh/polbh and rsth/rstbh carry 0.2 pF each.
+* Times are read in the fourth clock period (clk rising at 1520 ns): each edge is the first one
+* after 1510 ns (2010 ns for the fifth period's, 1000 ns for pol and rst).
+* supplies ramp up from 0 in 10 ns (a defined power-up: the operating point is taken with
+* everything at 0, and every latch then settles from the inputs' state)
+vdda vdda 0 pwl(0 0 10n {vdd})
+vddd vddd 0 pwl(0 0 10n {vddd})
+vhd hd 0 {vddd/2}
+vha ha 0 {vdd/2}
+vclk clks 0 pulse(0 {vddd} 20n 1n 1n 249n 500n)
+vpol pols 0 pulse(0 {vddd} 1100n 1n 1n 1000n 4000n)
+vrst rsts 0 pulse({vddd} 0 1100n 1n 1n 1000n 4000n)
+xbc clk clks vddd 0 sg13g2_buf_2
+xbp pol pols vddd 0 sg13g2_buf_2
+xbr rst rsts vddd 0 sg13g2_buf_2
+xdut clk pol rst p1 p1b p1e p1eb pc pcb p2 p2b p2e p2eb polh polbh rsth rstbh vddd vdda 0 clkgen
+cl1 p1 0 0.5p
+cl1b p1b 0 0.5p
+cl1e p1e 0 0.5p
+cl1eb p1eb 0 0.5p
+cl2 p2 0 0.5p
+cl2b p2b 0 0.5p
+cl2e p2e 0 0.5p
+cl2eb p2eb 0 0.5p
+clp polh 0 0.2p
+clpb polbh 0 0.2p
+clr rsth 0 0.2p
+clrb rstbh 0 0.2p
+* comparator as the strobe's load, inputs from the summer's ~0.45 pF through 5 kOhm
+vcm cm 0 {vdd/2}
+rsp cm sp 5k
+rsn cm sn 5k
+csp sp 0 0.45p
+csn sn 0 0.45p
+* the comparator has its own supply source, so that idd_ua is clkgen's alone
+vddac vddac 0 pwl(0 0 10n {vdd})
+xcmp sp sn pc pcb d db dl vddac vddd 0 comparator
+cd d 0 20f
+cdb db 0 20f
+cdl dl 0 10f
+.tran 0.05n 2.1u
+.control
+set num_threads=1
+run
+let vh = v(hd)[0]
+let va = v(ha)[0]
+meas tran tck when v(clk)=$&vh rise=1 td=1510n
+meas tran tckf when v(clk)=$&vh fall=1 td=1510n
+meas tran tck5 when v(clk)=$&vh rise=1 td=2010n
+meas tran p1r when v(p1)=$&va rise=1 td=1510n
+meas tran p1f when v(p1)=$&va fall=1 td=1510n
+meas tran p1er when v(p1e)=$&va rise=1 td=1510n
+meas tran p1ef when v(p1e)=$&va fall=1 td=1510n
+meas tran p2r when v(p2)=$&va rise=1 td=1510n
+meas tran p2f when v(p2)=$&va fall=1 td=1600n
+meas tran p2er when v(p2e)=$&va rise=1 td=1510n
+meas tran p2ef when v(p2e)=$&va fall=1 td=1600n
+meas tran p1r5 when v(p1)=$&va rise=1 td=2010n
+meas tran p1er5 when v(p1e)=$&va rise=1 td=2010n
+meas tran p1br when v(p1b)=$&va rise=1 td=1510n
+meas tran p1bf when v(p1b)=$&va fall=1 td=1510n
+meas tran p2br when v(p2b)=$&va rise=1 td=1510n
+meas tran p2bf when v(p2b)=$&va fall=1 td=1510n
+meas tran pcr when v(pc)=$&va rise=1 td=1510n
+meas tran pcf when v(pc)=$&va fall=1 td=1510n
+meas tran pcbf when v(pcb)=$&va fall=1 td=1510n
+meas tran ipol when v(pol)=$&vh rise=1 td=1000n
+meas tran tpolh when v(polh)=$&va rise=1 td=1000n
+meas tran tpolbh when v(polbh)=$&va fall=1 td=1000n
+meas tran irst when v(rst)=$&vh fall=1 td=1000n
+meas tran trsth when v(rsth)=$&va fall=1 td=1000n
+meas tran trstbh when v(rstbh)=$&va rise=1 td=1000n
+let v10 = 0.2*va
+let v90 = 1.8*va
+meas tran p1tr trig v(p1) val=$&v10 rise=1 td=1510n targ v(p1) val=$&v90 rise=1 td=1510n
+meas tran iavg avg i(vdda) from=1520n to=2020n
+meas tran idavg avg i(vddd) from=1520n to=2020n
+let nov12a = p2r - p1f
+let nov12b = p2er - p1f
+let nov21a = p1r5 - p2f
+let nov21b = p1er5 - p2f
+let nov12 = 1e9*((nov12a lt nov12b) ? nov12a : nov12b)
+let nov21 = 1e9*((nov21a lt nov21b) ? nov21a : nov21b)
+let p1e_lead = 1e9*(p1f - p1ef)
+let p2e_lead = 1e9*(p2f - p2ef)
+let pc_rise = 1e9*(pcr - tck)
+let pc_fall = 1e9*(pcf - tck)
+let pc_after_p2 = 1e9*(pcf - p2r)
+let pc_before_p1e = 1e9*(p1er5 - pcf)
+let p1_w = 1e9*(p1f - p1r)
+let p2_w = 1e9*(p2f - p2r)
+let p1e_w = 1e9*(p1ef - p1er)
+let p2e_w = 1e9*(p2ef - p2er)
+let p1_rise = 1e9*(p1r - tck)
+let p1_fall = 1e9*(p1f - tck)
+let p2_rise = 1e9*(p2r - tck)
+let p2_fall = 1e9*(p2f - tck)
+let p1e_fall = 1e9*(p1ef - tck)
+let p2e_fall = 1e9*(p2ef - tck)
+let skew1 = 1e9*(p1bf - p1r)
+let skew2 = 1e9*(p2bf - p2r)
+let per = 1e9*(tck5 - tck)
+let tpd_pol = 1e9*(tpolh - ipol)
+let tpd_polb = 1e9*(tpolbh - ipol)
+let tpd_rst = 1e9*(trsth - irst)
+let tpd_rstb = 1e9*(trstbh - irst)
+let p1_tr = 1e9*p1tr
+let idd = -1e6*iavg
+let iddd = -1e6*idavg
+echo "nonoverlap12_ns = $&nov12"
+echo "nonoverlap21_ns = $&nov21"
+echo "p1e_lead_ns = $&p1e_lead"
+echo "p2e_lead_ns = $&p2e_lead"
+echo "pc_rise_ns = $&pc_rise"
+echo "pc_fall_ns = $&pc_fall"
+echo "pc_fall_after_p2_ns = $&pc_after_p2"
+echo "pc_fall_before_p1e_ns = $&pc_before_p1e"
+echo "p1_rise_ns = $&p1_rise"
+echo "p1_fall_ns = $&p1_fall"
+echo "p1e_fall_ns = $&p1e_fall"
+echo "p2_rise_ns = $&p2_rise"
+echo "p2_fall_ns = $&p2_fall"
+echo "p2e_fall_ns = $&p2e_fall"
+echo "p1_width_ns = $&p1_w"
+echo "p2_width_ns = $&p2_w"
+echo "p1e_width_ns = $&p1e_w"
+echo "p2e_width_ns = $&p2e_w"
+echo "p1_skew_ns = $&skew1"
+echo "p2_skew_ns = $&skew2"
+echo "p1_edge_ns = $&p1_tr"
+echo "period_ns = $&per"
+echo "tpd_pol_ns = $&tpd_pol"
+echo "tpd_polb_ns = $&tpd_polb"
+echo "tpd_rst_ns = $&tpd_rst"
+echo "tpd_rstb_ns = $&tpd_rstb"
+echo "idd_ua = $&idd"
+echo "iddd_ua = $&iddd"
+.endc
+.end

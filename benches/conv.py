@@ -1,0 +1,184 @@
+"""conv: one two-half 128-clock conversion of the whole tempbridge at transistor level (a signoff command bench).
+
+The deck it writes holds the top (cells/tempbridge.spice with every analog block as transistors) and the sequencer
+(rtl/sequencer.sv, compiled here and run inside ngspice through d_cosim with Icarus), driving clkgen's pol and rst
+through kit buffers. Everything starts from a supply ramp: vdda, vddd, the bias current, the bridge (on vdda) and
+the reference (about vdda/2) rise together, rst_n of the sequencer rises after them, the sequencer spends its 32 wake
+clocks, then one start gives reset A, half A (64 clocks), reset B, half B (64 clocks).
+The bridge has 2.5 kOhm a leg; the reference comes through 100 Ohm with 20 pF at the pins; the clock is a 1 ns edge
+source through a kit buffer.
+
+The decision of clock k is d, read 120 ns after the k-th pc strobe after rsth falls (clock 0 is the first p1 after
+rsth falls); pol is read from polh. The record goes to decisions.txt (python/tempbridge/records.py) and is read
+back; the code is the reference filter's (python/tempbridge/refloop.py). Prints, schematic unless cells are
+extracted:
+  err_mv          |Vref*code/(M(M-1)) - vin| in mV
+  power_uw        vdda and vddd power (bias current included: it is drawn from vdda), averaged from the start of
+                  reset A to the end of half B
+  first10_equal   how many of half A's first ten decisions equal the ideal reference loop's at the same vin (R2)
+  irefp_peak_ua   peak current out of the refp source, and qrefp_max_pc, the largest charge it gives in one clock
+                  (R4: both reference switches closed would draw about 0.4 mA through a whole p2)
+  dl_mismatch     decisions where the 1.2 V copy dl differs from d
+"""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "python"))
+from tempbridge import cosim, records, refloop, spicerun  # noqa: E402
+
+STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+M = 64
+T = 500e-9
+VREF = 1.0
+RAMP = 2e-6          # supply ramp
+RST_N = 3.1e-6       # sequencer reset released (mid-low of the clock)
+START = 20.1e-6      # start pulse (wake ends 32 clocks after rst_n)
+STOP = 88e-6         # 132 conversion clocks after the start, and a little more
+SAMPLE_AFTER_PC = 120e-9
+
+WAVES = ["pc", "d", "dl", "rsth", "polh", "ivdda", "ivddd", "irefp", "x1", "x2"]
+
+
+def deck(env, vin, folder):
+    vdd, vddd = env["vdd"], env["vddd"]
+    seq = cosim.sequencer(folder)
+    return f"""* conv: two-half 128-clock conversion at vin = {vin} V, corner {env['corner']}
+.include "{env['header']}"
+.include "{env['netlist']}"
+.include "{ROOT}/cells/int1.spice"
+.include "{ROOT}/cells/int2.spice"
+.include "{ROOT}/cells/tempbridge.spice"
+* the kit's 1.2 V standard cells (buffers between the sequencer and the chip, and on the clock)
+.include "{STDCELLS}"
+.param vin={vin}
+* A whole conversion is about 180 clocks of some 200 transistors. With XSPICE devices in the deck ngspice forces
+* trtol = 1; at the project's reltol = 1e-4 the first 10 us took 8 minutes (a conversion would take over an hour).
+* reltol = 3e-3 would take minutes, but at it (and at 1e-3, and with trtol raised) the run stops with 'timestep too
+* small' at the bias input ib within the first microseconds: this bench does not finish yet (docs/design-notes.md,
+* section Whole chip).
+.options reltol=3e-3
+
+* supplies and bias current, ramped together from 0
+vdda vdda 0 pwl(0 0 {RAMP} {vdd})
+vddd vddd 0 pwl(0 0 {RAMP} {vddd})
+iib vdda ib pwl(0 0 {RAMP} 10u)
+* bridge on vdda: CM vdda/2, vin differential, 2.5 kOhm a leg
+ebr bcm 0 vdda 0 0.5
+vbp bp bcm {{vin/2}}
+vbn bcm bn {{vin/2}}
+rbp bp inp 2.5k
+rbn bn inn 2.5k
+* reference 1.0 V about vdda/2, through 100 Ohm, 20 pF at the pins
+erc rcm 0 vdda 0 0.5
+vrefp rp rcm 0.5
+vrefn rcm rn 0.5
+rrp rp refp 100
+rrn rn refn 100
+crp refp 0 20p
+crn refn 0 20p
+* clock 2 MHz, 1.2 V, 1 ns edges from 50 Ohm, through a kit buffer
+vclk cks 0 pulse(0 {vddd} 0 1n 1n 249n 500n)
+rclk cks ck 50
+xbclk clk ck vddd 0 sg13g2_buf_2
+
+* sequencer (rtl/sequencer.sv) in d_cosim; its outputs drive clkgen through kit buffers on vddd
+vrstn rstn_a 0 pwl(0 0 {RST_N} 0 {RST_N + 1e-9} {vddd})
+vstart start_a 0 pwl(0 0 {START} 0 {START + 1e-9} {vddd} {START + T} {vddd} {START + T + 1e-9} 0)
+vlong long_a 0 0
+{seq.instance(clk="clk", rst_n="rstn_a", start="start_a", long="long_a", b="dl",
+              rst="rst_s", pol="pol_s", busy="busy_s", done="done_s", vddd=vddd)}
+xbrst rst rst_s vddd 0 sg13g2_buf_2
+xbpol pol pol_s vddd 0 sg13g2_buf_2
+
+xdut inp inn refp refn ib clk pol rst dl vdda vddd 0 tempbridge
+
+.tran 1n {STOP} 0 5n
+.save v(xdut.pc) v(xdut.d) v(dl) v(xdut.rsth) v(xdut.polh) i(vdda) i(vddd) i(vrefp) v(xdut.x1p) v(xdut.x1n)
++ v(xdut.x2p) v(xdut.x2n)
+.control
+run
+let x1 = v(xdut.x1p) - v(xdut.x1n)
+let x2 = v(xdut.x2p) - v(xdut.x2n)
+wrdata waves.txt v(xdut.pc) v(xdut.d) v(dl) v(xdut.rsth) v(xdut.polh) i(vdda) i(vddd) i(vrefp) x1 x2
+.endc
+.end
+"""
+
+
+def decisions(w, vdd, vddd):
+    """Half A's and half B's bits, with the times of their strobes, from the waveforms."""
+    t = w["time"]
+    rst_fall = spicerun.edges(t, w["rsth"], vdd / 2, rising=False)
+    rst_fall = rst_fall[rst_fall > START]
+    if len(rst_fall) < 2:
+        raise SystemExit(f"conv: rsth fell {len(rst_fall)} times after the start; the sequencer did not run two halves")
+    pc = spicerun.edges(t, w["pc"], vdd / 2, rising=True)
+    halves = []
+    for fall in rst_fall[:2]:
+        strobes = pc[pc > fall][:M]
+        if len(strobes) < M:
+            raise SystemExit(f"conv: only {len(strobes)} strobes after rsth fell at {fall:.4g} s")
+        at = strobes + SAMPLE_AFTER_PC
+        d = np.interp(at, t, w["d"])
+        dl = np.interp(at, t, w["dl"])
+        pol = np.interp(at, t, w["polh"])
+        if np.any(np.abs(d - vdd / 2) < 0.3 * vdd):
+            raise SystemExit(f"conv: d is not at a logic level at some strobe after {fall:.4g} s")
+        halves.append({"bits": [int(x > vdd / 2) for x in d], "dl": [int(x > vddd / 2) for x in dl],
+                       "pol": [int(x > vdd / 2) for x in pol], "times": strobes, "start": fall})
+    return halves
+
+
+def main():
+    env = spicerun.environment()
+    vin = float(os.environ.get("SIGNOFF_VIN", "0.32"))
+    folder = env["dir"]
+    path = folder / "conv.sp"
+    path.write_text(deck(env, vin, folder))
+    spicerun.run(path, minutes=40)
+    w = spicerun.read_wrdata(folder / "waves.txt", WAVES)
+    half_a, half_b = decisions(w, env["vdd"], env["vddd"])
+    if set(half_a["pol"]) != {0} or set(half_b["pol"]) != {1}:
+        raise SystemExit(f"conv: pol was {sorted(set(half_a['pol']))} in half A and {sorted(set(half_b['pol']))} in half B")
+    records.write_record(folder / "decisions.txt", half_a["bits"], half_b["bits"])
+    bits_a, bits_b = records.read_record(folder / "decisions.txt")
+    code = refloop.filter(bits_a, bits_b)
+    estimate = refloop.code_to_vin(code, M, VREF)
+    ideal = refloop.loop(vin / VREF, M)
+    first10 = sum(int(a == b) for a, b in zip(bits_a[:10], ideal[:10]))
+    t = w["time"]
+    begin, end = half_a["start"] - 2 * T, half_b["times"][-1] + T
+    window = (t >= begin) & (t <= end)
+    vdda = np.interp(t, [0, RAMP, 1], [0, env["vdd"], env["vdd"]])
+    vddd = np.interp(t, [0, RAMP, 1], [0, env["vddd"], env["vddd"]])
+    p = -(vdda * w["ivdda"] + vddd * w["ivddd"])
+    power = np.trapezoid(p[window], t[window]) / (t[window][-1] - t[window][0])
+    irefp = -w["irefp"]
+    peak = float(np.max(irefp[window]))
+    clocks = np.arange(begin, end, T)
+    charge = [abs(np.trapezoid(irefp[(t >= a) & (t < a + T)], t[(t >= a) & (t < a + T)])) for a in clocks]
+    dl_bad = sum(int(a != b) for h in (half_a, half_b) for a, b in zip(h["bits"], h["dl"]))
+    x1max = float(np.max(np.abs(w["x1"][window])))
+    x2max = float(np.max(np.abs(w["x2"][window])))
+    print(f"code = {code}")
+    print(f"vin_est_mv = {estimate * 1e3:.4f}")
+    print(f"err_mv = {abs(estimate - vin) * 1e3:.4f}")
+    print(f"power_uw = {power * 1e6:.3f}")
+    print(f"first10_equal = {first10}")
+    print(f"irefp_peak_ua = {peak * 1e6:.3f}")
+    print(f"qrefp_max_pc = {max(charge) * 1e12:.4f}")
+    print(f"dl_mismatch = {dl_bad}")
+    print(f"x1_peak_v = {x1max:.4f}")
+    print(f"x2_peak_v = {x2max:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spicerun.SpiceError, records.RecordError) as error:
+        raise SystemExit(f"conv: {error}") from None

@@ -1,0 +1,866 @@
+* stability: phase margins of OTA1 and OTA2 with their real switched-capacitor loads
+* The deck instantiates ota + int1_sc (OTA1) and ota + int2_sc (OTA2) separately, with the summer as
+* the load on x1 and x2 and the bias cell (ibias 10 uA from vdda) feeding both, so that each loop
+* can be opened: the differential loop at the OTA output ports, the common-mode loop between the
+* OTA's cmsense and cmctl ports. Loop gains by Middlebrook's double injection (voltage then
+* current), T = (Tv*Ti - 1)/(Tv + Ti + 2), exact at any break impedance.
+* Switch gates are held by bench sources at the phase levels; configurations: p1, p2, and reset
+* (rst high, its real reset switches) in p1 and in p2. d = 1, db = 0 (refp on Cs1p in p2), pol = 0.
+* Bench-only DC paths, open at the analysed frequencies: 1 GOhm across each Ci (virtual grounds),
+* 1 GOhm from each summer top plate to vcmc, and each OTA's cmsense held at its switched-capacitor
+* steady state (Vocm - vcmo + vbn; vbn while rst pins cmsense) through a 1 GH inductor (review R6).
+* Prints pm1_deg, pmcm1_deg, pm2_deg, pmcm2_deg: the worst phase margin over the configurations
+* in which that loop crosses unity (a loop whose gain stays below 1, as the CM loop in reset where
+* rst holds cmsense at vbn, has no margin to lose and is noted, not counted), and per configuration
+* pm*_<cfg>_deg and the crossover frequencies ugf*_<cfg>_mhz.
+vdda vdda 0 {vdd}
+ibias vdda ibn 10u
+xbias ibn vbp1 vbp2 vbcp vbcn vbn1 vbn2 vcmi vcmo vcmc vdda 0 bias
+* references 1.0 V differential about vdda/2, input at vdda/2 (bench sources, 1 kOhm)
+vrp refps 0 {vdd/2 + 0.5}
+vrn refns 0 {vdd/2 - 0.5}
+rrp refps refp 1k
+rrn refns refn 1k
+vip inps 0 {vdd/2}
+vin inns 0 {vdd/2}
+rip inps inp 1k
+rin inns inn 1k
+* phase levels (altered per configuration)
+vp1 p1 0 {vdd}
+vp1b p1b 0 0
+vp1e p1e 0 {vdd}
+vp1eb p1eb 0 0
+vp2 p2 0 0
+vp2b p2b 0 {vdd}
+vp2e p2e 0 0
+vp2eb p2eb 0 {vdd}
+vrst rst 0 0
+vrstb rstb 0 {vdd}
+vd d 0 {vdd}
+vdb db 0 0
+vpol pol 0 0
+vpolb polb 0 {vdd}
+* OTA1: inp = vg1p, inn = vg1n, outp -> x1n, outn -> x1p (crossed as in int1)
+xsc1 inp inn refp refn pol polb d db p1 p1b p1e p1eb p2 p2b p2e p2eb rst rstb vcmi up un vg1p vg1n x1p x1n vdda 0 int1_sc
+xota1 vg1p vg1n o1p o1n c1s c1c vcmo vbp1 vbcp vbcn vbn1 p1 p1b p2 p2b rst rstb vdda 0 ota
+vz1p x1n o1p dc 0 ac 0
+vz1n x1p o1n dc 0 ac 0 180
+iz1p 0 x1n dc 0 ac 0
+iz1n 0 x1p dc 0 ac 0 180
+vz1c c1c c1s dc 0 ac 0
+iz1c 0 c1c dc 0 ac 0
+* OTA2
+xsc2 x1p x1n p1 p1b p1e p1eb p2 p2b p2e p2eb rst rstb vcmi vg2p vg2n x2p x2n vdda 0 int2_sc
+xota2 vg2p vg2n o2p o2n c2s c2c vcmo vbp2 vbcp vbcn vbn2 p1 p1b p2 p2b rst rstb vdda 0 ota
+vz2p x2n o2p dc 0 ac 0
+vz2n x2p o2n dc 0 ac 0 180
+iz2p 0 x2n dc 0 ac 0
+iz2n 0 x2p dc 0 ac 0 180
+vz2c c2c c2s dc 0 ac 0
+iz2c 0 c2c dc 0 ac 0
+* summer on u, x1, x2 (its comparator's gates are a few fF, inside the summer's wire loads)
+xsum up un x1p x1n x2p x2n p1 p1b p2 p2b vcmc sp sn vdda 0 summer
+* bench-only DC paths
+rd1p x1p vg1p 1g
+rd1n x1n vg1n 1g
+rd2p x2p vg2p 1g
+rd2n x2n vg2n 1g
+rdsp sp vcmc 1g
+rdsn sn vcmc 1g
+b1cm c1dc 0 v = v(rst) > {vdd/2} ? v(vbn1) : 0.5*(v(o1p)+v(o1n)) - v(vcmo) + v(vbn1)
+l1cm c1dc c1s 1g
+b2cm c2dc 0 v = v(rst) > {vdd/2} ? v(vbn2) : 0.5*(v(o2p)+v(o2n)) - v(vcmo) + v(vbn2)
+l2cm c2dc c2s 1g
+.nodeset v(ibn)=0.85 v(vbn1)=0.85 v(vbn2)=0.78 v(vbp1)={vdd-0.9} v(vbp2)={vdd-0.82} v(vbcp)={vdd-1.2} v(vbcn)=1.08 v(vcmo)={0.41*vdd} v(vcmi)={0.39*vdd}
+.nodeset v(c1s)=0.85 v(c1c)=0.85 v(c2s)=0.78 v(c2c)=0.78
+.control
+set num_threads=1
+set pmw0 = 1000
+set pmw1 = 1000
+set pmw2 = 1000
+set pmw3 = 1000
+let vv = @vdda[dc]
+set vddv = $&vv
+* ---- configuration p1 ----
+alter vp1 dc = $vddv
+alter vp1b dc = 0
+alter vp1e dc = $vddv
+alter vp1eb dc = 0
+alter vp2 dc = 0
+alter vp2b dc = $vddv
+alter vp2e dc = 0
+alter vp2eb dc = $vddv
+alter vrst dc = 0
+alter vrstb dc = $vddv
+op
+* loop 1
+alter @vz1p[acmag] = 0.5
+alter @vz1n[acmag] = 0.5
+ac dec 20 10 1g
+let tvv = -(v(o1p)-v(o1n))/(v(x1n)-v(x1p))
+set curplot_v = $curplot
+alter @vz1p[acmag] = 0
+alter @vz1n[acmag] = 0
+alter @iz1p[acmag] = 0.5
+alter @iz1n[acmag] = 0.5
+ac dec 20 10 1g
+alter @iz1p[acmag] = 0
+alter @iz1n[acmag] = 0
+let ia = i(vz1p) - i(vz1n)
+let ti = ia/(1 - ia)
+let tvv = {$curplot_v}.tvv
+let t = (tvv*ti - 1)/(tvv + ti + 2)
+let li = 0
+let mt = mag(t)
+let pt = cph(t)*180/pi
+let fr = real(frequency)
+let np = length(mt)
+let k = 0
+let kc = -1
+while k < np - 1
+  if mt[k] >= 1
+    if mt[k+1] < 1
+      let kc = k
+      break
+    end
+  end
+  let k = k + 1
+end
+if kc < 0
+  let m0 = vecmax(mt)
+  echo "note: loop 1 in p1: gain below unity (largest $&m0)"
+else
+  let w = log10(mt[kc])/(log10(mt[kc]) - log10(mt[kc+1]))
+  let ugf = 10^(log10(fr[kc]) + w*(log10(fr[kc+1]) - log10(fr[kc])))/1e6
+  let pm = 180 + pt[kc] + w*(pt[kc+1] - pt[kc])
+  let pm = pm - 360*floor((pm + 180)/360)
+  echo "pm1_p1_deg = $&pm"
+  echo "ugf1_p1_mhz = $&ugf"
+  if pm < $pmw0
+    set pmw0 = $&pm
+  end
+end
+* loop cm1
+alter @vz1c[acmag] = 1
+ac dec 20 10 1g
+let tvv = -v(c1s)/v(c1c)
+set curplot_v = $curplot
+alter @vz1c[acmag] = 0
+alter @iz1c[acmag] = 1
+ac dec 20 10 1g
+alter @iz1c[acmag] = 0
+let ia = i(vz1c)
+let ti = ia/(1 - ia)
+let tvv = {$curplot_v}.tvv
+let t = (tvv*ti - 1)/(tvv + ti + 2)
+let li = 1
+let mt = mag(t)
+let pt = cph(t)*180/pi
+let fr = real(frequency)
+let np = length(mt)
+let k = 0
+let kc = -1
+while k < np - 1
+  if mt[k] >= 1
+    if mt[k+1] < 1
+      let kc = k
+      break
+    end
+  end
+  let k = k + 1
+end
+if kc < 0
+  let m0 = vecmax(mt)
+  echo "note: loop cm1 in p1: gain below unity (largest $&m0)"
+else
+  let w = log10(mt[kc])/(log10(mt[kc]) - log10(mt[kc+1]))
+  let ugf = 10^(log10(fr[kc]) + w*(log10(fr[kc+1]) - log10(fr[kc])))/1e6
+  let pm = 180 + pt[kc] + w*(pt[kc+1] - pt[kc])
+  let pm = pm - 360*floor((pm + 180)/360)
+  echo "pmcm1_p1_deg = $&pm"
+  echo "ugfcm1_p1_mhz = $&ugf"
+  if pm < $pmw1
+    set pmw1 = $&pm
+  end
+end
+* loop 2
+alter @vz2p[acmag] = 0.5
+alter @vz2n[acmag] = 0.5
+ac dec 20 10 1g
+let tvv = -(v(o2p)-v(o2n))/(v(x2n)-v(x2p))
+set curplot_v = $curplot
+alter @vz2p[acmag] = 0
+alter @vz2n[acmag] = 0
+alter @iz2p[acmag] = 0.5
+alter @iz2n[acmag] = 0.5
+ac dec 20 10 1g
+alter @iz2p[acmag] = 0
+alter @iz2n[acmag] = 0
+let ia = i(vz2p) - i(vz2n)
+let ti = ia/(1 - ia)
+let tvv = {$curplot_v}.tvv
+let t = (tvv*ti - 1)/(tvv + ti + 2)
+let li = 2
+let mt = mag(t)
+let pt = cph(t)*180/pi
+let fr = real(frequency)
+let np = length(mt)
+let k = 0
+let kc = -1
+while k < np - 1
+  if mt[k] >= 1
+    if mt[k+1] < 1
+      let kc = k
+      break
+    end
+  end
+  let k = k + 1
+end
+if kc < 0
+  let m0 = vecmax(mt)
+  echo "note: loop 2 in p1: gain below unity (largest $&m0)"
+else
+  let w = log10(mt[kc])/(log10(mt[kc]) - log10(mt[kc+1]))
+  let ugf = 10^(log10(fr[kc]) + w*(log10(fr[kc+1]) - log10(fr[kc])))/1e6
+  let pm = 180 + pt[kc] + w*(pt[kc+1] - pt[kc])
+  let pm = pm - 360*floor((pm + 180)/360)
+  echo "pm2_p1_deg = $&pm"
+  echo "ugf2_p1_mhz = $&ugf"
+  if pm < $pmw2
+    set pmw2 = $&pm
+  end
+end
+* loop cm2
+alter @vz2c[acmag] = 1
+ac dec 20 10 1g
+let tvv = -v(c2s)/v(c2c)
+set curplot_v = $curplot
+alter @vz2c[acmag] = 0
+alter @iz2c[acmag] = 1
+ac dec 20 10 1g
+alter @iz2c[acmag] = 0
+let ia = i(vz2c)
+let ti = ia/(1 - ia)
+let tvv = {$curplot_v}.tvv
+let t = (tvv*ti - 1)/(tvv + ti + 2)
+let li = 3
+let mt = mag(t)
+let pt = cph(t)*180/pi
+let fr = real(frequency)
+let np = length(mt)
+let k = 0
+let kc = -1
+while k < np - 1
+  if mt[k] >= 1
+    if mt[k+1] < 1
+      let kc = k
+      break
+    end
+  end
+  let k = k + 1
+end
+if kc < 0
+  let m0 = vecmax(mt)
+  echo "note: loop cm2 in p1: gain below unity (largest $&m0)"
+else
+  let w = log10(mt[kc])/(log10(mt[kc]) - log10(mt[kc+1]))
+  let ugf = 10^(log10(fr[kc]) + w*(log10(fr[kc+1]) - log10(fr[kc])))/1e6
+  let pm = 180 + pt[kc] + w*(pt[kc+1] - pt[kc])
+  let pm = pm - 360*floor((pm + 180)/360)
+  echo "pmcm2_p1_deg = $&pm"
+  echo "ugfcm2_p1_mhz = $&ugf"
+  if pm < $pmw3
+    set pmw3 = $&pm
+  end
+end
+* ---- configuration p2 ----
+alter vp1 dc = 0
+alter vp1b dc = $vddv
+alter vp1e dc = 0
+alter vp1eb dc = $vddv
+alter vp2 dc = $vddv
+alter vp2b dc = 0
+alter vp2e dc = $vddv
+alter vp2eb dc = 0
+alter vrst dc = 0
+alter vrstb dc = $vddv
+op
+* loop 1
+alter @vz1p[acmag] = 0.5
+alter @vz1n[acmag] = 0.5
+ac dec 20 10 1g
+let tvv = -(v(o1p)-v(o1n))/(v(x1n)-v(x1p))
+set curplot_v = $curplot
+alter @vz1p[acmag] = 0
+alter @vz1n[acmag] = 0
+alter @iz1p[acmag] = 0.5
+alter @iz1n[acmag] = 0.5
+ac dec 20 10 1g
+alter @iz1p[acmag] = 0
+alter @iz1n[acmag] = 0
+let ia = i(vz1p) - i(vz1n)
+let ti = ia/(1 - ia)
+let tvv = {$curplot_v}.tvv
+let t = (tvv*ti - 1)/(tvv + ti + 2)
+let li = 0
+let mt = mag(t)
+let pt = cph(t)*180/pi
+let fr = real(frequency)
+let np = length(mt)
+let k = 0
+let kc = -1
+while k < np - 1
+  if mt[k] >= 1
+    if mt[k+1] < 1
+      let kc = k
+      break
+    end
+  end
+  let k = k + 1
+end
+if kc < 0
+  let m0 = vecmax(mt)
+  echo "note: loop 1 in p2: gain below unity (largest $&m0)"
+else
+  let w = log10(mt[kc])/(log10(mt[kc]) - log10(mt[kc+1]))
+  let ugf = 10^(log10(fr[kc]) + w*(log10(fr[kc+1]) - log10(fr[kc])))/1e6
+  let pm = 180 + pt[kc] + w*(pt[kc+1] - pt[kc])
+  let pm = pm - 360*floor((pm + 180)/360)
+  echo "pm1_p2_deg = $&pm"
+  echo "ugf1_p2_mhz = $&ugf"
+  if pm < $pmw0
+    set pmw0 = $&pm
+  end
+end
+* loop cm1
+alter @vz1c[acmag] = 1
+ac dec 20 10 1g
+let tvv = -v(c1s)/v(c1c)
+set curplot_v = $curplot
+alter @vz1c[acmag] = 0
+alter @iz1c[acmag] = 1
+ac dec 20 10 1g
+alter @iz1c[acmag] = 0
+let ia = i(vz1c)
+let ti = ia/(1 - ia)
+let tvv = {$curplot_v}.tvv
+let t = (tvv*ti - 1)/(tvv + ti + 2)
+let li = 1
+let mt = mag(t)
+let pt = cph(t)*180/pi
+let fr = real(frequency)
+let np = length(mt)
+let k = 0
+let kc = -1
+while k < np - 1
+  if mt[k] >= 1
+    if mt[k+1] < 1
+      let kc = k
+      break
+    end
+  end
+  let k = k + 1
+end
+if kc < 0
+  let m0 = vecmax(mt)
+  echo "note: loop cm1 in p2: gain below unity (largest $&m0)"
+else
+  let w = log10(mt[kc])/(log10(mt[kc]) - log10(mt[kc+1]))
+  let ugf = 10^(log10(fr[kc]) + w*(log10(fr[kc+1]) - log10(fr[kc])))/1e6
+  let pm = 180 + pt[kc] + w*(pt[kc+1] - pt[kc])
+  let pm = pm - 360*floor((pm + 180)/360)
+  echo "pmcm1_p2_deg = $&pm"
+  echo "ugfcm1_p2_mhz = $&ugf"
+  if pm < $pmw1
+    set pmw1 = $&pm
+  end
+end
+* loop 2
+alter @vz2p[acmag] = 0.5
+alter @vz2n[acmag] = 0.5
+ac dec 20 10 1g
+let tvv = -(v(o2p)-v(o2n))/(v(x2n)-v(x2p))
+set curplot_v = $curplot
+alter @vz2p[acmag] = 0
+alter @vz2n[acmag] = 0
+alter @iz2p[acmag] = 0.5
+alter @iz2n[acmag] = 0.5
+ac dec 20 10 1g
+alter @iz2p[acmag] = 0
+alter @iz2n[acmag] = 0
+let ia = i(vz2p) - i(vz2n)
+let ti = ia/(1 - ia)
+let tvv = {$curplot_v}.tvv
+let t = (tvv*ti - 1)/(tvv + ti + 2)
+let li = 2
+let mt = mag(t)
+let pt = cph(t)*180/pi
+let fr = real(frequency)
+let np = length(mt)
+let k = 0
+let kc = -1
+while k < np - 1
+  if mt[k] >= 1
+    if mt[k+1] < 1
+      let kc = k
+      break
+    end
+  end
+  let k = k + 1
+end
+if kc < 0
+  let m0 = vecmax(mt)
+  echo "note: loop 2 in p2: gain below unity (largest $&m0)"
+else
+  let w = log10(mt[kc])/(log10(mt[kc]) - log10(mt[kc+1]))
+  let ugf = 10^(log10(fr[kc]) + w*(log10(fr[kc+1]) - log10(fr[kc])))/1e6
+  let pm = 180 + pt[kc] + w*(pt[kc+1] - pt[kc])
+  let pm = pm - 360*floor((pm + 180)/360)
+  echo "pm2_p2_deg = $&pm"
+  echo "ugf2_p2_mhz = $&ugf"
+  if pm < $pmw2
+    set pmw2 = $&pm
+  end
+end
+* loop cm2
+alter @vz2c[acmag] = 1
+ac dec 20 10 1g
+let tvv = -v(c2s)/v(c2c)
+set curplot_v = $curplot
+alter @vz2c[acmag] = 0
+alter @iz2c[acmag] = 1
+ac dec 20 10 1g
+alter @iz2c[acmag] = 0
+let ia = i(vz2c)
+let ti = ia/(1 - ia)
+let tvv = {$curplot_v}.tvv
+let t = (tvv*ti - 1)/(tvv + ti + 2)
+let li = 3
+let mt = mag(t)
+let pt = cph(t)*180/pi
+let fr = real(frequency)
+let np = length(mt)
+let k = 0
+let kc = -1
+while k < np - 1
+  if mt[k] >= 1
+    if mt[k+1] < 1
+      let kc = k
+      break
+    end
+  end
+  let k = k + 1
+end
+if kc < 0
+  let m0 = vecmax(mt)
+  echo "note: loop cm2 in p2: gain below unity (largest $&m0)"
+else
+  let w = log10(mt[kc])/(log10(mt[kc]) - log10(mt[kc+1]))
+  let ugf = 10^(log10(fr[kc]) + w*(log10(fr[kc+1]) - log10(fr[kc])))/1e6
+  let pm = 180 + pt[kc] + w*(pt[kc+1] - pt[kc])
+  let pm = pm - 360*floor((pm + 180)/360)
+  echo "pmcm2_p2_deg = $&pm"
+  echo "ugfcm2_p2_mhz = $&ugf"
+  if pm < $pmw3
+    set pmw3 = $&pm
+  end
+end
+* ---- configuration rstp1 ----
+alter vp1 dc = $vddv
+alter vp1b dc = 0
+alter vp1e dc = $vddv
+alter vp1eb dc = 0
+alter vp2 dc = 0
+alter vp2b dc = $vddv
+alter vp2e dc = 0
+alter vp2eb dc = $vddv
+alter vrst dc = $vddv
+alter vrstb dc = 0
+op
+* loop 1
+alter @vz1p[acmag] = 0.5
+alter @vz1n[acmag] = 0.5
+ac dec 20 10 1g
+let tvv = -(v(o1p)-v(o1n))/(v(x1n)-v(x1p))
+set curplot_v = $curplot
+alter @vz1p[acmag] = 0
+alter @vz1n[acmag] = 0
+alter @iz1p[acmag] = 0.5
+alter @iz1n[acmag] = 0.5
+ac dec 20 10 1g
+alter @iz1p[acmag] = 0
+alter @iz1n[acmag] = 0
+let ia = i(vz1p) - i(vz1n)
+let ti = ia/(1 - ia)
+let tvv = {$curplot_v}.tvv
+let t = (tvv*ti - 1)/(tvv + ti + 2)
+let li = 0
+let mt = mag(t)
+let pt = cph(t)*180/pi
+let fr = real(frequency)
+let np = length(mt)
+let k = 0
+let kc = -1
+while k < np - 1
+  if mt[k] >= 1
+    if mt[k+1] < 1
+      let kc = k
+      break
+    end
+  end
+  let k = k + 1
+end
+if kc < 0
+  let m0 = vecmax(mt)
+  echo "note: loop 1 in rstp1: gain below unity (largest $&m0)"
+else
+  let w = log10(mt[kc])/(log10(mt[kc]) - log10(mt[kc+1]))
+  let ugf = 10^(log10(fr[kc]) + w*(log10(fr[kc+1]) - log10(fr[kc])))/1e6
+  let pm = 180 + pt[kc] + w*(pt[kc+1] - pt[kc])
+  let pm = pm - 360*floor((pm + 180)/360)
+  echo "pm1_rstp1_deg = $&pm"
+  echo "ugf1_rstp1_mhz = $&ugf"
+  if pm < $pmw0
+    set pmw0 = $&pm
+  end
+end
+* loop cm1
+alter @vz1c[acmag] = 1
+ac dec 20 10 1g
+let tvv = -v(c1s)/v(c1c)
+set curplot_v = $curplot
+alter @vz1c[acmag] = 0
+alter @iz1c[acmag] = 1
+ac dec 20 10 1g
+alter @iz1c[acmag] = 0
+let ia = i(vz1c)
+let ti = ia/(1 - ia)
+let tvv = {$curplot_v}.tvv
+let t = (tvv*ti - 1)/(tvv + ti + 2)
+let li = 1
+let mt = mag(t)
+let pt = cph(t)*180/pi
+let fr = real(frequency)
+let np = length(mt)
+let k = 0
+let kc = -1
+while k < np - 1
+  if mt[k] >= 1
+    if mt[k+1] < 1
+      let kc = k
+      break
+    end
+  end
+  let k = k + 1
+end
+if kc < 0
+  let m0 = vecmax(mt)
+  echo "note: loop cm1 in rstp1: gain below unity (largest $&m0)"
+else
+  let w = log10(mt[kc])/(log10(mt[kc]) - log10(mt[kc+1]))
+  let ugf = 10^(log10(fr[kc]) + w*(log10(fr[kc+1]) - log10(fr[kc])))/1e6
+  let pm = 180 + pt[kc] + w*(pt[kc+1] - pt[kc])
+  let pm = pm - 360*floor((pm + 180)/360)
+  echo "pmcm1_rstp1_deg = $&pm"
+  echo "ugfcm1_rstp1_mhz = $&ugf"
+  if pm < $pmw1
+    set pmw1 = $&pm
+  end
+end
+* loop 2
+alter @vz2p[acmag] = 0.5
+alter @vz2n[acmag] = 0.5
+ac dec 20 10 1g
+let tvv = -(v(o2p)-v(o2n))/(v(x2n)-v(x2p))
+set curplot_v = $curplot
+alter @vz2p[acmag] = 0
+alter @vz2n[acmag] = 0
+alter @iz2p[acmag] = 0.5
+alter @iz2n[acmag] = 0.5
+ac dec 20 10 1g
+alter @iz2p[acmag] = 0
+alter @iz2n[acmag] = 0
+let ia = i(vz2p) - i(vz2n)
+let ti = ia/(1 - ia)
+let tvv = {$curplot_v}.tvv
+let t = (tvv*ti - 1)/(tvv + ti + 2)
+let li = 2
+let mt = mag(t)
+let pt = cph(t)*180/pi
+let fr = real(frequency)
+let np = length(mt)
+let k = 0
+let kc = -1
+while k < np - 1
+  if mt[k] >= 1
+    if mt[k+1] < 1
+      let kc = k
+      break
+    end
+  end
+  let k = k + 1
+end
+if kc < 0
+  let m0 = vecmax(mt)
+  echo "note: loop 2 in rstp1: gain below unity (largest $&m0)"
+else
+  let w = log10(mt[kc])/(log10(mt[kc]) - log10(mt[kc+1]))
+  let ugf = 10^(log10(fr[kc]) + w*(log10(fr[kc+1]) - log10(fr[kc])))/1e6
+  let pm = 180 + pt[kc] + w*(pt[kc+1] - pt[kc])
+  let pm = pm - 360*floor((pm + 180)/360)
+  echo "pm2_rstp1_deg = $&pm"
+  echo "ugf2_rstp1_mhz = $&ugf"
+  if pm < $pmw2
+    set pmw2 = $&pm
+  end
+end
+* loop cm2
+alter @vz2c[acmag] = 1
+ac dec 20 10 1g
+let tvv = -v(c2s)/v(c2c)
+set curplot_v = $curplot
+alter @vz2c[acmag] = 0
+alter @iz2c[acmag] = 1
+ac dec 20 10 1g
+alter @iz2c[acmag] = 0
+let ia = i(vz2c)
+let ti = ia/(1 - ia)
+let tvv = {$curplot_v}.tvv
+let t = (tvv*ti - 1)/(tvv + ti + 2)
+let li = 3
+let mt = mag(t)
+let pt = cph(t)*180/pi
+let fr = real(frequency)
+let np = length(mt)
+let k = 0
+let kc = -1
+while k < np - 1
+  if mt[k] >= 1
+    if mt[k+1] < 1
+      let kc = k
+      break
+    end
+  end
+  let k = k + 1
+end
+if kc < 0
+  let m0 = vecmax(mt)
+  echo "note: loop cm2 in rstp1: gain below unity (largest $&m0)"
+else
+  let w = log10(mt[kc])/(log10(mt[kc]) - log10(mt[kc+1]))
+  let ugf = 10^(log10(fr[kc]) + w*(log10(fr[kc+1]) - log10(fr[kc])))/1e6
+  let pm = 180 + pt[kc] + w*(pt[kc+1] - pt[kc])
+  let pm = pm - 360*floor((pm + 180)/360)
+  echo "pmcm2_rstp1_deg = $&pm"
+  echo "ugfcm2_rstp1_mhz = $&ugf"
+  if pm < $pmw3
+    set pmw3 = $&pm
+  end
+end
+* ---- configuration rstp2 ----
+alter vp1 dc = 0
+alter vp1b dc = $vddv
+alter vp1e dc = 0
+alter vp1eb dc = $vddv
+alter vp2 dc = $vddv
+alter vp2b dc = 0
+alter vp2e dc = $vddv
+alter vp2eb dc = 0
+alter vrst dc = $vddv
+alter vrstb dc = 0
+op
+* loop 1
+alter @vz1p[acmag] = 0.5
+alter @vz1n[acmag] = 0.5
+ac dec 20 10 1g
+let tvv = -(v(o1p)-v(o1n))/(v(x1n)-v(x1p))
+set curplot_v = $curplot
+alter @vz1p[acmag] = 0
+alter @vz1n[acmag] = 0
+alter @iz1p[acmag] = 0.5
+alter @iz1n[acmag] = 0.5
+ac dec 20 10 1g
+alter @iz1p[acmag] = 0
+alter @iz1n[acmag] = 0
+let ia = i(vz1p) - i(vz1n)
+let ti = ia/(1 - ia)
+let tvv = {$curplot_v}.tvv
+let t = (tvv*ti - 1)/(tvv + ti + 2)
+let li = 0
+let mt = mag(t)
+let pt = cph(t)*180/pi
+let fr = real(frequency)
+let np = length(mt)
+let k = 0
+let kc = -1
+while k < np - 1
+  if mt[k] >= 1
+    if mt[k+1] < 1
+      let kc = k
+      break
+    end
+  end
+  let k = k + 1
+end
+if kc < 0
+  let m0 = vecmax(mt)
+  echo "note: loop 1 in rstp2: gain below unity (largest $&m0)"
+else
+  let w = log10(mt[kc])/(log10(mt[kc]) - log10(mt[kc+1]))
+  let ugf = 10^(log10(fr[kc]) + w*(log10(fr[kc+1]) - log10(fr[kc])))/1e6
+  let pm = 180 + pt[kc] + w*(pt[kc+1] - pt[kc])
+  let pm = pm - 360*floor((pm + 180)/360)
+  echo "pm1_rstp2_deg = $&pm"
+  echo "ugf1_rstp2_mhz = $&ugf"
+  if pm < $pmw0
+    set pmw0 = $&pm
+  end
+end
+* loop cm1
+alter @vz1c[acmag] = 1
+ac dec 20 10 1g
+let tvv = -v(c1s)/v(c1c)
+set curplot_v = $curplot
+alter @vz1c[acmag] = 0
+alter @iz1c[acmag] = 1
+ac dec 20 10 1g
+alter @iz1c[acmag] = 0
+let ia = i(vz1c)
+let ti = ia/(1 - ia)
+let tvv = {$curplot_v}.tvv
+let t = (tvv*ti - 1)/(tvv + ti + 2)
+let li = 1
+let mt = mag(t)
+let pt = cph(t)*180/pi
+let fr = real(frequency)
+let np = length(mt)
+let k = 0
+let kc = -1
+while k < np - 1
+  if mt[k] >= 1
+    if mt[k+1] < 1
+      let kc = k
+      break
+    end
+  end
+  let k = k + 1
+end
+if kc < 0
+  let m0 = vecmax(mt)
+  echo "note: loop cm1 in rstp2: gain below unity (largest $&m0)"
+else
+  let w = log10(mt[kc])/(log10(mt[kc]) - log10(mt[kc+1]))
+  let ugf = 10^(log10(fr[kc]) + w*(log10(fr[kc+1]) - log10(fr[kc])))/1e6
+  let pm = 180 + pt[kc] + w*(pt[kc+1] - pt[kc])
+  let pm = pm - 360*floor((pm + 180)/360)
+  echo "pmcm1_rstp2_deg = $&pm"
+  echo "ugfcm1_rstp2_mhz = $&ugf"
+  if pm < $pmw1
+    set pmw1 = $&pm
+  end
+end
+* loop 2
+alter @vz2p[acmag] = 0.5
+alter @vz2n[acmag] = 0.5
+ac dec 20 10 1g
+let tvv = -(v(o2p)-v(o2n))/(v(x2n)-v(x2p))
+set curplot_v = $curplot
+alter @vz2p[acmag] = 0
+alter @vz2n[acmag] = 0
+alter @iz2p[acmag] = 0.5
+alter @iz2n[acmag] = 0.5
+ac dec 20 10 1g
+alter @iz2p[acmag] = 0
+alter @iz2n[acmag] = 0
+let ia = i(vz2p) - i(vz2n)
+let ti = ia/(1 - ia)
+let tvv = {$curplot_v}.tvv
+let t = (tvv*ti - 1)/(tvv + ti + 2)
+let li = 2
+let mt = mag(t)
+let pt = cph(t)*180/pi
+let fr = real(frequency)
+let np = length(mt)
+let k = 0
+let kc = -1
+while k < np - 1
+  if mt[k] >= 1
+    if mt[k+1] < 1
+      let kc = k
+      break
+    end
+  end
+  let k = k + 1
+end
+if kc < 0
+  let m0 = vecmax(mt)
+  echo "note: loop 2 in rstp2: gain below unity (largest $&m0)"
+else
+  let w = log10(mt[kc])/(log10(mt[kc]) - log10(mt[kc+1]))
+  let ugf = 10^(log10(fr[kc]) + w*(log10(fr[kc+1]) - log10(fr[kc])))/1e6
+  let pm = 180 + pt[kc] + w*(pt[kc+1] - pt[kc])
+  let pm = pm - 360*floor((pm + 180)/360)
+  echo "pm2_rstp2_deg = $&pm"
+  echo "ugf2_rstp2_mhz = $&ugf"
+  if pm < $pmw2
+    set pmw2 = $&pm
+  end
+end
+* loop cm2
+alter @vz2c[acmag] = 1
+ac dec 20 10 1g
+let tvv = -v(c2s)/v(c2c)
+set curplot_v = $curplot
+alter @vz2c[acmag] = 0
+alter @iz2c[acmag] = 1
+ac dec 20 10 1g
+alter @iz2c[acmag] = 0
+let ia = i(vz2c)
+let ti = ia/(1 - ia)
+let tvv = {$curplot_v}.tvv
+let t = (tvv*ti - 1)/(tvv + ti + 2)
+let li = 3
+let mt = mag(t)
+let pt = cph(t)*180/pi
+let fr = real(frequency)
+let np = length(mt)
+let k = 0
+let kc = -1
+while k < np - 1
+  if mt[k] >= 1
+    if mt[k+1] < 1
+      let kc = k
+      break
+    end
+  end
+  let k = k + 1
+end
+if kc < 0
+  let m0 = vecmax(mt)
+  echo "note: loop cm2 in rstp2: gain below unity (largest $&m0)"
+else
+  let w = log10(mt[kc])/(log10(mt[kc]) - log10(mt[kc+1]))
+  let ugf = 10^(log10(fr[kc]) + w*(log10(fr[kc+1]) - log10(fr[kc])))/1e6
+  let pm = 180 + pt[kc] + w*(pt[kc+1] - pt[kc])
+  let pm = pm - 360*floor((pm + 180)/360)
+  echo "pmcm2_rstp2_deg = $&pm"
+  echo "ugfcm2_rstp2_mhz = $&ugf"
+  if pm < $pmw3
+    set pmw3 = $&pm
+  end
+end
+* worst over the configurations; a loop that never crossed unity anywhere prints nothing
+if $pmw0 < 999
+  echo "pm1_deg = $pmw0"
+end
+if $pmw1 < 999
+  echo "pmcm1_deg = $pmw1"
+end
+if $pmw2 < 999
+  echo "pm2_deg = $pmw2"
+end
+if $pmw3 < 999
+  echo "pmcm2_deg = $pmw3"
+end
+.endc
+.end

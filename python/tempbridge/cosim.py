@@ -1,0 +1,96 @@
+"""The sequencer in ngspice's d_cosim (Icarus), for command benches that write their own decks.
+
+compile_sequencer(folder) compiles rtl/sequencer.sv with `iverilog -g2012` into folder/sequencer.vvp.
+ngspice lowers the case of a path in d_cosim's sim_args and can hang where Icarus then finds no
+file, so the deck names the file by its lower-case base name alone: run ngspice with folder as its
+working directory. sequencer_text(...) returns the deck lines: an adc_bridge into the digital domain
+(one threshold, mid-rail: a bridge with in_low < in_high passes 0 -> X -> 1, which Verilog counts
+as two rising edges), the d_cosim instance and its .model, a dac_bridge out, and optionally kit
+buffers (sg13g2_buf_2 on vddd) that drive the output nets. The same lines run in benches/seq_cosim.sp.
+sequencer(folder) compiles and returns an object whose instance(...) gives those lines without the
+buffers, at the threshold vddd/2 of the corner's logic supply, for a bench that buffers them itself.
+
+Ports of the module, in d_cosim's order: inputs clk rst_n start long b, outputs rst pol busy done.
+"""
+
+from __future__ import annotations
+
+import shutil
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+RTL = ROOT / "rtl" / "sequencer.sv"
+VVP_NAME = "sequencer.vvp"  # lower case: see the module docstring
+
+
+class CosimError(RuntimeError):
+    """The sequencer could not be compiled or placed."""
+
+
+def compile_sequencer(folder, source: Path = RTL) -> Path:
+    """Compile the sequencer into folder/sequencer.vvp and return that path."""
+    folder = Path(folder)
+    if shutil.which("iverilog") is None:
+        raise CosimError("iverilog is not on PATH")
+    if not Path(source).is_file():
+        raise CosimError(f"no sequencer source at {source}")
+    folder.mkdir(parents=True, exist_ok=True)
+    out = folder / VVP_NAME
+    r = subprocess.run(["iverilog", "-g2012", "-o", str(out), str(source)],
+                       capture_output=True, text=True)
+    if r.returncode != 0 or not out.is_file():
+        raise CosimError(f"iverilog failed ({r.returncode}): {r.stderr.strip()}")
+    return out
+
+
+def sequencer_text(clk="clk", rst_n="rstn", start="start", long="long", b="b",
+                   rst="rst", pol="pol", busy="busy", done="done",
+                   vddd="vddd", vss="0", vth=0.6, vhigh=1.2, buffers=True, prefix="seq") -> str:
+    """Deck lines that run the compiled sequencer between analog nets (1.2 V logic).
+
+    Inputs clk..b are analog nets read at vth; outputs rst..done are driven by kit buffers on vddd
+    when buffers is True (else straight from the dac_bridge at 0..vhigh with 1 ns edges).
+    """
+    ins = [clk, rst_n, start, long, b]
+    outs = [rst, pol, busy, done]
+    d_in = [f"{prefix}_d{i}" for i in range(len(ins))]
+    d_out = [f"{prefix}_q{i}" for i in range(len(outs))]
+    a_out = [f"{prefix}_a{i}" for i in range(len(outs))] if buffers else outs
+    lines = [
+        f"* sequencer in d_cosim (Icarus): inputs {' '.join(ins)}; outputs {' '.join(outs)}",
+        f"a{prefix}_in [{' '.join(ins)}] [{' '.join(d_in)}] {prefix}_adc",
+        f".model {prefix}_adc adc_bridge(in_low={vth} in_high={vth})",
+        f"a{prefix} [{' '.join(d_in)}] [{' '.join(d_out)}] null {prefix}_mod",
+        f'.model {prefix}_mod d_cosim simulation="ivlng" sim_args=["{VVP_NAME}"]',
+        f"a{prefix}_out [{' '.join(d_out)}] [{' '.join(a_out)}] {prefix}_dac",
+        f".model {prefix}_dac dac_bridge(out_low=0 out_high={vhigh} out_undef={vhigh / 2}"
+        " t_rise=1n t_fall=1n)",
+    ]
+    if buffers:
+        for net, a in zip(outs, a_out):
+            lines.append(f"x{prefix}_b{net} {net} {a} {vddd} {vss} sg13g2_buf_2")
+    return "\n".join(lines) + "\n"
+
+
+class Sequencer:
+    """A sequencer compiled into a run folder; instance() gives its deck lines (no output buffers)."""
+
+    def __init__(self, folder):
+        self.folder = Path(folder)
+        self.vvp = compile_sequencer(self.folder)
+
+    def instance(self, clk="clk", rst_n="rstn", start="start", long="long", b="b",
+                 rst="rst", pol="pol", busy="busy", done="done", vddd=1.2, prefix="seq") -> str:
+        """Bridges and d_cosim between analog nets; vddd (volts) sets the threshold, vddd/2, and the
+        dac_bridge's high level. The caller buffers the outputs (kit buffers on vddd)."""
+        vddd = float(vddd)
+        if not 0.9 < vddd < 1.5:
+            raise CosimError(f"vddd = {vddd} V is not a 1.2 V logic supply")
+        return sequencer_text(clk, rst_n, start, long, b, rst, pol, busy, done,
+                              vth=round(vddd / 2, 4), vhigh=vddd, buffers=False, prefix=prefix)
+
+
+def sequencer(folder) -> Sequencer:
+    """Compile the sequencer into folder (as folder/sequencer.vvp) and return it."""
+    return Sequencer(folder)

@@ -1,0 +1,96 @@
+"""Running ngspice from the project's command benches, and reading what it wrote.
+
+A command bench (signoff's `command = ...`) writes its own deck around $SIGNOFF_HEADER (models, temperature, vdd and
+the corner's parameters) and $SIGNOFF_NETLIST (the cells), runs it here and reads the waveforms back. Anything that
+went wrong in ngspice raises SpiceError, so the bench exits non-zero and its run fails.
+"""
+
+from __future__ import annotations
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+# Lines of an ngspice log that make a run worthless.
+_FATAL = re.compile(r"^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|"
+                    r"unable to open|no such vector|is not a valid .* line|too (few|many) parameters", re.I | re.M)
+
+
+class SpiceError(RuntimeError):
+    """ngspice failed, or what it wrote is missing or garbled."""
+
+
+def environment() -> dict:
+    """The conditions a command bench was given by signoff (or the defaults of a run by hand)."""
+    env = os.environ
+    missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR") if not env.get(name)]
+    if missing:
+        raise SpiceError(f"run by signoff: {', '.join(missing)} not set")
+    return {
+        "header": Path(env["SIGNOFF_HEADER"]),
+        "netlist": Path(env["SIGNOFF_NETLIST"]),
+        "dir": Path(env["SIGNOFF_DIR"]),
+        "corner": env.get("SIGNOFF_CORNER", "tt"),
+        "vdd": float(env.get("SIGNOFF_VDD", "3.3")),
+        "vddd": float(env.get("SIGNOFF_VDDD", "1.2")),
+        "temp": float(env.get("SIGNOFF_TEMP", "27")),
+    }
+
+
+def run(deck: Path, minutes: float = 30) -> str:
+    """Run ngspice in batch mode in the deck's folder; return its log, or raise SpiceError."""
+    deck = Path(deck)
+    log = deck.with_suffix(".log")
+    try:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, capture_output=True, text=True,
+                              timeout=minutes * 60)
+    except FileNotFoundError:
+        raise SpiceError("ngspice is not installed") from None
+    except subprocess.TimeoutExpired:
+        raise SpiceError(f"ngspice ran past {minutes} minutes on {deck}") from None
+    text = done.stdout + done.stderr
+    log.write_text(text)
+    bad = [line.strip() for line in text.splitlines() if _FATAL.search(line)]
+    if done.returncode != 0 or bad:
+        raise SpiceError(f"ngspice failed on {deck} (exit {done.returncode}): {bad[:3]}; see {log}")
+    return text
+
+
+def read_wrdata(path: Path, names: list[str]) -> dict:
+    """Columns of an ngspice `wrdata` file (time, value pairs, one pair a vector) as {'time': t, name: values}."""
+    path = Path(path)
+    if not path.is_file():
+        raise SpiceError(f"{path} is missing: ngspice wrote no waveforms")
+    try:
+        data = np.loadtxt(path)
+    except ValueError as error:
+        raise SpiceError(f"{path} is garbled: {error}") from None
+    if data.ndim != 2 or data.shape[1] != 2 * len(names) or data.shape[0] < 10:
+        raise SpiceError(f"{path} has shape {data.shape}; expected {2 * len(names)} columns for {names}")
+    found = {"time": data[:, 0]}
+    for k, name in enumerate(names):
+        found[name] = data[:, 2 * k + 1]
+    return found
+
+
+def measures(text: str) -> dict:
+    """The `name = number` lines of a log, last value of each."""
+    found = {}
+    for name, value in re.findall(r"(?m)^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$", text):
+        try:
+            found[name.lower()] = float(value)
+        except ValueError:
+            continue
+    return found
+
+
+def edges(t: np.ndarray, v: np.ndarray, level: float, rising: bool = True) -> np.ndarray:
+    """Times at which v crosses level upwards (or downwards), linearly interpolated."""
+    above = v > level
+    idx = np.flatnonzero(above[1:] != above[:-1]) + 1
+    idx = idx[above[idx]] if rising else idx[~above[idx]]
+    t0, t1, v0, v1 = t[idx - 1], t[idx], v[idx - 1], v[idx]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)

@@ -1,0 +1,136 @@
+// tempbridge sequencer: wake, idle, and the two polarity halves of a conversion
+// (architecture, sections "Logic" and "Timing"; design review R10, R11).
+//
+// 1.2 V logic on the 2 MHz converter clock. Every output is a flip-flop, so rst and pol reach the
+// level shifters glitch-free, one clock-to-q after a rising clk edge (the start of p1).
+//
+//   WAKE     32 clocks after rst_n rises          rst = 1, busy = 1   (recharges the CMFB, R10)
+//   IDLE     until a start is sampled             rst = 1, busy = 0
+//   RESET_A  2 clocks                             rst = 1, busy = 1
+//   HALF_A   M clocks                             rst = 0, pol = 0
+//   RESET_B  2 clocks                             rst = 1            pol 0 -> 1 between its clocks
+//   HALF_B   M clocks                             rst = 0, pol = 1
+//   DONE     1 clock                              rst = 1, done = 1  pol 1 -> 0 at its end
+//
+// M = 64 when long = 0, 512 when long = 1; long is latched on the edge that accepts a start (IDLE to
+// RESET_A: rst high before it and for two clocks after it). busy is 1 in every state but IDLE, from
+// rst_n through the whole wake: a start sampled while busy = 1 is ignored, a start sampled with
+// busy = 0 is accepted; so after rst_n the user waits for busy = 0 (33 clock edges) before a start.
+// pol changes only on an edge where rst has been 1 for a whole clock and stays 1 for at least the next
+// one: in the middle of RESET_B, and at the end of DONE into IDLE. Clock 0 of a half is the clock
+// that begins at the edge where rst falls; the analog side takes decision k at that clock's strobe.
+// rst_n clears everything asynchronously (its release must be synchronous to clk): no output is ever
+// unknown after it. b, the comparator's decision, is for the filter that follows; unused here.
+`timescale 1ns/1ps
+`default_nettype none
+
+module sequencer (
+    input  wire clk,
+    input  wire rst_n,
+    input  wire start,
+    input  wire long,
+    input  wire b,
+    output reg  rst,
+    output reg  pol,
+    output reg  busy,
+    output reg  done
+);
+    localparam int WAKE_CLOCKS  = 32;
+    localparam int RESET_CLOCKS = 2;
+    localparam int M_SHORT      = 64;
+    localparam int M_LONG       = 512;
+
+    typedef enum logic [2:0] {
+        S_WAKE    = 3'd0,
+        S_IDLE    = 3'd1,
+        S_RESET_A = 3'd2,
+        S_HALF_A  = 3'd3,
+        S_RESET_B = 3'd4,
+        S_HALF_B  = 3'd5,
+        S_DONE    = 3'd6
+    } state_t;
+
+    state_t     state, state_n;
+    logic [9:0] cnt, cnt_n;            // clocks spent in the present state, 0..M_LONG-1
+    logic       long_q, long_n;        // latched M choice
+    logic       pol_n, rst_o_n, busy_n, done_n;
+    logic [9:0] m_last;                // M-1 of the latched length
+
+    assign m_last = long_q ? 10'(M_LONG - 1) : 10'(M_SHORT - 1);
+
+    wire unused_b = b;                 // kept for the filter; no function here
+
+    always_comb begin
+        state_n = state;
+        cnt_n   = cnt + 10'd1;
+        long_n  = long_q;
+        pol_n   = pol;
+        case (state)
+            S_WAKE: if (cnt == 10'(WAKE_CLOCKS - 1)) begin
+                state_n = S_IDLE;
+                cnt_n   = '0;
+            end
+            S_IDLE: begin
+                cnt_n = '0;
+                if (start) begin
+                    state_n = S_RESET_A;
+                    long_n  = long;
+                end
+            end
+            S_RESET_A: if (cnt == 10'(RESET_CLOCKS - 1)) begin
+                state_n = S_HALF_A;
+                cnt_n   = '0;
+            end
+            S_HALF_A: if (cnt == m_last) begin
+                state_n = S_RESET_B;
+                cnt_n   = '0;
+            end
+            S_RESET_B: begin
+                if (cnt == 10'd0) pol_n = 1'b1;           // mid-reset: rst high before and after
+                if (cnt == 10'(RESET_CLOCKS - 1)) begin
+                    state_n = S_HALF_B;
+                    cnt_n   = '0;
+                end
+            end
+            S_HALF_B: if (cnt == m_last) begin
+                state_n = S_DONE;
+                cnt_n   = '0;
+            end
+            S_DONE: begin                                 // rst high in DONE and in IDLE after it
+                state_n = S_IDLE;
+                cnt_n   = '0;
+                pol_n   = 1'b0;
+            end
+            default: begin
+                state_n = S_WAKE;
+                cnt_n   = '0;
+                pol_n   = 1'b0;
+            end
+        endcase
+        rst_o_n = !(state_n == S_HALF_A || state_n == S_HALF_B);
+        busy_n  = (state_n != S_IDLE);
+        done_n  = (state_n == S_DONE);
+    end
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            state  <= S_WAKE;
+            cnt    <= '0;
+            long_q <= 1'b0;
+            rst    <= 1'b1;
+            pol    <= 1'b0;
+            busy   <= 1'b1;
+            done   <= 1'b0;
+        end else begin
+            state  <= state_n;
+            cnt    <= cnt_n;
+            long_q <= long_n;
+            rst    <= rst_o_n;
+            pol    <= pol_n;
+            busy   <= busy_n;
+            done   <= done_n;
+        end
+    end
+endmodule
+
+`default_nettype wire

@@ -1,0 +1,30 @@
+# Review table
+
+Each finding of the plan's design review ("Design review of the tempbridge plan", findings R1 to R12), and each case
+of its second review, with the test or run that covers it here, or the part it comes with. "Row" names a row of
+signoff/tempbridge.toml or of the locked limits; "test" a pytest test under tests/.
+
+## Design review
+
+| finding | what covers it |
+|---|---|
+| R1 half-B sign applied twice | test `tests/test_refloop.py` (all-ones A with all-zeros B gives +M(M-1), swapped -M(M-1)); rows conv_typ and conv_all at -0.32, 0, +0.32 V (the conv bench decodes the transistor decisions with the same filter) |
+| R2 which clock gives v[0] | test `tests/test_refloop.py` (a single 1 at clock k of half A moves S by M-1-k); the conv bench prints `first10_equal`, half A's first ten decisions against the ideal reference loop at the same vin |
+| R3 no sign convention | rows int1_sign_d0 and int1_sign_d1 (bench int1_sign: u = +0.2 V, one clock with d = 0 and one with d = 1; with the scaled c1 = 0.4 the known answers are +0.48 V and -0.32 V); sign table in architecture, section Signs, and in the comments of cells/int1_sc.spice and cells/int1.spice |
+| R4 both reference switches closed | rows int1_sign_dd and int1_sign_nn (a clock with d = db = 1 and one with d = db = 0 leave x1 still); the conv bench prints `irefp_peak_ua` and `qrefp_max_pc` (largest charge from refp in one clock) at every vin, including 0 |
+| R5 settling budget | row settle (bench settle: integrator 1 on clkgen's own phases, largest step, settled value from a copy with a stretched p2) at slow and cold; it prints `window_ns`, the reference-switch edge to p2e; clkgen's SR-latch clock from two level shifters (cells/clkgen.spice) |
+| R6 CM phase margin after extraction | rows pm_ota1, pm_ota2, pm_cm1, pm_cm2 (bench stability: ota and its SC network instanced apart, the differential loop opened at the OTA output port and the CM loop between cmsense and cmctl; p1, p2 and reset in both phases) |
+| R7 CI time | the README's table of bench times, measured on the last whole run |
+| R8 finite-gain term in the offset drift | bench offset with d = 1,0,0,1 repeated; test `tests/test_slopefit.py` (+100 uV reads 100 ± 5 uV, 200 uV twice that, a leak at A0 = 1000 reads under 5 uV); a run of the offset deck with +100 uV planted (`--at vdiff=1e-4`, 16 mismatch samples at tt) read 99.05 to 100.18 uV cancelled |
+| R9 model parameters from a bench of another corner | open: comes with the model (model/loop_model.sv and its command bench) |
+| R10 SC CMFB charge never set | rows ota1_start_hi/lo and ota2_start_hi/lo (benches ota1_start, ota2_start: outputs and CMFB plates started at each rail, rst recharges the CMFB capacitors); the conv bench starts from a supply ramp and runs the sequencer's 32-clock wake |
+| R11 mode changes corrupt the code | the sequencer (rtl/sequencer.sv): long latched at start, start ignored while busy, pol only inside resets; bench seq_cosim shows a start during wake and one during half A ignored. Open: the logic bench of each case, with the RTL filter |
+| R12 input CM undefined | open: conv at the CM extremes (input CM vdda/2 ± 150 mV, reference CM ± 50 mV) is a crossing outside CI, not run yet |
+
+## Second review (cases found by reading the plan)
+
+| case | held? | what covers it |
+|---|---|---|
+| 1 a start during wake lost, busy undefined there | held | rtl/sequencer.sv states that busy is 1 from reset until wake ends and accepts any start sampled with busy = 0; bench seq_cosim sends a start during wake (ignored, busy = 1). Open: the logic bench's start-during-wake case comes with the logic bench |
+| 2 settle bench with no settled value | held | bench settle takes the settled value from a second copy of the same circuit whose p2 is stretched to 1.25 us, and err_pct is the difference at 200 ns divided by that copy's step |
+| 3 phase margin not checked in reset | held | bench stability adds reset with the real reset switches in p1 and in p2; each figure is the worst over all configurations |
