@@ -3,13 +3,13 @@ comparator_t: StrongARM comparator, offset, decision time at 100 uV, kickback, s
 * with 1 ns edges through 1 kOhm (about the output resistance of clkgen's strobe inverters).
 * sp/sn: the summer, a ~0.45 pF capacitive source a side, restored through ~5 kOhm of switches.
 * d/db drive the reference decode (20 fF each), dl a kit gate of the sequencer.
-* Run 1 ramps the differential input up in 1 mV steps a strobe from -25 mV (coarse time step:
-* it can misplace the trip point by ~1 mV with mismatch); run 2 ramps it again in 0.15 mV steps
-* from 2 mV below run 1's trip point with a fine time step; vos_mv is the input at which d first
-* goes to 1. Run 3 puts the middle of the last step +- 175 uV on the input (at least 100 uV past
-* the trip point each way), alternating each strobe, and reads the decision time from the
-* strobe's rise to d, db resolved.
-.param mode=0 v0=-25m dv=1m vofs=0 vstep=175u
+* Run 1 ramps the differential input up in 1 mV steps a strobe from -25 mV (1 ns time step: with
+* mismatch it misplaces the trip point by up to ~1 mV); run 2 ramps it again in 0.1 mV steps from
+* 1.5 mV below run 1's trip point with the 50 ps step of run 3 (0.1 ns still moved it 0.65 mV);
+* vos_mv is the input at which d first goes to 1. Run 3 puts the middle of the last step +- 150 uV
+* on the input (at least 100 uV past the trip point each way), alternating each strobe, and reads
+* the decision time from the strobe's rise to d, db resolved.
+.param mode=0 v0=-25m dv=1m vofs=0 vstep=150u
 * supplies ramp up from 0 in 10 ns (defined power-up, latches settle from their inputs)
 vdda vdda 0 pwl(0 0 10n {vdd})
 vddd vddd 0 pwl(0 0 10n {vddd})
@@ -41,12 +41,12 @@ meas tran tdr1 when v(d)=$&va rise=1 td=150n
 let kst = floor((tdr1 - 200n)/500n)
 let tst = 200n + kst*500n
 meas tran vtrip1 find v(vin) at=$&tst
-* --- run 2: fine ramp, 0.15 mV steps from 2 mV below the coarse trip point ---
-let v0f = vtrip1 - 2m
+* --- run 2: fine ramp, 0.1 mV steps from 1.5 mV below the coarse trip point ---
+let v0f = vtrip1 - 1.5m
 alterparam v0 = $&v0f
-alterparam dv = 0.15m
+alterparam dv = 0.1m
 reset
-tran 0.1n 16.3u
+tran 0.05n 15.3u
 let va = v(ha)[0]
 meas tran tdr2 when v(d)=$&va rise=1 td=150n
 let kst = floor((tdr2 - 200n)/500n)
@@ -55,10 +55,10 @@ meas tran vtrip find v(vin) at=$&tst
 let vos = 1000*vtrip
 echo "vos_mv = $&vos"
 * --- run 3: decision time at least 100 uV past the trip point ---
-let vmid = vtrip - 75u
+let vmid = vtrip - 50u
 alterparam mode = 1
 alterparam vofs = $&vmid
-alterparam vstep = 175u
+alterparam vstep = 150u
 reset
 tran 0.05n 2.25u
 let va = v(ha)[0]

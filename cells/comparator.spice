@@ -12,19 +12,19 @@
 * pcb is not used inside (NMOS tail and PMOS precharge both take pc); it stays in the port list of
 * the plan of record so that the strobe's complement has a defined place to go.
 .subckt comparator sp sn pc pcb d db dl vdda vddd vss
-* input pair: sigma(dVt) = 7 mV.um/sqrt(WL) a device; W 12u L 1u gives 2.9 mV for the pair.
-* (W 8u gave sigma 5.2 mV over 8 samples, 3 sigma 16 mV: too close to the 20 mV budget; the
-* latch devices add ~3 mV rms after the pair's gain)
-xm1 x1 sp t vss sg13_hv_nmos w=12u l=1u ng=4
-xm2 x2 sn t vss sg13_hv_nmos w=12u l=1u ng=4
+* input pair: sigma(dVt) = 7 mV.um/sqrt(WL) a device; W 8u L 1u gives 3.5 mV for the pair
+* (8 samples at tt gave sigma 5.2 mV, 3 sigma ~16 mV of the 20 mV budget: the latch devices add
+* ~3 mV rms after the pair's gain)
+xm1 x1 sp t vss sg13_hv_nmos w=8u l=1u ng=2
+xm2 x2 sn t vss sg13_hv_nmos w=8u l=1u ng=2
 * tail: W 2u L 0.45u, ~0.4 mA peak at slow: integration ~2 ns, little kickback
 xmt t pc vss vss sg13_hv_nmos w=2u l=0.45u
-* regenerative pair: NMOS W 3u L 1.2u (matching: 4 mV a device before the pair's gain),
-* PMOS W 2u L 1u (4.5 mV.um, 3.2 mV a device; weighs least: it conducts last)
-xm3 o1 o2 x1 vss sg13_hv_nmos w=3u l=1.2u
-xm4 o2 o1 x2 vss sg13_hv_nmos w=3u l=1.2u
-xm5 o1 o2 vdda vdda sg13_hv_pmos w=2u l=1u
-xm6 o2 o1 vdda vdda sg13_hv_pmos w=2u l=1u
+* regenerative pair: NMOS W 2u L 1u (L for matching: 5 mV a device before the pair's gain),
+* PMOS W 2u L 0.8u (4.5 mV.um, weighs least: it conducts last)
+xm3 o1 o2 x1 vss sg13_hv_nmos w=2u l=1u
+xm4 o2 o1 x2 vss sg13_hv_nmos w=2u l=1u
+xm5 o1 o2 vdda vdda sg13_hv_pmos w=2u l=0.8u
+xm6 o2 o1 vdda vdda sg13_hv_pmos w=2u l=0.8u
 * precharge: W 1u at minimum L, restores o and x nodes to vdda in ~1 ns of pc low
 xp1 o1 pc vdda vdda sg13_hv_pmos w=1u l=0.4u
 xp2 o2 pc vdda vdda sg13_hv_pmos w=1u l=0.4u

@@ -59,8 +59,14 @@ Each design failure met while building tempbridge: what failed, its cause, its f
   toward the previous decision. Fix: a minimum inverter on each of o1/o2 (same load whatever the
   latch holds), a second one to keep the NAND's active-low sense.
 - Offset sigma 5.2 mV over 8 samples (3 sigma ~16 mV of the 20 mV budget) with an 8u/1u input
-  pair and 2u/1u latch NMOS. Cause: pair alone 3.5 mV; the latch devices add ~3 mV rms. Fix: pair
-  12u/1u, latch NMOS 3u/1.2u, latch PMOS L 1u.
+  pair and 2u/1u latch NMOS. Cause: pair alone 3.5 mV; the latch devices add ~3 mV rms. A first
+  fix (pair 12u/1u, latch NMOS 3u/1.2u, latch PMOS L 1u) failed: at slow, 100 uV past the trip
+  point, d rose and fell back within the strobe and db never fell, and the nominal trip point moved
+  to -1.2 mV. Cause not yet found (the longer, weaker latch NMOS against the larger pair's x-node
+  charge is the first suspect). The 8u/1u sizing stays until a resize passes all four corners.
+- The bench's offset ramp with a 1 ns time step placed a mismatched comparator's trip point up to
+  ~1 mV off (0.1 ns still 0.65 mV off against 50 ps), so the decision-time run at +-100 uV around
+  it missed the trip point. Fix: the fine ramp runs at the 50 ps step of the decision-time run.
 
 ## Whole chip (cells/tempbridge.spice, benches/conv.py)
 
