@@ -22,34 +22,41 @@ Coefficients c1 = 0.4, c2 = 0.625, a1 = 5, a2 = 4 come from the coefficient scal
 
 ## Results
 
-Figures of single runs made while designing, on the schematic (every block as transistors, kit devices, estimated
-wire loads), with `signoff sim signoff/tempbridge.toml BENCH --corner C`. The whole sign-off (`make check`) is the
-judge; its verdict and everything not met are on signoff/pending.
+Figures of the last whole sign-off run (`make check` by .ci/run on a clean clone, 19 minutes on 8 cores), on the
+schematic: every block as transistors, kit devices, estimated wire loads; no layout is drawn yet. Worst over the
+corners tt, slow (ss, 3.0 V, 125 C), cold (ss, 3.0 V, -40 C) and fast (ff, 3.6 V, -40 C), as signoff's table gives
+it. Everything not met is on signoff/pending; only SIGNOFF PASS is signed off.
 
-| row (limit) | figure | corner | run | source |
-|---|---|---|---|---|
-| conv_typ (3 mV), conv_all (4 mV), power (600 uW), agree (3 mV) | not measured: the whole-chip bench does not finish yet | | `signoff sim ... conv --corner tt --at vin=0.32` | schematic |
-| offset (\|mean\| + 3σ ≤ 100 uV) | known answer: +100 uV planted read 99.05 to 100.18 uV cancelled, 16 mismatch samples; uncancelled -2.9 to +3.3 mV | tt | `signoff sim ... offset --corner tt --at vdiff=1e-4` | schematic |
-| pm_ota1 / pm_ota2 (≥ 55 deg) | 91.4 / 78.7 deg (worst of p1, p2, reset in p1 and in p2) | tt | `signoff sim ... stability --corner tt` | schematic |
-| pm_cm1 / pm_cm2 (≥ 55 deg) | 95.2 / 89.3 deg | tt | `signoff sim ... stability --corner tt` | schematic |
-| settle (≤ 0.05 %, slow and cold) | 0.0001 %, window 254 ns | tt only so far | `signoff sim ... settle --corner tt` | schematic |
-| noise, stretch (≤ 30 uVrms) | 16.9 uVrms, an estimate from .noise | tt | `signoff sim ... noise --corner tt` | schematic |
-| int1_sign_d0 / _d1 (own, R3) | +0.480 / -0.320 V a clock (known answer +0.48 / -0.32) | tt | `signoff sim ... int1_sign --corner tt` | schematic |
-| int1_sign_dd / _nn (own, R4) | -0.76 / -0.76 mV: no reference switch closes while d = db | tt | `signoff sim ... int1_sign --corner tt` | schematic |
-| ota1_start_hi / _lo (own, R10) | -48.0 / -48.0 mV output CM error after reset from each rail | tt | `signoff sim ... ota1_start --corner tt` | schematic |
-| inl, logic, flow rows | not built yet | | | |
+| row (limit) | worst figure | where | source |
+|---|---|---|---|
+| conv_typ (3 mV), conv_all (4 mV), power (600 uW), agree (3 mV) | not measured: the whole-chip bench stops with 'timestep too small' | every corner | schematic |
+| offset, cancelled (\|mean\| + 3σ ≤ 100 uV) | 4.04 uV (16 mismatch samples a corner) | fast | schematic |
+| offset_stretch (≤ 50 uV) / offset_uncancelled (printed) | 4.04 uV / 5.2 mV, 3σ | fast / tt | schematic |
+| pm_ota1 / pm_ota2 (≥ 55 deg; worst of p1, p2, reset in p1 and in p2) | 86.8 / 76.6 deg | fast | schematic |
+| pm_cm1 / pm_cm2 (≥ 55 deg) | 93.3 / 88.4 deg | fast | schematic |
+| settle (≤ 0.05 %, slow and cold) | 0.00029 % at slow, window 255 ns; cold not measured in that run (see signoff/pending) | slow | schematic |
+| noise, stretch (≤ 30 uVrms, an estimate from .noise) | 18.1 uVrms | slow | schematic |
+| inl, logic_bench, logic_reset, flow rows | not built yet | | |
+| int1_sign_d0 / _d1 (own, R3; known answer +0.48 / -0.32 V) | +0.4794 / -0.3197 V | slow | schematic |
+| int1_sign_dd / _nn (own, R4; no reference switch while d = db) | -0.83 / -0.83 mV | fast | schematic |
+| ota1_start_hi / _lo (own, R10; output CM error after reset, ±100 mV) | -48.0 / -48.0 mV | tt | schematic |
+| ota2_start_hi / _lo (own, R10) | +19.2 / +19.2 mV | fast | schematic |
 
-Run times of the benches, measured on this machine (8 cores) one run at a time: stability 31 s, ota1_start 27 s,
-int1_sign about 20 s, noise 4 s, offset about 1 to 1.5 min a sample (16 samples ran in 3 minutes on 8 cores), settle
-under 7 minutes with a 0.2 ns step limit (now 2 ns, not timed again), conv not finished (see signoff/pending). The
-time of the whole `make check` is printed by the CI log.
+A run of the offset deck with +100 uV planted (`signoff sim signoff/tempbridge.toml offset --corner tt --at
+vdiff=1e-4`, 16 mismatch samples) read 99.05 to 100.18 uV cancelled: the known answer of review R8 on the circuit.
+
+Run times, from the run folders of that whole run (8 cores, runs in parallel): conv stops within 1 to 2 minutes a
+point; offset about 1 to 1.5 minutes a sample (64 samples); stability about 30 s a corner; ota1_start and
+ota2_start about 30 s; int1_sign about 20 s; noise about 5 s; settle 2.7 minutes at slow. The whole
+`make check` took 19 minutes.
 
 ## Set-up and use
 
 Two commands do all set-up on a fresh machine (Debian packages, a Python environment in build/venv, the sequencer
 compiled for d_cosim):
 
-    make conv          # one two-half 128-clock transistor conversion at typical, vin = 0.32 V (VIN=... to change)
+    make conv          # one two-half 128-clock transistor conversion at typical, vin = 0.32 V (VIN=... to change);
+                       # for now it stops early with the simulator error on signoff/pending
     make check         # the tests: pytest, then signoff run on each configuration in signoff/, then signoff/pending
 
 `make help` lists the design targets (`gmid`, `scaling`, `rtl`, `test`).

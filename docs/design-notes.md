@@ -87,3 +87,10 @@ Each design failure met while building tempbridge: what failed, its cause, its f
   the supplies and sources from 0, as the chip starts, made the initial point the trivial one. Its `.tran` with a
   0.2 ns step also limited the step to 0.2 ns (ngspice's default tmax is the print step): a 3.6 us run took 6.7
   minutes; a 2 ns limit is now given explicitly.
+
+## Settle bench (benches/settle.sp)
+
+- Failed: at cold (ss, 3.0 V, -40 C) the deck stopped with 'timestep too small' at node clkb (the kit buffer that
+  drives copy B's clock) 1.76 us in, during the reset clocks; slow ran (0.00029 %, window 255 ns). Cause: not
+  found. Tried: the clocks from 50 Ohm straight into clkgen, without the kit buffers; that run had not finished
+  after five minutes when this was written, so it is not a fix yet. Fix: open (signoff/pending).
