@@ -22,7 +22,7 @@ Coefficients c1 = 0.4, c2 = 0.625, a1 = 5, a2 = 4 come from the coefficient scal
 
 ## Results
 
-Figures of the last whole sign-off run (`make check` by .ci/run on a clean clone, 19 minutes on 8 cores), on the
+Figures of the last whole sign-off run (`make check` by .ci/run on a clean clone, 16 to 19 minutes on 8 cores; the last run ended SIGNOFF OPEN), on the
 schematic: every block as transistors, kit devices, estimated wire loads; no layout is drawn yet. Worst over the
 corners tt, slow (ss, 3.0 V, 125 C), cold (ss, 3.0 V, -40 C) and fast (ff, 3.6 V, -40 C), as signoff's table gives
 it. Everything not met is on signoff/pending; only SIGNOFF PASS is signed off.
