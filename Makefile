@@ -7,6 +7,10 @@ PYPATH  := PYTHONPATH=$(CURDIR)/python
 export PATH := $(VENV)/bin:$(PATH)
 export TMPDIR ?= /tmp
 export PDK_ROOT ?= /opt/pdk
+# Runs side by side in `make check`. The twelve conversion points (about 45 minutes each on one core) are the
+# longest runs: with 12 slots on 8 cores they all start at once and end after about 1.5 points' time, where 8
+# slots would run them in two waves (2 points' time). Every ngspice run stays on one thread.
+SIGNOFF_JOBS ?= 12
 
 .PHONY: help setup gmid scaling rtl test check conv clean
 
@@ -44,7 +48,7 @@ test: setup
 check: test rtl
 	@status=0; for cfg in signoff/*.toml; do \
 	  case $$cfg in *.limits.toml) continue;; esac; \
-	  echo "== signoff run $$cfg"; signoff run $$cfg || status=1; done; \
+	  echo "== signoff run $$cfg"; signoff run -j $(SIGNOFF_JOBS) $$cfg || status=1; done; \
 	echo "== signoff/pending (what is not met or not built yet)"; cat signoff/pending; exit $$status
 
 VIN ?= 0.32

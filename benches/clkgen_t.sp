@@ -1,7 +1,8 @@
 clkgen_t: non-overlapping clock generator, phase timing and supply current at 2 MHz
 * clk, pol and rst come from PULSE sources with 1 ns edges through kit buffers on vddd (as the
-* sequencer drives them). Every phase line carries 0.5 pF (about 40 transmission gates); pc/pcb
-* drive a comparator (the chip's load); polh/polbh and rsth/rstbh carry 0.2 pF each.
+* sequencer drives them). Each phase line carries its load in the chip, from the gate area of the switches it
+* drives plus ~20 fF of wire: p1/p2 80 fF, p1b/p2b (the PMOS, twice as wide) 150 fF, the early lines 40 fF;
+* pc/pcb drive a comparator (the chip's load); polh/polbh and rsth/rstbh carry 0.2 pF each.
 * Times are read in the fourth clock period (clk rising at 1520 ns): each edge is the first one
 * after 1510 ns (2010 ns for the fifth period's, 1000 ns for pol and rst).
 * supplies ramp up from 0 in 10 ns (a defined power-up: the operating point is taken with
@@ -17,14 +18,14 @@ xbc clk clks vddd 0 sg13g2_buf_2
 xbp pol pols vddd 0 sg13g2_buf_2
 xbr rst rsts vddd 0 sg13g2_buf_2
 xdut clk pol rst p1 p1b p1e p1eb pc pcb p2 p2b p2e p2eb polh polbh rsth rstbh vddd vdda 0 clkgen
-cl1 p1 0 0.5p
-cl1b p1b 0 0.5p
-cl1e p1e 0 0.5p
-cl1eb p1eb 0 0.5p
-cl2 p2 0 0.5p
-cl2b p2b 0 0.5p
-cl2e p2e 0 0.5p
-cl2eb p2eb 0 0.5p
+cl1 p1 0 80f
+cl1b p1b 0 150f
+cl1e p1e 0 40f
+cl1eb p1eb 0 40f
+cl2 p2 0 80f
+cl2b p2b 0 150f
+cl2e p2e 0 40f
+cl2eb p2eb 0 40f
 clp polh 0 0.2p
 clpb polbh 0 0.2p
 clr rsth 0 0.2p
@@ -41,7 +42,10 @@ xcmp sp sn pc pcb d db dl vddac vddd 0 comparator
 cd d 0 20f
 cdb db 0 20f
 cdl dl 0 10f
-.tran 0.05n 2.1u
+* PSP (OSDI) has no voltage limiting: chgtol 1e-17 makes the step control resolve the onset of every small
+* node's edge, without which a Newton iterate can run away to NaN (docs/design-notes.md, section Whole chip)
+.options reltol=1e-3 chgtol=1e-17
+.tran 0.1n 2.1u 0 1n
 .control
 set num_threads=1
 run

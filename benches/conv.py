@@ -3,13 +3,14 @@
 The deck it writes holds the top (cells/tempbridge.spice with every analog block as transistors) and the sequencer
 (rtl/sequencer.sv, compiled here and run inside ngspice through d_cosim with Icarus), driving clkgen's pol and rst
 through kit buffers. Everything starts from a supply ramp: vdda, vddd, the bias current, the bridge (on vdda) and
-the reference (about vdda/2) rise together, rst_n of the sequencer rises after them, the sequencer spends its 32 wake
-clocks, then one start gives reset A, half A (64 clocks), reset B, half B (64 clocks).
+the reference (about vdda/2) rise together over 1 us; the clock starts at 1.5 us, rst_n of the sequencer rises
+after it, the sequencer spends its 4 wake clocks, then one start gives reset A, half A (64 clocks), reset B,
+half B (64 clocks).
 The bridge has 2.5 kOhm a leg; the reference comes through 100 Ohm with 20 pF at the pins; the clock is a 1 ns edge
 source through a kit buffer.
 
-The decision of clock k is d, read 120 ns after the k-th pc strobe after rsth falls (clock 0 is the first p1 after
-rsth falls); pol is read from polh. The record goes to decisions.txt (python/tempbridge/records.py) and is read
+The decision of clock k is dl (the 1.2 V copy the sequencer gets), read 120 ns after the k-th pc strobe after
+rsth falls (clock 0 is the first p1 after rsth falls); pol is read from polh. The record goes to decisions.txt (python/tempbridge/records.py) and is read
 back; the code is the reference filter's (python/tempbridge/refloop.py). Prints, schematic unless cells are
 extracted:
   err_mv          |Vref*code/(M(M-1)) - vin| in mV
@@ -18,7 +19,7 @@ extracted:
   first10_equal   how many of half A's first ten decisions equal the ideal reference loop's at the same vin (R2)
   irefp_peak_ua   peak current out of the refp source, and qrefp_max_pc, the largest charge it gives in one clock
                   (R4: both reference switches closed would draw about 0.4 mA through a whole p2)
-  dl_mismatch     decisions where the 1.2 V copy dl differs from d
+  dl_mismatch     decisions where the 3.3 V d (reference switches) differs from dl (the code's bits)
 """
 
 import os
@@ -35,10 +36,11 @@ STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/s
 M = 64
 T = 500e-9
 VREF = 1.0
-RAMP = 2e-6          # supply ramp
-RST_N = 3.1e-6       # sequencer reset released (mid-low of the clock)
-START = 20.1e-6      # start pulse (wake ends 32 clocks after rst_n)
-STOP = 88e-6         # 132 conversion clocks after the start, and a little more
+RAMP = 1e-6          # supply ramp
+CLK0 = 1.5e-6        # first clock edge: the clock starts once the supplies are up
+RST_N = 1.6e-6       # sequencer reset released 100 ns after a rising clock edge
+START = 4.1e-6       # start pulse, after the wake (4 clocks after rst_n; busy falls at 3.5 us)
+STOP = START + 133 * 500e-9 + 0.2e-6   # 2 + 64 + 2 + 64 conversion clocks after the start, and a little more
 SAMPLE_AFTER_PC = 120e-9
 
 WAVES = ["pc", "d", "dl", "rsth", "polh", "ivdda", "ivddd", "irefp", "x1", "x2"]
@@ -56,14 +58,18 @@ def deck(env, vin, folder):
 * the kit's 1.2 V standard cells (buffers between the sequencer and the chip, and on the clock)
 .include "{STDCELLS}"
 .param vin={vin}
-* A whole conversion is about 180 clocks of some 200 transistors. With XSPICE devices in the deck ngspice forces
-* trtol = 1; at the project's reltol = 1e-4 the first 10 us took 8 minutes (a conversion would take over an hour).
-* reltol = 3e-3 would take minutes, but at it (and at 1e-3, and with trtol raised) the run stops with 'timestep too
-* small' at the bias input ib within the first microseconds: this bench does not finish yet (docs/design-notes.md,
-* section Whole chip).
-.options reltol=3e-3
+* The kit's PSP MOS (OSDI) has no voltage limiting: a Newton iterate that runs away after a large step over
+* the onset of a fast edge reaches NaN, and every retry then starts from it ('timestep too small' at whatever
+* node comes first). chgtol 1e-17 makes the step control resolve the onset of every small node's edge; with it
+* the whole chip runs at reltol 1e-3 (docs/design-notes.md, section Whole chip). The sequencer's XSPICE
+* devices would force trtol = 1; xtrtol restores the default 7 (set in the control block). The step is also
+* held to 1 ns (.tran): after some 100 ns without an edge the step grows to several ns, and at fast (ff, 3.6 V,
+* -40 C) the comparator's strobe, or at cold the non-overlap delay's trip, then began inside one step and
+* stopped the run; at 1 ns neither does, for about 14 % more Newton iterations. reltol 2e-3, or chgtol 1e-16,
+* with the 1 ns limit still stopped at cold. KLU factors the matrix about 5 % faster than ngspice's default.
+.options reltol=1e-3 chgtol=1e-17 klu
 
-* supplies and bias current, ramped together from 0
+* supplies and bias current, ramped together from 0; the clock starts once they are up
 vdda vdda 0 pwl(0 0 {RAMP} {vdd})
 vddd vddd 0 pwl(0 0 {RAMP} {vddd})
 iib vdda ib pwl(0 0 {RAMP} 10u)
@@ -82,7 +88,7 @@ rrn rn refn 100
 crp refp 0 20p
 crn refn 0 20p
 * clock 2 MHz, 1.2 V, 1 ns edges from 50 Ohm, through a kit buffer
-vclk cks 0 pulse(0 {vddd} 0 1n 1n 249n 500n)
+vclk cks 0 pulse(0 {vddd} {CLK0} 1n 1n 249n 500n)
 rclk cks ck 50
 xbclk clk ck vddd 0 sg13g2_buf_2
 
@@ -97,10 +103,11 @@ xbpol pol pol_s vddd 0 sg13g2_buf_2
 
 xdut inp inn refp refn ib clk pol rst dl vdda vddd 0 tempbridge
 
-.tran 1n {STOP} 0 5n
+.tran 1n {STOP} 0 1n
 .save v(xdut.pc) v(xdut.d) v(dl) v(xdut.rsth) v(xdut.polh) i(vdda) i(vddd) i(vrefp) v(xdut.x1p) v(xdut.x1n)
 + v(xdut.x2p) v(xdut.x2n)
 .control
+set xtrtol=7
 run
 let x1 = v(xdut.x1p) - v(xdut.x1n)
 let x2 = v(xdut.x2p) - v(xdut.x2n)
@@ -127,9 +134,11 @@ def decisions(w, vdd, vddd):
         d = np.interp(at, t, w["d"])
         dl = np.interp(at, t, w["dl"])
         pol = np.interp(at, t, w["polh"])
-        if np.any(np.abs(d - vdd / 2) < 0.3 * vdd):
-            raise SystemExit(f"conv: d is not at a logic level at some strobe after {fall:.4g} s")
-        halves.append({"bits": [int(x > vdd / 2) for x in d], "dl": [int(x > vddd / 2) for x in dl],
+        if np.any(np.abs(dl - vddd / 2) < 0.3 * vddd):
+            raise SystemExit(f"conv: dl is not at a logic level at some strobe after {fall:.4g} s")
+        # the code is decoded from dl, the 1.2 V copy the sequencer and filter get (review R18); d, the
+        # 3.3 V decision that drives the reference switches, is the check (dl_mismatch)
+        halves.append({"bits": [int(x > vddd / 2) for x in dl], "d": [int(x > vdd / 2) for x in d],
                        "pol": [int(x > vdd / 2) for x in pol], "times": strobes, "start": fall})
     return halves
 
@@ -140,7 +149,7 @@ def main():
     folder = env["dir"]
     path = folder / "conv.sp"
     path.write_text(deck(env, vin, folder))
-    spicerun.run(path, minutes=40)
+    spicerun.run(path)
     w = spicerun.read_wrdata(folder / "waves.txt", WAVES)
     half_a, half_b = decisions(w, env["vdd"], env["vddd"])
     if set(half_a["pol"]) != {0} or set(half_b["pol"]) != {1}:
@@ -162,7 +171,7 @@ def main():
     peak = float(np.max(irefp[window]))
     clocks = np.arange(begin, end, T)
     charge = [abs(np.trapezoid(irefp[(t >= a) & (t < a + T)], t[(t >= a) & (t < a + T)])) for a in clocks]
-    dl_bad = sum(int(a != b) for h in (half_a, half_b) for a, b in zip(h["bits"], h["dl"]))
+    dl_bad = sum(int(a != b) for h in (half_a, half_b) for a, b in zip(h["bits"], h["d"]))
     x1max = float(np.max(np.abs(w["x1"][window])))
     x2max = float(np.max(np.abs(w["x2"][window])))
     print(f"code = {code}")

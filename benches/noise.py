@@ -107,7 +107,7 @@ def main():
     for phase in ("p1", "p2"):
         path = env["dir"] / f"noise_{phase}.sp"
         path.write_text(deck(env, phase))
-        found[phase] = integrated(spicerun.run(path, minutes=10), phase)
+        found[phase] = integrated(spicerun.run(path), phase)
     v1, v2 = found["p1"], found["p2"] / C1
     per_clock = v1 ** 2 + v2 ** 2
     vn = (per_clock * 4 / (3 * M) / 2) ** 0.5

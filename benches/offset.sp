@@ -10,8 +10,9 @@ offset: input offset of the front end (bias, ota, int1_sc), input shorted, both 
 * kit MIM a side.
 .include $ROOT/cells/int1.spice
 .param vdiff=0
-* the simulator's tolerances are tightened: x1 drifts by c1*vos, about 50 uV a clock for 100 uV
-.options reltol=1e-5 vntol=1e-8
+* the simulator's tolerances are tightened: x1 drifts by c1*vos, about 50 uV a clock for 100 uV (KLU: the
+* same solution, factored some 7 % faster than by ngspice's default solver)
+.options reltol=1e-5 vntol=1e-8 klu
 
 vdda vdda 0 {vdd}
 ibias vdda ib 10u

@@ -3,8 +3,8 @@ seq_cosim: the sequencer (rtl/sequencer.sv, Icarus in d_cosim) on the 2 MHz cloc
 * the kit's standard cells; this deck loads none of them.
 *
 * Timeline (clk rises at 0.5 us + k*0.5 us, high for the first half of each period):
-*   rst_n low until 2.3 us -> wake ends on the 32nd edge after it, 18.0 us (busy falls)
-*   start at 5.5 us (during wake: ignored), at 20.5 us (accepted, long = 0: M = 64), at 30.5 us
+*   rst_n low until 2.3 us -> wake ends on the 4th edge after it, 4.0 us (busy falls)
+*   start at 3.5 us (during wake: ignored), at 20.5 us (accepted, long = 0: M = 64), at 30.5 us
 *   (during half A: ignored). Expected: rst falls 21.5 us, pol rises 54.0 us (middle of reset B),
 *   done 86.5 us, pol falls 87.0 us (end of done, rst still high).
 
@@ -21,7 +21,7 @@ cwclk clk 0 10f
 vrstn rstns 0 PWL(0 0 2.3u 0 2.302u {vddd})
 rrstn rstns rstna 1k
 xbrstn rstn rstna vddd 0 sg13g2_buf_2
-vstart starts 0 PWL(0 0 5.25u 0 5.252u {vddd} 5.75u {vddd} 5.752u 0
+vstart starts 0 PWL(0 0 3.25u 0 3.252u {vddd} 3.75u {vddd} 3.752u 0
 +                   20.25u 0 20.252u {vddd} 20.75u {vddd} 20.752u 0
 +                   30.25u 0 30.252u {vddd} 30.75u {vddd} 30.752u 0)
 rstart starts starta 1k

@@ -6,8 +6,8 @@
 *   vbcn = VGS(NMOS cascode) + 0.35 V, vbcp = vdda - (|VGS|(PMOS cascode) + 0.35 V): wide-swing,
 *   0.35 V across each current source at OTA1's current (more at OTA2's).
 * Branches of 2 uA: 10 uA in + 5 x 2 uA + 2 uA divider = 22 uA from vdda (budget 25 uA).
-* CM levels (fractions of vdda from one string of equal rppd units; bias_op at tt reads 0.486,
-* 0.410 and 0.386 vdda: the rppd's voltage coefficient against its grounded body):
+* CM levels (fractions of vdda from one string of equal rppd units; the cell alone, 20 us after a 1 us
+* power-up at tt, reads 0.4997, 0.4248 and 0.3999 vdda):
 *   vcmc = 0.500 vdda: summer/comparator CM, the middle of both supplies' swing;
 *   vcmo = 0.425 vdda (1.28 V at 3.0 V): OTA output CM; +-0.5 V a side stays 0.35 V clear of the
 *          sink cascode (~0.6 V) and far from the PMOS loads, and as the reset level of the
@@ -45,11 +45,21 @@ xrtop vdda vcmc vss rppd w=0.5u l=79u b=19
 xra vcmc vcmo vss rppd w=0.5u l=79u b=2
 xrb vcmo vcmi vss rppd w=0.5u l=79u b=0
 xrbot vcmi vss vss rppd w=0.5u l=79u b=15
-* decoupling: 4 pF each (51.6 x 51.6 um cap_cmim): the switched-capacitor charge of a clock moves
-* a level by less than 0.1 mV CM, and the tap's RC (~1.6 us) filters clock feedthrough
-xcdc vcmc vss cap_cmim w=51.6u l=51.6u
-xcdo vcmo vss cap_cmim w=51.6u l=51.6u
-xcdi vcmi vss cap_cmim w=51.6u l=51.6u
+* decoupling: 4 pF a level, split between vdda and vss in the ratio the divider gives that level
+* (0.500, 0.425, 0.400 vdda, read at the end of a 20 us power-up of this cell at tt), so that the
+* capacitors alone already divide a supply ramp as the resistors do: the levels follow the power-up
+* within a few mV instead of settling with the string's ~6 us time constant (review R17: a wake of a
+* few clocks). The switched-capacitor charge of a clock still moves a level by less than 0.1 mV, and
+* the tap's RC filters clock feedthrough.
+* vcmc: 2.00 pF to vdda, 2.00 pF to vss (cap_cmim at 1.5 fF/um2)
+xcumc vcmc vdda cap_cmim w=36.5u l=36.5u
+xcdmc vcmc vss cap_cmim w=36.5u l=36.5u
+* vcmo: 1.70 pF to vdda, 2.30 pF to vss (cap_cmim at 1.5 fF/um2)
+xcumo vcmo vdda cap_cmim w=33.7u l=33.7u
+xcdmo vcmo vss cap_cmim w=39.2u l=39.2u
+* vcmi: 1.60 pF to vdda, 2.40 pF to vss (cap_cmim at 1.5 fF/um2)
+xcumi vcmi vdda cap_cmim w=32.7u l=32.7u
+xcdmi vcmi vss cap_cmim w=40.0u l=40.0u
 * decoupling of the bias lines against switch kickback in the OTAs: 1 pF each (25.8 um square)
 xcdn1 vbn1 vss cap_cmim w=25.8u l=25.8u
 xcdn2 vbn2 vss cap_cmim w=25.8u l=25.8u

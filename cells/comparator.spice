@@ -17,19 +17,21 @@
 * ~3 mV rms after the pair's gain)
 xm1 x1 sp t vss sg13_hv_nmos w=8u l=1u ng=2
 xm2 x2 sn t vss sg13_hv_nmos w=8u l=1u ng=2
-* tail: W 2u L 0.45u, ~0.4 mA peak at slow: integration ~2 ns, little kickback
-xmt t pc vss vss sg13_hv_nmos w=2u l=0.45u
+* tail: W 1u L 1u, ~0.1 mA peak: a gentle integration phase of a few ns (more gain before the latch
+* regenerates, less kickback); the decision still resolves in a few ns against the 20 ns budget at slow
+xmt t pc vss vss sg13_hv_nmos w=1u l=1u
 * regenerative pair: NMOS W 2u L 1u (L for matching: 5 mV a device before the pair's gain),
 * PMOS W 2u L 0.8u (4.5 mV.um, weighs least: it conducts last)
 xm3 o1 o2 x1 vss sg13_hv_nmos w=2u l=1u
 xm4 o2 o1 x2 vss sg13_hv_nmos w=2u l=1u
 xm5 o1 o2 vdda vdda sg13_hv_pmos w=2u l=0.8u
 xm6 o2 o1 vdda vdda sg13_hv_pmos w=2u l=0.8u
-* precharge: W 1u at minimum L, restores o and x nodes to vdda in ~1 ns of pc low
-xp1 o1 pc vdda vdda sg13_hv_pmos w=1u l=0.4u
-xp2 o2 pc vdda vdda sg13_hv_pmos w=1u l=0.4u
-xp3 x1 pc vdda vdda sg13_hv_pmos w=1u l=0.4u
-xp4 x2 pc vdda vdda sg13_hv_pmos w=1u l=0.4u
+* precharge: W 0.5u L 1u restores o and x nodes to vdda in a few ns of pc low (the whole of p2 is
+* available); edges no faster than needed
+xp1 o1 pc vdda vdda sg13_hv_pmos w=0.5u l=1u
+xp2 o2 pc vdda vdda sg13_hv_pmos w=0.5u l=1u
+xp3 x1 pc vdda vdda sg13_hv_pmos w=0.5u l=1u
+xp4 x2 pc vdda vdda sg13_hv_pmos w=0.5u l=1u
 * isolation inverters: o1/o2 see the same load whatever the latch holds. (Driving the NAND latch
 * straight from o1/o2 loaded the side whose NAND output would move with its Miller capacitance
 * and gave ~20 mV of hysteresis toward the previous decision.) Minimum hv devices.
@@ -52,15 +54,15 @@ xlb2 dbn dn vdda vdda sg13_hv_pmos w=1u l=0.4u
 xlb3 dbn s2b lb vss sg13_hv_nmos w=1u l=0.45u
 xlb4 lb dn vss vss sg13_hv_nmos w=1u l=0.45u
 * output buffers (two inverters each, so d keeps the latch's polarity): the second stage
-* drives the reference decode and the down-shifter (~30 fF)
+* drives the reference decode and the down-shifter (~30 fF with wire): N 0.5u / P 1u, ~1 ns edges
 xbd1 dm dn vdda vdda sg13_hv_pmos w=1u l=0.4u
 xbd2 dm dn vss vss sg13_hv_nmos w=0.5u l=0.45u
-xbd3 d dm vdda vdda sg13_hv_pmos w=2u l=0.4u
-xbd4 d dm vss vss sg13_hv_nmos w=1u l=0.45u
+xbd3 d dm vdda vdda sg13_hv_pmos w=1u l=0.4u
+xbd4 d dm vss vss sg13_hv_nmos w=0.5u l=0.45u
 xbb1 dbm dbn vdda vdda sg13_hv_pmos w=1u l=0.4u
 xbb2 dbm dbn vss vss sg13_hv_nmos w=0.5u l=0.45u
-xbb3 db dbm vdda vdda sg13_hv_pmos w=2u l=0.4u
-xbb4 db dbm vss vss sg13_hv_nmos w=1u l=0.45u
+xbb3 db dbm vdda vdda sg13_hv_pmos w=1u l=0.4u
+xbb4 db dbm vss vss sg13_hv_nmos w=0.5u l=0.45u
 * down-shifter: hv inverter on vddd from the latch output dn (= d) gives dlb = !d on vddd; a kit
 * inverter restores dl = d.
 * PMOS W 2u: only 1.08 V of gate drive at slow; its gate sees up to vdda (off at +2.5 V).
@@ -72,4 +74,11 @@ cwo1 o1 vss 2f
 cwo2 o2 vss 2f
 cwdn dn vss 2f
 cwdbn dbn vss 2f
+cwx1 x1 vss 2f
+cwx2 x2 vss 2f
+cwt t vss 2f
+cws1 s1 vss 2f
+cws2 s2 vss 2f
+cwd d vss 5f
+cwdb db vss 5f
 .ends comparator

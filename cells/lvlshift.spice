@@ -18,4 +18,7 @@ xnob outb nb vss vss sg13_hv_nmos w=1u l=0.45u
 * wire loads (estimate: ~10 um of M1/M2 each)
 cwna na vss 2f
 cwnb nb vss 2f
+* outputs run to the next gate (~20 um); one of clkgen's clock shifters leaves outb to its wire alone
+cwo out vss 3f
+cwob outb vss 3f
 .ends lvlshift

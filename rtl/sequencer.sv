@@ -4,7 +4,7 @@
 // 1.2 V logic on the 2 MHz converter clock. Every output is a flip-flop, so rst and pol reach the
 // level shifters glitch-free, one clock-to-q after a rising clk edge (the start of p1).
 //
-//   WAKE     32 clocks after rst_n rises          rst = 1, busy = 1   (recharges the CMFB, R10)
+//   WAKE     4 clocks after rst_n rises           rst = 1, busy = 1   (recharges the CMFB, R10)
 //   IDLE     until a start is sampled             rst = 1, busy = 0
 //   RESET_A  2 clocks                             rst = 1, busy = 1
 //   HALF_A   M clocks                             rst = 0, pol = 0
@@ -15,7 +15,7 @@
 // M = 64 when long = 0, 512 when long = 1; long is latched on the edge that accepts a start (IDLE to
 // RESET_A: rst high before it and for two clocks after it). busy is 1 in every state but IDLE, from
 // rst_n through the whole wake: a start sampled while busy = 1 is ignored, a start sampled with
-// busy = 0 is accepted; so after rst_n the user waits for busy = 0 (33 clock edges) before a start.
+// busy = 0 is accepted; so after rst_n the user waits for busy = 0 (5 clock edges) before a start.
 // pol changes only on an edge where rst has been 1 for a whole clock and stays 1 for at least the next
 // one: in the middle of RESET_B, and at the end of DONE into IDLE. Clock 0 of a half is the clock
 // that begins at the edge where rst falls; the analog side takes decision k at that clock's strobe.
@@ -35,7 +35,8 @@ module sequencer (
     output reg  busy,
     output reg  done
 );
-    localparam int WAKE_CLOCKS  = 32;
+    localparam int WAKE_CLOCKS  = 4;   // the CM levels track the supply (bias: split decoupling), so
+                                       // the wake only recharges the CMFB capacitors (R10, R17)
     localparam int RESET_CLOCKS = 2;
     localparam int M_SHORT      = 64;
     localparam int M_LONG       = 512;

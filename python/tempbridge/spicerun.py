@@ -40,17 +40,16 @@ def environment() -> dict:
     }
 
 
-def run(deck: Path, minutes: float = 30) -> str:
-    """Run ngspice in batch mode in the deck's folder; return its log, or raise SpiceError."""
+def run(deck: Path) -> str:
+    """Run ngspice in batch mode in the deck's folder; return its log, or raise SpiceError.
+
+    No time-out here: signoff bounds each run of a bench (its `minutes`)."""
     deck = Path(deck)
     log = deck.with_suffix(".log")
     try:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, capture_output=True, text=True,
-                              timeout=minutes * 60)
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, capture_output=True, text=True)
     except FileNotFoundError:
         raise SpiceError("ngspice is not installed") from None
-    except subprocess.TimeoutExpired:
-        raise SpiceError(f"ngspice ran past {minutes} minutes on {deck}") from None
     text = done.stdout + done.stderr
     log.write_text(text)
     bad = [line.strip() for line in text.splitlines() if _FATAL.search(line)]

@@ -70,17 +70,52 @@ Each design failure met while building tempbridge: what failed, its cause, its f
 
 ## Whole chip (cells/tempbridge.spice, benches/conv.py)
 
-- Failed: the conv bench (whole chip from a supply ramp, sequencer in d_cosim) does not finish. At reltol 1e-4
-  (the project's [spice] option) the first 10 us took 8 minutes, about 2,000 time points a clock, so a conversion
-  (88 us) would take over an hour at each of the 12 points of the conv rows; signoff stopped the run at 30 minutes.
-  Cause of the step count: with any XSPICE device in a deck ngspice forces trtol = 1 ("Reducing trtol to 1 for
-  xspice 'A' devices"); `set xtrtol=7` restores 7 and cut the time points 28-fold in a 5 us test. But with xtrtol = 7, or with reltol
-  1e-3 or 3e-3, or with method = trap, every run stopped with 'timestep too small' (6.25e-21 s) at the bias input
-  node ib, within 1.1 to 4.5 us: during the ramp, or at the clock edge after the sequencer's first edges. It also
-  stops without the d_cosim sequencer (pwl sources in its place), with a 2 pF capacitor or a 1.1 MOhm source
-  resistance on ib, and with the bias cell's rppd between ib and vbn1 replaced by a short, so the cause is not
-  found yet: neither XSPICE nor that resistor. Fix: open; the next step is to find which device's model leaves the
-  Newton iteration at ib (OTA1's CMFB switches put cmsense onto vbn1 = ib through 20 kOhm in every reset).
+- Failed: the conv bench stopped with 'timestep too small' within the first microseconds at every tolerance that
+  fits CI (reltol 3e-3 and 1e-3, trap, xtrtol 7), at a node that changed with the netlist's order (ib, inp,
+  xbclk.net1). Cause, found this time: the kit's PSP MOS model is an OSDI device with no voltage limiting. When
+  a time step spans the onset of a fast edge, a Newton iterate runs away (tens to hundreds of volts on a small
+  node; once 1.8e7 V on a level shifter's output); PSP returns NaN there, and ngspice starts every retry of the
+  step from the last iterate, so all retries fail down to the minimum step and the first node in order is named.
+  How it was found: the PSP model's `eval` was wrapped, for diagnosis only and outside the project, by a
+  preloaded library that reported every call with a terminal above 30 V or a non-finite residual, with the
+  instance's name; runs of the whole chip and of clkgen alone with that report, 12 us each, at the settings below.
+  Fix (simulation): `.options reltol=1e-3 chgtol=1e-17` with gear. chgtol 1e-17 makes the truncation-error control
+  resolve the onset of every small node's edge, so no step spans one; in 12 us of the whole chip no iterate went
+  above 7 V (it was thousands of times above 30 V before). Tried and not enough: cshunt 1 to 5 fF, gmin 1e-9 (PSP
+  ignores it), rshunt, an explicit wire load on every net of clkgen, the comparator and the decode, breakpoints
+  every 1 ns after each clock edge, tmax 1 ns (tmax 0.3 ns works but costs as much), reltol 3e-4 with trtol 1
+  (works, slower), chgtol 3e-17 to 1e-16 (fewer steps, but iterates again went past 100 V), trap.
+- Failed: at those settings the first cut took 106 minutes for one conversion at tt (88 us simulated, 1500 time
+  points a clock, 24 ms a point). Cause: the number of time points is set by the clock generator's chain of
+  transitions (about 13 points a transition, whatever the edge rate: clkgen alone with its loads takes the same
+  1350 points a clock as the whole chip), and every point evaluates all ~350 PSP devices about 4.5 times.
+  Fixes, each also a product change: (1) clkgen's strobe no longer runs through two RC stages on vddd, a level
+  shifter and two drivers: pc is p1e delayed by one RC stage on vdda that is reset while phase 1 is off (23
+  fewer MOS, one transition chain less at each strobe edge); (2) single-stage line drivers sized to the
+  lines (40 to 150 fF in the chip) in place of 4u/8u two-stage drivers sized for 0.5 pF (review R18; 16 fewer
+  MOS);
+  (3) the comparator's tail, precharge devices and output buffers are weaker (decision 2.4 ns at tt, 3.9 ns at
+  slow against 20 ns), which also removed the last runaway iterates at its decision; (4) the CM levels' decoupling
+  is split between vdda and vss in the divider's ratio, so they follow the power-up (15 mV off after 0.5 us
+  instead of settling with a 6 us time constant) and the wake shrinks from 32 clocks to 4 (review R17); (5) the
+  bench starts the clock after a 1 us supply ramp. Together: 26 % fewer Newton iterations a clock, 71 us simulated.
+- Failed: at those settings conv stopped at fast (ff, 3.6 V, -40 C) at all three inputs (2.6, 3.1 and 6.1 us,
+  each about 99 ns after a rising clock edge, where the comparator is strobed) and at cold at -0.32 and +0.32 V
+  (9.0 and 9.3 us, 12 ns after a clock edge, where the non-overlap delay trips); tt and slow ran on. Cause: the
+  same runaway. Between edges the step grows to its 5 ns limit, and at fast the strobe's onset, at cold the
+  delay's trip, then fell inside one step. Fix (simulation): the step is held to 1 ns. Short runs of the whole
+  chip from each failing point's netlist ran past the stop with no iterate above 6 V (fast to 3.2, 3.6 and
+  6.6 us; cold to 9.5 and 9.8 us); at tt it costs 14 % more Newton iterations (12 us of the whole chip). A 2 ns
+  limit still stopped at fast (2.1 us, at the strobe); chgtol 3e-18 stopped during the supply ramp.
+- Still over budget: one conversion is far above the 15 minutes a point of review R17 (README, run times).
+  Profile of the whole chip at tt (perf, 3.5 us): the PSP model's evaluation takes 51 % of the time and the
+  matrix factorisation 12 %; 360 MOS are evaluated 4.5 times a time point, and the clock generator with the
+  comparator sets the time points (clkgen and the comparator alone take as many points a clock as the whole
+  chip). Tried and not kept: chgtol 1e-16 and 1e-15 with 2 fF on the inner nodes of clkgen's NAND and NOR
+  stacks and the comparator's latch (the whole chip stopped at 8.6 and 2.8 us); abstol 1e-9 (no fewer
+  iterations, runaway iterates); RC delays reset at once on their idle edge (clkgen alone took 1510 points a
+  clock against 1536: the idle edges only moved inside the burst that caused them). Kept: the pol and rst
+  lines driven by one inverter from each shifter output (8 fewer MOS).
 - Found on the way: the kit's 1.2 V standard cells are not in $SIGNOFF_NETLIST for a command bench; conv.py
   includes the kit's sg13g2_stdcell.spice itself.
 - The settle deck's operating point failed with DC supplies ("timestep too small" at the initial point); ramping
@@ -92,5 +127,11 @@ Each design failure met while building tempbridge: what failed, its cause, its f
 
 - Failed: at cold (ss, 3.0 V, -40 C) the deck stopped with 'timestep too small' at node clkb (the kit buffer that
   drives copy B's clock) 1.76 us in, during the reset clocks; slow ran (0.00029 %, window 255 ns). Cause: not
-  found. Tried: the clocks from 50 Ohm straight into clkgen, without the kit buffers; that run had not finished
-  after five minutes when this was written, so it is not a fix yet. Fix: open (signoff/pending).
+  found then. Cause, found with the whole chip (section Whole chip): the PSP runaway over a large step. Fix: the
+  deck runs at `reltol=1e-3 chgtol=1e-17` with a 2 ns step limit, as conv does; cold then read 0.00023 % with a
+  237 ns window (`signoff sim ... settle --corner cold`, this cut's cells).
+- Failed (review R13): the window was read where the edges cross 0 V (the threshold was taken from vdda at
+  t = 0, during the ramp), so it printed 255 ns, longer than a half clock less the non-overlap can be; and d was
+  a fixed source. Fix: thresholds at {vdd}/2; both copies now carry the summer and the comparator, whose own
+  decision (strobed by pc) closes the reference switch; the largest step (u = +400 mV, d = 0 in the second
+  clock, +0.56 V) is checked, and a window outside 150 to 245 ns fails the run. slow: 235 ns, cold: 237 ns.

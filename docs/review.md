@@ -14,10 +14,10 @@ signoff/tempbridge.toml or of the locked limits; "test" a pytest test under test
 | R4 both reference switches closed | rows int1_sign_dd and int1_sign_nn (a clock with d = db = 1 and one with d = db = 0 leave x1 still); the conv bench prints `irefp_peak_ua` and `qrefp_max_pc` (largest charge from refp in one clock) at every vin, including 0 |
 | R5 settling budget | row settle (bench settle: integrator 1 on clkgen's own phases, largest step, settled value from a copy with a stretched p2) at slow and cold; it prints `window_ns`, the reference-switch edge to p2e; clkgen's SR-latch clock from two level shifters (cells/clkgen.spice) |
 | R6 CM phase margin after extraction | rows pm_ota1, pm_ota2, pm_cm1, pm_cm2 (bench stability: ota and its SC network instanced apart, the differential loop opened at the OTA output port and the CM loop between cmsense and cmctl; p1, p2 and reset in both phases) |
-| R7 CI time | the README's table of bench times, measured on the last whole run |
+| R7 CI time | the README's bench times, measured on the last whole run; see R17 below for what is still over budget |
 | R8 finite-gain term in the offset drift | bench offset with d = 1,0,0,1 repeated; test `tests/test_slopefit.py` (+100 uV reads 100 ± 5 uV, 200 uV twice that, a leak at A0 = 1000 reads under 5 uV); a run of the offset deck with +100 uV planted (`--at vdiff=1e-4`, 16 mismatch samples at tt) read 99.05 to 100.18 uV cancelled |
 | R9 model parameters from a bench of another corner | open: comes with the model (model/loop_model.sv and its command bench) |
-| R10 SC CMFB charge never set | rows ota1_start_hi/lo and ota2_start_hi/lo (benches ota1_start, ota2_start: outputs and CMFB plates started at each rail, rst recharges the CMFB capacitors); the conv bench starts from a supply ramp and runs the sequencer's 32-clock wake |
+| R10 SC CMFB charge never set | rows ota1_start_hi/lo and ota2_start_hi/lo (benches ota1_start, ota2_start: outputs and CMFB plates started at each rail, rst recharges the CMFB capacitors); the conv bench starts from a supply ramp and runs the sequencer's 4-clock wake |
 | R11 mode changes corrupt the code | the sequencer (rtl/sequencer.sv): long latched at start, start ignored while busy, pol only inside resets; bench seq_cosim shows a start during wake and one during half A ignored. Open: the logic bench of each case, with the RTL filter |
 | R12 input CM undefined | open: conv at the CM extremes (input CM vdda/2 ± 150 mV, reference CM ± 50 mV) is a crossing outside CI, not run yet |
 
@@ -28,3 +28,14 @@ signoff/tempbridge.toml or of the locked limits; "test" a pytest test under test
 | 1 a start during wake lost, busy undefined there | held | rtl/sequencer.sv states that busy is 1 from reset until wake ends and accepts any start sampled with busy = 0; bench seq_cosim sends a start during wake (ignored, busy = 1). Open: the logic bench's start-during-wake case comes with the logic bench |
 | 2 settle bench with no settled value | held | bench settle takes the settled value from a second copy of the same circuit whose p2 is stretched to 1.25 us, and err_pct is the difference at 200 ns divided by that copy's step |
 | 3 phase margin not checked in reset | held | bench stability adds reset with the real reset switches in p1 and in p2; each figure is the worst over all configurations |
+
+## Review of the first cut (R13 to R18)
+
+| finding | state | what covers it |
+|---|---|---|
+| R13 settle window measured at 0 V | repaired | bench settle: thresholds at {vdd}/2 (`.csparam vhalf`), the decision from each copy's own comparator strobed by its clkgen's pc, the largest step taken in the second clock (d = 0 with u = +400 mV); a window outside 150 to 245 ns, a wrong decision or a step more than 10 % off 0.56 V ends the run with an error; row settle at slow and cold |
+| R14 noise estimate | open: comes with the corners and mismatch work | bench noise still uses the first cut's c1 and probes; its figure is printed as an estimate |
+| R15 OTA output CM in reset | open: on signoff/pending (reset_cm) | ota1_start prints the CM during reset (`cmrst_hi_mv`): 0.67 to 1.08 V above vcmo over the corners |
+| R16 figures never produced | repaired for conv | conv finishes at every corner in CI and prints first10_equal, irefp_peak_ua, qrefp_max_pc and dl_mismatch at each point (R1, R2, R4 above); the short R2 deck is open |
+| R17 whole chip in CI time | partly | the stops are gone (see docs/design-notes.md, section Whole chip); the clock generator and comparator were resized and the wake shortened to 4 clocks; a conv point still takes far more than 15 minutes and `make check` more than 45 minutes (README, run times) |
+| R18 lesser points | partly | conv decodes dl and prints dl_mismatch (d against dl); clkgen's comments say which shifter edge sets the latch; its line drivers are single inverters sized to the lines. Open: the swing scaling at the measured 3-sigma offset, and the supply ramp in offset, int1_sign, ota1_start and ota2_start |
