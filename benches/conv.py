@@ -20,8 +20,12 @@ extracted:
   irefp_peak_ua   peak current out of the refp source, and qrefp_max_pc, the largest charge it gives in one clock
                   (R4: both reference switches closed would draw about 0.4 mA through a whole p2)
   dl_mismatch     decisions where the 3.3 V d (reference switches) differs from dl (the code's bits)
+
+With --first N (bench first10, review R2 and R16) the run stops after half A's first N clocks and prints only
+first10_equal over those N decisions: the short deck that shows which clock gives v[0] without the long run.
 """
 
+import argparse
 import os
 import sys
 from pathlib import Path
@@ -41,12 +45,17 @@ CLK0 = 1.5e-6        # first clock edge: the clock starts once the supplies are 
 RST_N = 1.6e-6       # sequencer reset released 100 ns after a rising clock edge
 START = 4.1e-6       # start pulse, after the wake (4 clocks after rst_n; busy falls at 3.5 us)
 STOP = START + 133 * 500e-9 + 0.2e-6   # 2 + 64 + 2 + 64 conversion clocks after the start, and a little more
+
+
+def stop_after_first(n):
+    """End of a run that holds reset A and half A's first n clocks, and a little more."""
+    return START + (2 + n) * T + 0.2e-6
 SAMPLE_AFTER_PC = 120e-9
 
 WAVES = ["pc", "d", "dl", "rsth", "polh", "ivdda", "ivddd", "irefp", "x1", "x2"]
 
 
-def deck(env, vin, folder):
+def deck(env, vin, folder, stop=STOP):
     vdd, vddd = env["vdd"], env["vddd"]
     seq = cosim.sequencer(folder)
     return f"""* conv: two-half 128-clock conversion at vin = {vin} V, corner {env['corner']}
@@ -103,7 +112,7 @@ xbpol pol pol_s vddd 0 sg13g2_buf_2
 
 xdut inp inn refp refn ib clk pol rst dl vdda vddd 0 tempbridge
 
-.tran 1n {STOP} 0 1n
+.tran 1n {stop} 0 1n
 .save v(xdut.pc) v(xdut.d) v(dl) v(xdut.rsth) v(xdut.polh) i(vdda) i(vddd) i(vrefp) v(xdut.x1p) v(xdut.x1n)
 + v(xdut.x2p) v(xdut.x2n)
 .control
@@ -117,18 +126,19 @@ wrdata waves.txt v(xdut.pc) v(xdut.d) v(dl) v(xdut.rsth) v(xdut.polh) i(vdda) i(
 """
 
 
-def decisions(w, vdd, vddd):
-    """Half A's and half B's bits, with the times of their strobes, from the waveforms."""
+def decisions(w, vdd, vddd, n_halves=2, m=M):
+    """The bits of the first m clocks of n_halves halves (A, then B), with the times of their strobes."""
     t = w["time"]
     rst_fall = spicerun.edges(t, w["rsth"], vdd / 2, rising=False)
     rst_fall = rst_fall[rst_fall > START]
-    if len(rst_fall) < 2:
-        raise SystemExit(f"conv: rsth fell {len(rst_fall)} times after the start; the sequencer did not run two halves")
+    if len(rst_fall) < n_halves:
+        raise SystemExit(f"conv: rsth fell {len(rst_fall)} times after the start; the sequencer did not run "
+                         f"{n_halves} half{'ves' if n_halves > 1 else ''}")
     pc = spicerun.edges(t, w["pc"], vdd / 2, rising=True)
     halves = []
-    for fall in rst_fall[:2]:
-        strobes = pc[pc > fall][:M]
-        if len(strobes) < M:
+    for fall in rst_fall[:n_halves]:
+        strobes = pc[pc > fall][:m]
+        if len(strobes) < m:
             raise SystemExit(f"conv: only {len(strobes)} strobes after rsth fell at {fall:.4g} s")
         at = strobes + SAMPLE_AFTER_PC
         d = np.interp(at, t, w["d"])
@@ -143,10 +153,34 @@ def decisions(w, vdd, vddd):
     return halves
 
 
+def first(env, vin, folder, n):
+    """Half A's first n decisions against the ideal reference loop at the same vin (review R2)."""
+    path = folder / "conv.sp"
+    path.write_text(deck(env, vin, folder, stop_after_first(n)))
+    spicerun.run(path)
+    w = spicerun.read_wrdata(folder / "waves.txt", WAVES)
+    (half_a,) = decisions(w, env["vdd"], env["vddd"], n_halves=1, m=n)
+    if set(half_a["pol"]) != {0}:
+        raise SystemExit(f"conv: pol was {sorted(set(half_a['pol']))} in half A")
+    ideal = refloop.loop(vin / VREF, M)[:n]
+    print(f"half A's first {n} decisions {''.join(str(b) for b in half_a['bits'])}, "
+          f"ideal loop {''.join(str(b) for b in ideal)}")
+    print(f"first10_equal = {sum(int(a == b) for a, b in zip(half_a['bits'], ideal))}")
+
+
 def main():
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--first", type=int, default=0, metavar="N",
+                    help="stop after half A's first N clocks and print only first10_equal over them")
+    args = ap.parse_args()
+    if args.first < 0 or args.first > M:
+        raise SystemExit(f"conv: --first {args.first} is outside 1..{M}")
     env = spicerun.environment()
     vin = float(os.environ.get("SIGNOFF_VIN", "0.32"))
     folder = env["dir"]
+    if args.first:
+        first(env, vin, folder, args.first)
+        return
     path = folder / "conv.sp"
     path.write_text(deck(env, vin, folder))
     spicerun.run(path)

@@ -15,7 +15,7 @@ and an ideal converter's error is half an LSB. Here the 13 bits span the specifi
 range, 2*Umax = 0.8 Vref, so LSB = 0.8/2^13 and M is the smallest with 2*X2/(c1*c2*M*(M-1)) <= LSB/2.
 
 Steps, as the paper gives them:
-  1. maximum input Umax = 0.4 Vref (the specification's +-400 mV), plus the uncancelled offset budget;
+  1. maximum input Umax = 0.4 Vref (the specification's +-400 mV), plus the measured uncancelled offset;
   2. a first M from the resolution formula for the unscaled loop (c1 = c2 = 1, a1 = 2, a2 = 1);
   3. simulate M clocks over the input range and scale c1 and c1*c2 so that the largest |x1| and |x2|
      meet the swing limit;
@@ -41,7 +41,10 @@ import math
 import numpy as np
 
 UMAX = 0.4             # step 1: +-400 mV in Vref units
-OFFSET_BUDGET = 0.002  # 2 mV uncancelled input offset (architecture, budgets), widens the range
+# Uncancelled input offset that widens the range: the 3-sigma figure the offset bench printed over 16 mismatch
+# samples at tt (vos_uncancelled_uv, 5.2 mV, schematic), above the architecture's 2 mV budget (review R18). At 2 mV
+# and at 5.2 mV the procedure gives the same c1, c2, a1, a2 (x1_max 0.739 V, x2_max 0.696 V at M = 512).
+OFFSET_BUDGET = 0.0052
 SWING_LIMIT = 0.9      # V differential, 10% under the OTA's linear 1.0 V at 3.0 V
 COMP_OFFSET = 0.020    # V at the comparator input (architecture, budgets)
 BITS = 13
