@@ -22,33 +22,42 @@ Coefficients c1 = 0.4, c2 = 0.625, a1 = 5, a2 = 4 come from the coefficient scal
 
 ## Results
 
-Figures of the last whole sign-off run (`make check` by .ci/run on a clean clone, 16 to 19 minutes on 8 cores; the last run ended SIGNOFF OPEN), on the
-schematic: every block as transistors, kit devices, estimated wire loads; no layout is drawn yet. Worst over the
-corners tt, slow (ss, 3.0 V, 125 C), cold (ss, 3.0 V, -40 C) and fast (ff, 3.6 V, -40 C), as signoff's table gives
-it. Everything not met is on signoff/pending; only SIGNOFF PASS is signed off.
+The last whole sign-off run is that of commit 28cc462 (`make check` by .ci/run on a clean clone, empty HOME): it
+ended SIGNOFF OPEN (every failing item on signoff/pending) and took 113 minutes in CI on 8 cores (6776 s; 128
+minutes in a local run of the same commit that shared the machine with one more conversion). All figures are on the
+schematic: every block as transistors, kit devices, estimated wire loads; no layout is drawn yet. Corners: tt,
+slow (ss, 3.0 V, 125 C), cold (ss, 3.0 V, -40 C) and fast (ff, 3.6 V, -40 C). Only SIGNOFF PASS is signed off.
 
-| row (limit) | worst figure | where | source |
-|---|---|---|---|
-| conv_typ (3 mV), conv_all (4 mV), power (600 uW), agree (3 mV) | not measured: the whole-chip bench stops with 'timestep too small' | every corner | schematic |
-| offset, cancelled (\|mean\| + 3σ ≤ 100 uV) | 4.04 uV (16 mismatch samples a corner) | fast | schematic |
-| offset_stretch (≤ 50 uV) / offset_uncancelled (printed) | 4.04 uV / 5.2 mV, 3σ | fast / tt | schematic |
-| pm_ota1 / pm_ota2 (≥ 55 deg; worst of p1, p2, reset in p1 and in p2) | 86.8 / 76.6 deg | fast | schematic |
-| pm_cm1 / pm_cm2 (≥ 55 deg) | 93.3 / 88.4 deg | fast | schematic |
-| settle (≤ 0.05 %, slow and cold) | 0.00029 % at slow, window 255 ns; cold not measured in that run (see signoff/pending) | slow | schematic |
-| noise, stretch (≤ 30 uVrms, an estimate from .noise) | 18.1 uVrms | slow | schematic |
-| inl, logic_bench, logic_reset, flow rows | not built yet | | |
-| int1_sign_d0 / _d1 (own, R3; known answer +0.48 / -0.32 V) | +0.4794 / -0.3197 V | slow | schematic |
-| int1_sign_dd / _nn (own, R4; no reference switch while d = db) | -0.83 / -0.83 mV | fast | schematic |
-| ota1_start_hi / _lo (own, R10; output CM error after reset, ±100 mV) | -48.0 / -48.0 mV | tt | schematic |
-| ota2_start_hi / _lo (own, R10) | +19.2 / +19.2 mV | fast | schematic |
+Conversion figures of that run (bench conv, one two-half 128-clock conversion a point, schematic):
 
-A run of the offset deck with +100 uV planted (`signoff sim signoff/tempbridge.toml offset --corner tt --at
-vdiff=1e-4`, 16 mismatch samples) read 99.05 to 100.18 uV cancelled: the known answer of review R8 on the circuit.
+| figure | tt | slow | cold | fast |
+|---|---|---|---|---|
+| err_mv at -0.32 / 0 / +0.32 V (conv_typ 3 mV at tt, conv_all 4 mV) | 0.437 / 0.000 / 0.437 | 0.437 / 0.000 / 0.437 | 0.437 / 0.000 / 0.437 | 0.437 / 0.000 / 0.437 |
+| code at ±0.32 V | ±1292 | ±1292 | ±1292 | ±1292 |
+| power_uw (power 600 uW, at tt) | 399.5 | 341.7 | 358.5 | 469.6 |
+| first10_equal at ±0.32 V / 0 V (R2) | 10 / 0 | 10 / 0 | 10 / 0 | 10 / 10 |
+| dl_mismatch (R18) | 0 | 0 | 0 | 0 |
 
-Run times, from the run folders of that whole run (8 cores, runs in parallel): conv stops within 1 to 2 minutes a
-point; offset about 1 to 1.5 minutes a sample (64 samples); stability about 30 s a corner; ota1_start and
-ota2_start about 30 s; int1_sign about 20 s; noise about 5 s; settle 2.7 minutes at slow. The whole
-`make check` took 19 minutes.
+irefp_peak_ua read 29 to 59 uA and qrefp_max_pc 0.26 to 0.43 pC over the points (R4: both reference switches
+closed would draw about 0.4 mA through a whole p2); |x1| stayed under 0.771 V and |x2| under 0.572 V. At 0 V the
+first decision is a tie (y = 0): the ideal loop takes d = 1 there and the transistors its complement, so the whole
+first ten differ while the code is exact; at +0.32 V the bench first10 repeats the comparison alone.
+
+The other rows that run was judged on (offset and its stretch, pm_ota1, pm_ota2, pm_cm1, pm_cm2, settle at slow and
+cold, the project's int1_sign and start-up rows) were met, as SIGNOFF OPEN with none of them on signoff/pending
+says; that run's table of their figures was not kept, and the next whole run's figures take this place. Figures of
+those benches from single-corner runs of the same cells (`signoff sim`, schematic): settle 0.00034 % at slow
+(window 234.8 ns) and 0.00023 % at cold (236.6 ns); noise 16.2 uVrms at tt (an estimate from .noise); int1_sign
++0.4794 to +0.4796 V (d = 0) and -0.3197 to -0.3198 V (d = 1) against +0.48 and -0.32 V; ota1_start -11 to -31 mV,
+ota2_start +8 to +28 mV after reset.
+
+Still open (signoff/pending): the model and agree, inl, the logic bench, the flow, the layout, the datasheet, their
+planted faults, the crossings, the reset common mode (review R15) and the CI time (review R17).
+
+Run times of that whole run: each of the twelve conversion points took 88 to 97 minutes with twelve runs on 8
+cores (tt 92 to 94, slow 88 to 90, cold and fast 96 to 97); one point alone on one core takes close to half an hour
+at tt. The other benches (offset's 64 mismatch samples, stability, settle, noise, the block decks) took about 20
+minutes together after them.
 
 ## Set-up and use
 
@@ -56,7 +65,8 @@ Two commands do all set-up on a fresh machine (Debian packages, a Python environ
 compiled for d_cosim):
 
     make conv          # one two-half 128-clock transistor conversion at typical, vin = 0.32 V (VIN=... to change);
-                       # for now it stops early with the simulator error on signoff/pending
+                       # about half an hour on one core; it prints the code, err_mv and power_uw, then exits
+                       # with status 1 while the row agree (the model, not built yet) has no figure
     make check         # the tests: pytest, then signoff run on each configuration in signoff/, then signoff/pending
 
 `make help` lists the design targets (`gmid`, `scaling`, `rtl`, `test`).

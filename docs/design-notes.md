@@ -135,3 +135,23 @@ Each design failure met while building tempbridge: what failed, its cause, its f
   a fixed source. Fix: thresholds at {vdd}/2; both copies now carry the summer and the comparator, whose own
   decision (strobed by pc) closes the reference switch; the largest step (u = +400 mV, d = 0 in the second
   clock, +0.56 V) is checked, and a window outside 150 to 245 ns fails the run. slow: 235 ns, cold: 237 ns.
+
+## Noise estimate (benches/noise.py, python/tempbridge/coinoise.py)
+
+- Failed (review R14): the first estimate used c1 = 0.5 against the cells' 0.4, probed x1 in p2, weighted flicker
+  noise from 1 kHz up as white, and held rst high (CM loop open). Fix: c1 from the scaling module (checked against
+  int1_sc's unit counts); the spectra weighted by the two-half CoI filter, unchopped for the bridge ahead of the
+  cross-over and chopped (half B negated) for everything after it; the OTA at rst low with its CM loop closed.
+- Failed: probing Ci1's voltage in a held p2 read 1.3 to 1.4 times c1 times the error (the OTA's input capacitance
+  takes a share of the charge and never integrates it), and 42.4 uV at slow, where the junction leakage integrating
+  on the virtual grounds was counted as new noise every clock. Fix: the probe is the charge p2 moves through Cs1;
+  the leakage counts only as each clock's increment, bounded from Ci1's spectrum at 0.1 Hz.
+- Failed: an operating point from `.ic` alone moved x1's CM by 0.36 V, because the PSP devices' internal nodes
+  start at 0 and draw charge from the floating nodes. Fix: the `.ic` of cm1 and x1 corrected run by run (3 to 5
+  runs).
+- Found: ngspice's per-device noise totals for the kit's OSDI MOS are meaningless (about 1e5 V) while the circuit
+  totals and the resistors' contributions are right; the bench uses only those.
+- kT/C is printed (`ktc_uvrms`, the architecture's hand figure) and not added: the .noise integral of p1 already
+  holds it (128.4 uV a clock against 2kT/Cs1 = 128.8 uV at tt).
+- Result (`signoff sim ... noise --corner C`, schematic, 1024-clock conversion): 8.94 uVrms at tt, 10.45 at slow,
+  7.55 at cold, 7.83 at fast; an estimate from .noise.

@@ -9,9 +9,9 @@ signoff/tempbridge.toml or of the locked limits; "test" a pytest test under test
 | finding | what covers it |
 |---|---|
 | R1 half-B sign applied twice | test `tests/test_refloop.py` (all-ones A with all-zeros B gives +M(M-1), swapped -M(M-1)); rows conv_typ and conv_all at -0.32, 0, +0.32 V (the conv bench decodes the transistor decisions with the same filter) |
-| R2 which clock gives v[0] | test `tests/test_refloop.py` (a single 1 at clock k of half A moves S by M-1-k); the conv bench prints `first10_equal`, half A's first ten decisions against the ideal reference loop at the same vin |
+| R2 which clock gives v[0] | test `tests/test_refloop.py` (a single 1 at clock k of half A moves S by M-1-k); bench first10 (the conv deck cut after half A's first ten clocks at +0.32 V, row first10 at tt: its tt run read 10 of 10, `signoff sim ... first10 --corner tt`); conv prints `first10_equal` at every point: the whole run of 28cc462 read 10 at ±0.32 V at every corner, and at 0 V 0 at tt, slow and cold and 10 at fast, where the first decision is a tie (y = 0) that the ideal loop and the transistors resolve oppositely |
 | R3 no sign convention | rows int1_sign_d0 and int1_sign_d1 (bench int1_sign: u = +0.2 V, one clock with d = 0 and one with d = 1; with the scaled c1 = 0.4 the known answers are +0.48 V and -0.32 V); sign table in architecture, section Signs, and in the comments of cells/int1_sc.spice and cells/int1.spice |
-| R4 both reference switches closed | rows int1_sign_dd and int1_sign_nn (a clock with d = db = 1 and one with d = db = 0 leave x1 still); the conv bench prints `irefp_peak_ua` and `qrefp_max_pc` (largest charge from refp in one clock) at every vin, including 0 |
+| R4 both reference switches closed | rows int1_sign_dd and int1_sign_nn (a clock with d = db = 1 and one with d = db = 0 leave x1 still); the conv bench prints `irefp_peak_ua` and `qrefp_max_pc` (largest charge from refp in one clock) at every vin, including 0: in the whole run of 28cc462, 29 to 59 uA and at most 0.43 pC over the twelve points, against about 0.4 mA through a whole p2 with both switches closed |
 | R5 settling budget | row settle (bench settle: integrator 1 on clkgen's own phases, largest step, settled value from a copy with a stretched p2) at slow and cold; it prints `window_ns`, the reference-switch edge to p2e; clkgen's SR-latch clock from two level shifters (cells/clkgen.spice) |
 | R6 CM phase margin after extraction | rows pm_ota1, pm_ota2, pm_cm1, pm_cm2 (bench stability: ota and its SC network instanced apart, the differential loop opened at the OTA output port and the CM loop between cmsense and cmctl; p1, p2 and reset in both phases) |
 | R7 CI time | the README's bench times, measured on the last whole run; see R17 below for what is still over budget |
@@ -34,8 +34,8 @@ signoff/tempbridge.toml or of the locked limits; "test" a pytest test under test
 | finding | state | what covers it |
 |---|---|---|
 | R13 settle window measured at 0 V | repaired | bench settle: thresholds at {vdd}/2 (`.csparam vhalf`), the decision from each copy's own comparator strobed by its clkgen's pc, the largest step taken in the second clock (d = 0 with u = +400 mV); a window outside 150 to 245 ns, a wrong decision or a step more than 10 % off 0.56 V ends the run with an error; row settle at slow and cold |
-| R14 noise estimate | open: comes with the corners and mismatch work | bench noise still uses the first cut's c1 and probes; its figure is printed as an estimate |
+| R14 noise estimate | repaired | test `tests/test_coinoise.py` (white, RC, correlated RC and 1/f spectra against closed forms and a brute-force sum, chopping, garbled spectra; the bench's sign cases and leakage bound); row noise (bench noise, every corner, schematic): single-corner runs read 8.94 uVrms at tt and 10.45 at slow, the worst; an estimate from .noise |
 | R15 OTA output CM in reset | open: on signoff/pending (reset_cm) | ota1_start prints the CM during reset (`cmrst_hi_mv`): 0.67 to 1.08 V above vcmo over the corners |
-| R16 figures never produced | repaired for conv | conv finishes at every corner in CI and prints first10_equal, irefp_peak_ua, qrefp_max_pc and dl_mismatch at each point (R1, R2, R4 above); the short R2 deck is open |
+| R16 figures never produced | repaired | every figure this table names was printed by the run it names; conv finished at every corner in the whole run of 28cc462 and printed first10_equal, irefp_peak_ua, qrefp_max_pc and dl_mismatch at each point (R1, R2, R4 above); the short R2 deck is bench first10 (row first10 at tt) |
 | R17 whole chip in CI time | partly | the stops are gone (see docs/design-notes.md, section Whole chip); the clock generator and comparator were resized and the wake shortened to 4 clocks; a conv point still takes far more than 15 minutes and `make check` more than 45 minutes (README, run times) |
 | R18 lesser points | partly | conv decodes dl and prints dl_mismatch (d against dl); clkgen's comments say which shifter edge sets the latch; its line drivers are single inverters sized to the lines. Open: the swing scaling at the measured 3-sigma offset, and the supply ramp in offset, int1_sign, ota1_start and ota2_start |
