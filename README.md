@@ -55,8 +55,8 @@ Still open (signoff/pending): the model and agree, inl, the logic bench, the flo
 planted faults, the crossings, the reset common mode (review R15) and the CI time (review R17).
 
 Run times of that whole run: each of the twelve conversion points took 88 to 97 minutes with twelve runs on 8
-cores (tt 92 to 94, slow 88 to 90, cold and fast 96 to 97); one point alone on one core takes close to half an hour
-at tt. The other benches (offset's 64 mismatch samples, stability, settle, noise, the block decks) took about 20
+cores (tt 92 to 94, slow 88 to 90, cold and fast 96 to 97); one point at tt took 22 minutes on one core in a
+run beside other work (docs/attempts/ci_time.md). The other benches (offset's 64 mismatch samples, stability, settle, noise, the block decks) took about 20
 minutes together after them.
 
 ## Set-up and use
@@ -65,7 +65,7 @@ Two commands do all set-up on a fresh machine (Debian packages, a Python environ
 compiled for d_cosim):
 
     make conv          # one two-half 128-clock transistor conversion at typical, vin = 0.32 V (VIN=... to change);
-                       # about half an hour on one core; it prints the code, err_mv and power_uw, then exits
+                       # about 20 to 25 minutes on one core; it prints the code, err_mv and power_uw, then exits
                        # with status 1 while the row agree (the model, not built yet) has no figure
     make check         # the tests: pytest, then signoff run on each configuration in signoff/, then signoff/pending
 

@@ -1,0 +1,64 @@
+# CI time (review R17): attempts
+
+The aim (review R17, "The whole chip does not simulate in a time CI can give"): one conversion point of the conv
+bench in at most 15 minutes on one core at the slowest corner, and the whole `.ci/run` in at most 45 minutes on
+8 cores (the hard limit of a landing is 120 minutes). It stays on signoff/pending as `ci_time`.
+
+Best figures: the whole run of commit 28cc462 took 113 minutes in CI (6776 s, SIGNOFF OPEN); one conv point at tt
+took 22 minutes on one core (1323 s, 207671 time points, run `tt_full_1n` below, with other runs sharing the machine); twelve points side by side on 8 cores took 88 to 97
+minutes each.
+
+## Why the time points are what they are
+
+- The kit's PSP MOS model is an OSDI device without voltage limiting, and ngspice starts the retry of a failed
+  time step from the failed step's last Newton iterate. When one step spans a chain of fast transitions, an
+  iterate leaves the rails by tens to hundreds of volts on a small node, PSP returns NaN there, and every retry
+  fails down to the minimum step ('timestep too small' at whatever node comes first). The only settings found
+  under which no iterate leaves the rails in a whole conversion are gear, reltol 1e-3, chgtol 1e-17 and a 1 ns step
+  limit (docs/design-notes.md, section Whole chip).
+- At those settings a clock costs about 1450 time points (whole chip at tt, 11 us from the supply ramp): 500 from
+  the 1 ns limit, about 450 in the 25 ns after each clock edge (the shifters, the SR latch, the non-overlap
+  delays, the early and late phases) and 70 to 140 at the strobe. Every point evaluates about 360 PSP devices
+  three to five times.
+
+## Attempt 1 (first cut): tolerances and method
+
+reltol 3e-3 and 1e-3, trap, xtrtol 7, KLU, gmin, pivrel, itl4 100, abstol/chgtol, rshunt and cshunt, wire loads
+on every net of clkgen, the comparator and the decode, breakpoints every 1 ns after each clock edge. Result: stops
+at every setting that fits CI; at reltol 1e-4 a point would take 85 to 150 minutes. The cause (the runaway above)
+was found with a wrapper of PSP's evaluation preloaded for diagnosis only, outside the project.
+
+## Attempt 2 (whole chip converting): fewer transitions and devices, a shorter bench
+
+The strobe made by one RC stage on vdda (23 fewer MOS and one transition chain less a strobe), single-stage line
+drivers sized to their lines (16 fewer MOS), a weaker comparator (its decision also stopped producing runaway
+iterates), the CM levels' decoupling split between the rails so that they follow the power-up (the wake from 32
+clocks to 4), the clock started after a 1 us supply ramp: 26 % fewer Newton iterations a clock and 71 us
+simulated instead of 88 us. With chgtol 1e-17 and a 1 ns limit every point converts. Result: 113 minutes for the
+whole run in CI.
+
+## Attempt 3 (this cut): fewer points at the edges
+
+Short copies of the conv deck (11.1 us: supply ramp, wake, reset A and twelve clocks of half A; vin = +0.32 V),
+each run with the same cells:
+
+| run | settings and circuit | result |
+|---|---|---|
+| tt, chgtol 1e-17, 1 ns (reference) | as in CI | 30663 points, ran to the end |
+| tt / cold / fast, chgtol 1e-16 | as in CI otherwise | tt and cold ran (26198 points at tt: 15 % fewer); fast stopped at 8.26 us |
+| tt / cold / fast, chgtol 1e-15 | as in CI otherwise | stopped at 3.01, 6.01 and 1.51 us, each 9 to 13 ns after a clock edge, where the early phase rises; the wrapper showed the first runaway on a non-overlap NAND's output (-15.9 V in the sixth iterate of a 1 ns step) |
+| tt / fast, chgtol 1e-15 | 40 fF on each of the eight phase lines; early-phase drivers halved | stopped one clock earlier (2.51 and 2.26 us) |
+| tt / fast, chgtol 1e-15 | trap | stopped at 3.26 and 8.76 us |
+| tt, chgtol 1e-17 | trap | stopped at 6.26 us |
+| tt / cold / fast, chgtol 1e-15 | 30 fF on every logic node of clkgen | ran to the end with 32 % fewer points, but iterates reached 222 V (tt), 45 V (fast) and 517 V (cold) and came back by chance: not kept |
+| tt full conversion, chgtol 1e-17, 5 ns limit | as in CI otherwise | iterates reached 17 V in a level shifter at a clock edge (13.0 us): not kept (at cold and fast a 5 ns limit stopped the first cut) |
+| tt full conversion, chgtol 1e-17, 1 ns limit (`tt_full_1n`) | as in CI | no iterate above 10 V; 207671 time points, 1323 s on one core |
+
+## Conclusion
+
+With this kit's models and ngspice 45, every setting that takes fewer points lets Newton iterates leave the rails;
+that a run ends then depends on where the steps happen to fall, and a CI run that stops does not land. The 15
+minutes a point and the 45 minutes a whole run are out of reach here: a point needs about half the time points
+or a cheaper device evaluation, and neither is offered without the runaway. What would change it: a PSP build with
+voltage limiting, or an ngspice that restores the last accepted solution before retrying a step; neither is the
+project's to change. The row stays on signoff/pending with the best figures above.
