@@ -12,7 +12,7 @@ export PDK_ROOT ?= /opt/pdk
 # slots would run them in two waves (2 points' time). Every ngspice run stays on one thread.
 SIGNOFF_JOBS ?= 12
 
-.PHONY: help setup gmid scaling rtl test check conv clean
+.PHONY: help setup gmid scaling rtl test check conv clean layout layout-png
 
 help:
 	@echo "make setup    Debian packages and the Python environment (build/venv); the other targets call it"
@@ -20,6 +20,8 @@ help:
 	@echo "make scaling  coefficient scaling of the paper's section III for the 3.3 V swing budget"
 	@echo "make rtl      compile the sequencer for ngspice's d_cosim (build/rtl)"
 	@echo "make test     pytest"
+	@echo "make layout   the drawn cells' GDS (build/layout: ota.gds) and the netlists they are compared with"
+	@echo "make layout-png  the layout pictures in docs/ (layout-ota.png), from the GDS"
 	@echo "make check    pytest, then signoff run on each configuration in signoff/, then the pending list"
 	@echo "make conv     one two-half 128-clock transistor conversion at typical (VIN=0.32 by default)"
 
@@ -43,9 +45,20 @@ $(BUILD)/rtl/sequencer.vvp: rtl/sequencer.sv
 test: setup
 	$(PYPATH) $(PY) -m pytest -q tests
 
+# Drawn cells: gdstk scripts in layout/ place the kit's PCells (made by KLayout) and wire them.
+LAYOUT_PY := layout/kit.py
+layout: $(BUILD)/layout/ota.gds
+
+$(BUILD)/layout/%.gds: layout/%.py $(LAYOUT_PY) cells/%.spice | setup
+	$(PY) layout/$*.py --out $(BUILD)/layout
+
+layout-png: layout
+	$(PY) layout/png.py $(BUILD)/layout/ota.gds ota docs/layout-ota.png --size 1100 \
+	  --title "ota as drawn by layout/ota.py (make layout-png from build/layout/ota.gds); 58 x 162 um"
+
 # The whole check: the project's tests, then the sign-off of every configuration, then what is still open.
 # Its status is signoff's: SIGNOFF OPEN (exit 0) passes CI while every open item is on signoff/pending.
-check: test rtl
+check: test rtl layout
 	@status=0; for cfg in signoff/*.toml; do \
 	  case $$cfg in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$cfg"; signoff run -j $(SIGNOFF_JOBS) $$cfg || status=1; done; \

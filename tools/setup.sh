@@ -16,5 +16,5 @@ PY=python3
 "$PY" -c 'import venv' 2>/dev/null || PY=/usr/bin/python3
 "$PY" -m venv build/venv
 build/venv/bin/pip install -q --upgrade pip >/dev/null
-build/venv/bin/pip install -q numpy pytest matplotlib
+build/venv/bin/pip install -q numpy pytest matplotlib gdstk klayout
 touch build/venv/.done
