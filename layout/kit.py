@@ -165,11 +165,20 @@ class Cell:
             raise RuntimeError(f"{len(problems)} shorts or spacing faults between nets:\n  " + "\n  ".join(problems[:20]))
 
     # ------------------------------------------------------------------------------------------ trunks
-    def channel(self, nets, x0):
-        """Metal3 trunks, one per net in the order given, from x0 rightwards; returns the channel's right edge."""
+    def channel(self, nets, x0, calm=(), alike=()):
+        """Metal3 trunks, one per net in the order given, from x0 rightwards; returns the channel's right edge.
+
+        Two neighbours are 0.3 um apart where either is calm (a supply or a bias line) or both are in one set of
+        alike (the clocks, or two nets that the level above joins), and 1.2 um apart otherwise, which takes
+        their coupling down about threefold."""
+        x = x0
         for i, net in enumerate(nets):
-            self.trunks[net] = x0 + i * TRUNK_PITCH
-        return x0 + (len(nets) - 1) * TRUNK_PITCH + TRACK // 2
+            if i:
+                pair = {nets[i - 1], net}
+                near = bool(pair & set(calm)) or any(pair <= set(group) for group in alike)
+                x += TRUNK_PITCH if near else TRUNK_PITCH + 900
+            self.trunks[net] = x
+        return x + TRACK // 2
 
     def to_trunk(self, net, y, x_from, layer="metal2"):
         """A track from x_from (its far edge) to the net's trunk, with its via onto the trunk."""

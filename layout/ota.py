@@ -99,19 +99,24 @@ def draw(out):
     lib = {c.name: c for c in gdstk.read_gds(str(out / "ota_devices.gds")).cells}
     cell = Cell("ota", lib)
 
-    nets = ["vss", "vdda", "cmsense", "sap", "san", "rpa", "rpb", "rna", "rnb", "vcmo", "vbn", "rst", "rstb",
-            "p1", "p1b", "p2", "p2b", "cmctl", "fn", "fp", "outn", "outp", "vbcn", "tail", "inp", "inn", "vbp",
-            "vbcp", "pn", "pp"]
+    # Trunk order: the clocks together between the supplies; each signal pair mirrored about a calm line or
+    # about its partner, so that both halves see the same neighbours (fn beside outn as fp beside outp).
+    nets = ["vss", "rst", "rstb", "p1", "p1b", "p2", "p2b", "vdda",
+            "sap", "rpa", "rpb", "cmsense", "cmctl", "rnb", "rna", "san", "vcmo",
+            "outn", "fn", "vbn", "fp", "outp", "vbcn", "inp", "tail", "inn", "vbcp", "pn", "vbp", "pp"]
     assert sorted(nets) == sorted(PORTS + INNER), "every net of the subcircuit has one trunk"
-    right = cell.channel(nets, 0)
+    calm = {"vss", "vdda", "vbp", "vbcp", "vbcn", "vbn", "vcmo"}
+    alike = [{"rst", "rstb", "p1", "p1b", "p2", "p2b"}, {"cmsense", "cmctl"}]
+    right = cell.channel(nets, 0, calm, alike)
     x0 = right + 1500                     # left ties
     xs = x0 + TIE_W + TIE_GAP             # strips start here
     wells = {"vdda": [], "tail": []}      # NWell boxes to draw (x0, y0, x1, y1)
     active = []                           # extents of everything under the thick-oxide marker
 
     # ---- capacitors, their Metal4 tracks below them
-    track_nets = ["cmsense", "sap", "san", "rpb", "rpa", "rnb", "rna"]
-    tracks = {net: 300 + i * kit.PITCH for i, net in enumerate(track_nets)}
+    # plate tracks 1.5 um apart (three times the routing pitch): the plates of each pair see alike neighbours
+    track_nets = ["rpb", "rpa", "sap", "cmsense", "san", "rna", "rnb"]
+    tracks = {net: 300 + i * 1500 for i, net in enumerate(track_nets)}
     y_cap = tracks[track_nets[-1]] + 3500
     x = xs + 1000
     for top, bottom, side in CAPS:

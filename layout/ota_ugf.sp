@@ -44,8 +44,10 @@ lcm cmdc cm 1g
 .nodeset v(op)={0.41*vdd} v(on)={0.41*vdd} v(bp)={0.41*vdd} v(bn)={0.41*vdd} v(gp)={0.41*vdd} v(gn)={0.41*vdd} v(cm)=0.85
 .nodeset v(ibn)=0.85 v(vbn1)=0.85 v(vbn2)=0.78 v(vbp1)={vdd-0.9} v(vbp2)={vdd-0.82} v(vbcp)={vdd-1.2} v(vbcn)=1.08
 .nodeset v(vcmc)={0.5*vdd} v(vcmo)={0.41*vdd} v(vcmi)={0.39*vdd}
-* the operating point at fast and -40 C needs more Newton steps and gmin steps than the defaults (no transient fallback)
-.options itl1=1000 gminsteps=50
+* The operating point at the corners needs more Newton and gmin steps than the defaults, and a 1e13 Ohm shunt on each node
+* (0.1 pA per volt, far below the 1 GOhm bench paths and the outputs' 0.1 GOhm), or ngspice falls back to a transient
+* that leaves the 1 GH and 1 GOhm paths unsettled.
+.options itl1=1000 gminsteps=50 rshunt=1e13
 .control
 set num_threads=1
 op
