@@ -20,8 +20,8 @@ help:
 	@echo "make scaling  coefficient scaling of the paper's section III for the 3.3 V swing budget"
 	@echo "make rtl      compile the sequencer for ngspice's d_cosim (build/rtl)"
 	@echo "make test     pytest"
-	@echo "make layout   the drawn cells' GDS (build/layout: ota.gds) and the netlists they are compared with"
-	@echo "make layout-png  the layout pictures in docs/ (layout-ota.png), from the GDS"
+	@echo "make layout   the drawn cells' GDS (build/layout: ota.gds, int1_sc.gds) and the netlists they are compared with"
+	@echo "make layout-png  the layout pictures in docs/ (layout-ota.png, layout-int1_sc.png), from the GDS"
 	@echo "make check    pytest, then signoff run on each configuration in signoff/, then the pending list"
 	@echo "make conv     one two-half 128-clock transistor conversion at typical (VIN=0.32 by default)"
 
@@ -47,14 +47,16 @@ test: setup
 
 # Drawn cells: gdstk scripts in layout/ place the kit's PCells (made by KLayout) and wire them.
 LAYOUT_PY := layout/kit.py
-layout: $(BUILD)/layout/ota.gds
+layout: $(BUILD)/layout/ota.gds $(BUILD)/layout/int1_sc.gds
 
 $(BUILD)/layout/%.gds: layout/%.py $(LAYOUT_PY) cells/%.spice | setup
 	$(PY) layout/$*.py --out $(BUILD)/layout
 
 layout-png: layout
 	$(PY) layout/png.py $(BUILD)/layout/ota.gds ota docs/layout-ota.png --size 1100 \
-	  --title "ota as drawn by layout/ota.py (make layout-png from build/layout/ota.gds); 58 x 162 um"
+	  --title "ota as drawn by layout/ota.py (make layout-png from build/layout/ota.gds)"
+	$(PY) layout/png.py $(BUILD)/layout/int1_sc.gds int1_sc docs/layout-int1_sc.png --size 950 \
+	  --title "int1_sc as drawn by layout/int1_sc.py (make layout-png from build/layout/int1_sc.gds)"
 
 # The whole check: the project's tests, then the sign-off of every configuration, then what is still open.
 # Its status is signoff's: SIGNOFF OPEN (exit 0) passes CI while every open item is on signoff/pending.

@@ -109,8 +109,8 @@ class Cell:
         self.cell = gdstk.Cell(name)
         self.lib = library
         self.shapes = defaultdict(list)  # layer -> [(x0, y0, x1, y1, net)]
-        self.trunks = {}  # net -> x of its Metal3 trunk
-        self.taps = defaultdict(list)  # net -> [y of a Via2 or Via3 onto its trunk]
+        self.trunks = defaultdict(dict)  # channel -> {net: x of its Metal3 trunk}
+        self.taps = defaultdict(list)  # (channel, net) -> [y of a Via2 or Via3 onto its trunk]
         self.cell_refs = []
 
     def rect(self, layer, x0, y0, x1, y1, net=None, datatype=None):
@@ -165,7 +165,7 @@ class Cell:
             raise RuntimeError(f"{len(problems)} shorts or spacing faults between nets:\n  " + "\n  ".join(problems[:20]))
 
     # ------------------------------------------------------------------------------------------ trunks
-    def channel(self, nets, x0, calm=(), alike=()):
+    def channel(self, nets, x0, calm=(), alike=(), name="left"):
         """Metal3 trunks, one per net in the order given, from x0 rightwards; returns the channel's right edge.
 
         Two neighbours are 0.3 um apart where either is calm (a supply or a bias line) or both are in one set of
@@ -177,12 +177,14 @@ class Cell:
                 pair = {nets[i - 1], net}
                 near = bool(pair & set(calm)) or any(pair <= set(group) for group in alike)
                 x += TRUNK_PITCH if near else TRUNK_PITCH + 900
-            self.trunks[net] = x
+            self.trunks[name][net] = x
         return x + TRACK // 2
 
-    def to_trunk(self, net, y, x_from, layer="metal2"):
+    def to_trunk(self, net, y, x_from, layer="metal2", channel="left"):
         """A track from x_from (its far edge) to the net's trunk, with its via onto the trunk."""
-        x = self.trunks[net]
+        if net not in self.trunks[channel]:
+            raise KeyError(f"no trunk for {net} in the {channel} channel")
+        x = self.trunks[channel][net]
         h = TRACK // 2
         if x_from > x:
             left, right = x - 145, x_from
@@ -191,16 +193,30 @@ class Cell:
         self.rect(layer, left, y - h, right, y + h, net)
         via = {"metal2": "via2", "metal4": "via3"}[layer]
         self.rect(via, x - VIA // 2, y - VIA // 2, x + VIA // 2, y + VIA // 2)
-        self.taps[net].append(y)
+        self.taps[(channel, net)].append(y)
+
+    def bridge(self, net, y, channels=("left", "right")):
+        """A Metal4 track joining the net's trunks in two channels."""
+        xs = [self.trunks[c][net] for c in channels]
+        self.rect("metal4", min(xs) - 145, y - TRACK // 2, max(xs) + 145, y + TRACK // 2, net)
+        for c, x in zip(channels, xs):
+            self.rect("via3", x - VIA // 2, y - VIA // 2, x + VIA // 2, y + VIA // 2)
+            self.taps[(c, net)].append(y)
 
     def draw_trunks(self, ports, label_at="top"):
-        for net, x in self.trunks.items():
-            if not self.taps[net]:
-                raise RuntimeError(f"trunk {net} has nothing on it")
-            y0, y1 = min(self.taps[net]) - 300, max(self.taps[net]) + 300
-            self.rect("metal3", x - TRACK // 2, y0, x + TRACK // 2, y1, net)
-            if net in ports:
-                self.label("metal3", net, x, y1 - 150 if label_at == "top" else y0 + 150)
+        labelled = set()
+        for channel, trunks in self.trunks.items():
+            for net, x in trunks.items():
+                if not self.taps[(channel, net)]:
+                    raise RuntimeError(f"trunk {net} ({channel}) has nothing on it")
+                y0, y1 = min(self.taps[(channel, net)]) - 300, max(self.taps[(channel, net)]) + 300
+                self.rect("metal3", x - TRACK // 2, y0, x + TRACK // 2, y1, net)
+                if net in ports and net not in labelled:
+                    labelled.add(net)
+                    self.label("metal3", net, x, y1 - 150 if label_at == "top" else y0 + 150)
+        missing = set(ports) - labelled
+        if missing:
+            raise RuntimeError(f"ports with no trunk: {sorted(missing)}")
 
 
 # ---------------------------------------------------------------------------------------------------- MOS strips
@@ -212,8 +228,10 @@ class Strip:
     ends); devices: {name: (drain, gate, source)}; sides: {gate net: "top" or "bottom"}; dummy_side: where the
     dummies' gate heads go."""
 
-    def __init__(self, kind, wf, l, fingers, devices, sides, dummy_side="top"):
-        self.kind, self.wf, self.l = kind, wf, l
+    def __init__(self, kind, wf, l, fingers, devices, sides, dummy_side="top", reach=0):
+        if reach and any(side.startswith("top") for side in sides.values()):
+            raise ValueError("columns reach up only where no gate bar is on top")
+        self.kind, self.wf, self.l, self.reach = kind, wf, l, reach
         self.fingers, self.devices, self.sides, self.dummy_side = fingers, devices, sides, dummy_side
         self.pitch = 380 + l  # contact column 0.16, Cnt.f 0.11 either side, the gate
         self.columns = self._columns()
@@ -260,8 +278,16 @@ class Strip:
         return self.devices[self.fingers[f]][1]
 
     def bar_y(self, side):
-        """Centre of the poly bar on that side."""
-        return self.wf + BAR_GAP + BAR // 2 if side == "top" else -BAR_GAP - BAR // 2
+        """Centre of the poly bar on that side; "top2" and "bottom2" are a second bar beyond the first, for a
+        third or fourth gate net of the strip."""
+        step = {"top": 0, "bottom": 0, "top2": BAR + 400, "bottom2": BAR + 400, "bottom3": 2 * (BAR + 400)}[side]
+        if side.startswith("top"):
+            return self.wf + BAR_GAP + BAR // 2 + step
+        return -BAR_GAP - BAR // 2 - step
+
+    def used_sides(self):
+        return {self.sides[self.gate_net(f)] for f, name in enumerate(self.fingers) if name != "dummy"} | (
+            {self.dummy_side} if "dummy" in self.fingers else set())
 
     def draw(self, cell, x, y):
         """Place the PCell at (x, y) (its diffusion's lower left corner), widen its columns, draw the gate bars.
@@ -271,7 +297,7 @@ class Strip:
         wf, l = self.wf, self.l
         for k, net in enumerate(self.columns):
             cx = x + self.column_x(k)
-            cell.rect("metal1", cx - STRIP // 2, y, cx + STRIP // 2, y + wf, net)
+            cell.rect("metal1", cx - STRIP // 2, y, cx + STRIP // 2, y + wf + self.reach, net)
         sites = {}
         groups = defaultdict(list)
         for f, name in enumerate(self.fingers):
@@ -279,7 +305,12 @@ class Strip:
                 continue
             net = self.gate_net(f)
             groups[(net, self.sides[net])].append(f)
+        level = {"top": (1, 0), "top2": (1, 1), "bottom": (-1, 0), "bottom2": (-1, 1), "bottom3": (-1, 2)}
         for (net, side), fs in groups.items():
+            for (other, other_side), others in groups.items():
+                inner = level[other_side][0] == level[side][0] and level[other_side][1] < level[side][1]
+                if inner and min(others) < max(fs) and min(fs) < max(others):
+                    raise ValueError(f"the bar of {other} would cross the fingers of {net}")
             sites[(net, side)] = self._bar(cell, x, y, fs, side, net)
         for f, name in enumerate(self.fingers):
             if name == "dummy":
@@ -288,10 +319,10 @@ class Strip:
 
     def _poly_to_bar(self, cell, x, y, f, side):
         fx = x + self.finger_x(f)
-        if side == "top":
-            cell.rect("gatpoly", fx, y + self.wf + 180, fx + self.l, y + self.bar_y("top") + BAR // 2, self.gate_net(f))
+        if side.startswith("top"):
+            cell.rect("gatpoly", fx, y + self.wf + 180, fx + self.l, y + self.bar_y(side) + BAR // 2, self.gate_net(f))
         else:
-            cell.rect("gatpoly", fx, y - 180, fx + self.l, y + self.bar_y("bottom") - BAR // 2, self.gate_net(f))
+            cell.rect("gatpoly", fx, y - 180, fx + self.l, y + self.bar_y(side) - BAR // 2, self.gate_net(f))
 
     def _bar(self, cell, x, y, fs, side, net):
         for f in fs:
@@ -323,7 +354,7 @@ class Strip:
         cx = x + self.column_x(k)
         lo, hi = min(cx - STRIP // 2, c - 150), max(cx + STRIP // 2, c + 150)
         cell.rect("metal1", lo, by - 150, hi, by + 150, net)
-        if side == "top":
+        if side.startswith("top"):
             cell.rect("metal1", cx - STRIP // 2, y + self.wf - 10, cx + STRIP // 2, by + 150, net)
         else:
             cell.rect("metal1", cx - STRIP // 2, by - 150, cx + STRIP // 2, y + 10, net)
@@ -346,55 +377,61 @@ def tie(cell, kind, x, y0, y1, net, width=360):
 
 
 class Band:
-    """Strips side by side, bottom-aligned at y, with ties, and one Metal2 track per net to the trunks."""
+    """Strips side by side, bottom-aligned at y, with ties, and Metal2 tracks to the trunks.
 
-    def __init__(self, cell, y):
-        self.cell, self.y = cell, y
-        self.columns = defaultdict(list)  # net -> [x of a column]
-        self.gates = defaultdict(list)  # net -> [(x, y) of a bar's Via1 site]
-        self.ties = defaultdict(list)  # net -> [(x centre, y0, y1)]
+    channel: the name of the channel that holds the band's trunks; toward: on which side of the band it lies.
+    Each track connects every site of its net that it crosses; `close` refuses a band in which a site was left
+    unconnected."""
+
+    def __init__(self, cell, y, channel="left", toward="left"):
+        self.cell, self.y, self.channel, self.toward = cell, y, channel, toward
+        self.sites = defaultdict(list)  # net -> [(kind, x, y0, y1)]: a column or tie (y range) or a gate (y0 = y1)
+        self.reached = set()
         self.low, self.high = y, y
 
     def strip(self, strip, x):
+        """Place strip with its diffusion's left edge at x; returns its right edge."""
         sites = strip.draw(self.cell, x, self.y)
         for k, net in enumerate(strip.columns):
-            self.columns[net].append((x + strip.column_x(k), self.y, self.y + strip.wf))
-        for (net, side), site in sites.items():
-            self.gates[net].append(site)
-        for side in ("top", "bottom"):
-            self.low = min(self.low, self.y + strip.bar_y("bottom") - BAR // 2)
-            self.high = max(self.high, self.y + strip.bar_y("top") + BAR // 2)
+            self.sites[net].append(("column", x + strip.column_x(k), self.y, self.y + strip.wf + strip.reach))
+        for (net, side), (gx, gy) in sites.items():
+            self.sites[net].append(("gate", gx, gy, gy))
+        for side in strip.used_sides():
+            by = self.y + strip.bar_y(side)
+            self.low, self.high = min(self.low, by - BAR // 2), max(self.high, by + BAR // 2)
+        self.low, self.high = min(self.low, self.y - 200), max(self.high, self.y + strip.wf + strip.reach + 200)
         return x + strip.width
 
     def tie(self, kind, x, y0, y1, net):
         cx = tie(self.cell, kind, x, self.y + y0, self.y + y1, net)
-        self.ties[net].append((cx, self.y + y0, self.y + y1))
+        self.sites[net].append(("tie", cx, self.y + y0, self.y + y1))
         self.low, self.high = min(self.low, self.y + y0), max(self.high, self.y + y1)
 
     def track(self, net, y):
-        """The net's Metal2 track at band-relative y: Via1 onto every column, bar site and tie of the net it crosses."""
+        """The net's Metal2 track at band-relative y, with a Via1 onto each of its sites that the track crosses."""
         ty = self.y + y
         xs = []
-        for cx, y0, y1 in self.columns.get(net, []):
-            if y0 + 145 <= ty <= y1 - 145:
-                xs.append(cx)
-            else:
-                raise ValueError(f"track {net} at {ty} misses its column at x {cx} ({y0}..{y1})")
-        for gx, gy in self.gates.get(net, []):
-            if gy != ty:
-                raise ValueError(f"track {net} at {ty} is not on its gate bar at {gy}")
-            xs.append(gx)
-        for cx, y0, y1 in self.ties.get(net, []):
-            if y0 + 145 <= ty <= y1 - 145:
-                xs.append(cx)
-            else:
-                raise ValueError(f"track {net} at {ty} misses its tie ({y0}..{y1})")
+        for site in self.sites.get(net, []):
+            kind, sx, y0, y1 = site
+            if (kind == "gate" and y0 == ty) or (kind != "gate" and y0 + 145 <= ty <= y1 - 145):
+                xs.append(sx)
+                self.reached.add((net, site))
         if not xs:
-            raise ValueError(f"track {net} reaches nothing")
+            raise ValueError(f"track {net} at {ty} reaches nothing")
         for cx in xs:
             self.cell.rect("via1", cx - VIA // 2, ty - VIA // 2, cx + VIA // 2, ty + VIA // 2)
-        self.cell.to_trunk(net, ty, max(xs) + VIA // 2 + 50)
+        far = max(xs) + VIA // 2 + 50 if self.toward == "left" else min(xs) - VIA // 2 - 50
+        self.cell.to_trunk(net, ty, far, channel=self.channel)
         self.low, self.high = min(self.low, ty - TRACK // 2), max(self.high, ty + TRACK // 2)
+
+    def close(self, internal=()):
+        """Check that every site is on a track, but for the nets named internal (a node inside a stack of
+        fingers sharing one diffusion, which needs no wire)."""
+        left = [(net, site) for net, sites in self.sites.items() for site in sites
+                if (net, site) not in self.reached and net not in internal]
+        if left:
+            raise ValueError(f"sites left unconnected: {left[:6]}")
+        return self.high
 
 
 # ---------------------------------------------------------------------------------------------------- MIM

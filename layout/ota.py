@@ -146,7 +146,7 @@ def draw(out):
             band.track("vdda", p.wf + 1100)
             wells["vdda"].append((xp - 1000, band.y - 700, tie_x + TIE_W + 1000, band.y + p.wf + 1400 + 700))
         active.append((x0, band.low, xn + 8000, band.high))
-        return band.high
+        return band.close()
 
     for i in reversed(range(len(SWITCHES))):
         y = switch_band(y, i) + GAP
@@ -166,7 +166,7 @@ def draw(out):
         for net, side in gate_tracks.items():
             band.track(net, first.bar_y(side))
         active.append((x0, band.low, x + TIE_W, band.high))
-        return band.high
+        return band.close()
 
     y = nmos_band(y + GAP, ["sinks"], {"vss": 900, "fn": 2650, "fp": 4400}, {"vbn": "top", "cmctl": "bottom"}) + GAP
     y = nmos_band(y, ["M6", "M7"], {"fn": 1000, "outn": 2500, "vss": 4950, "fp": 7400, "outp": 8900}, {"vbcn": "top"})
@@ -188,7 +188,7 @@ def draw(out):
             band.track(net, first.bar_y(side))
         wells[well].append((x0 - 1000, band.y - 1000, x + TIE_W + 1000, band.y + wf + 1000))
         active.append((x0, band.low, x + TIE_W, band.high))
-        return band.high
+        return band.close()
 
     y = pmos_band(y, ["pair"], {"tail": 1000, "fn": 4000, "fp": 7000}, {"inp": "top", "inn": "bottom"}, "tail", "tail")
     y += WELL_GAP

@@ -2,6 +2,7 @@
 
     python3 layout/png.py build/layout/ota.gds ota docs/layout-ota.png --title TEXT
 
+The caption is TEXT and the cell's size.
 The picture shows the top cell and everything in it, on the layers that the kit's layer properties make
 visible, less the PCells' device names (TEXT 63 and HeatTrans 51)."""
 
@@ -12,6 +13,13 @@ from pathlib import Path
 
 import klayout.db as db
 import klayout.lay as lay
+
+
+def extent(gds, cell):
+    layout = db.Layout()
+    layout.read(str(gds))
+    box = layout.cell(cell).dbbox()
+    return box.width(), box.height()
 
 
 def render(gds, cell, png, width=1000, height=1000):
@@ -61,7 +69,9 @@ if __name__ == "__main__":
         axes = figure.add_axes([0, 0, 1, height / (height + 50)])
         axes.imshow(picture)
         axes.axis("off")
-        figure.text(0.5, 1 - 25 / (height + 50), args.title, ha="center", va="center", fontsize=8, wrap=True)
+        w, h = extent(args.gds, args.cell)
+        figure.text(0.5, 1 - 25 / (height + 50), f"{args.title}; {w:.0f} x {h:.0f} um", ha="center", va="center",
+                    fontsize=8, wrap=True)
         Path(args.png).parent.mkdir(parents=True, exist_ok=True)
         figure.savefig(args.png, dpi=100)
     out = Path(args.png)
