@@ -70,7 +70,7 @@ INTERNAL = {"na1", "na2", "nb1", "nb2"}
 # ---- the capacitor array
 UNIT = 5720          # cap_cmim unit, 5.72 um square (50.0 fF)
 PITCH_X = 7520       # Metal5 plates 6.92 um, 0.6 um apart
-PITCH_Y = 13100      # 6.18 um gap below each row for the plates' tabs and eleven Metal4 tracks
+PITCH_Y = 15100      # 8.18 um gap below each row for the plates' tabs and fifteen Metal4 tracks
 GROUP = {"Sp": ("bp", "ap"), "Ip": ("vgp", "x1p"), "Sn": ("bn", "an"), "In": ("vgn", "x1n"), "D": ("vss", "vss")}
 SIDE_OF = {"bp": "p", "ap": "p", "vgp": "p", "x1p": "p", "bn": "n", "an": "n", "vgn": "n", "x1n": "n", "vss": "both"}
 # pairs x = 1..5 of each core row y (mirrored to -x); the axis x = 0 holds Ip at y = 2, In at y = -2
@@ -84,9 +84,11 @@ CORE = {
     -3: ["Sn", "In", "Ip", "In", "Ip"],
 }
 AXIS = {2: "Ip", -2: "In"}
-# Metal4 tracks in each gap, from the bottom: no top-plate track (bp, vgp, bn, vgn) lies beside a bottom-plate one
-# (ap, x1p, an, x1n), whose coupling would add to Cs1 or Ci1; vss shields between them
-SLOTS = ["x1p", "ap", "vss", "x1n", "an", "vss", "bp", "vgp", "vss", "vgn", "bn"]
+# Metal4 tracks in each gap, from the bottom. A vss shield stands between any two plates' tracks that must not
+# couple: a top plate (bp, vgp) beside a bottom plate (ap, x1p) would add to Cs1 or Ci1, and ap beside x1p couples
+# the output into the sampling plate while it floats (d = db); bp beside vgp is left (they are joined in p2).
+# The n side's order mirrors the p side's, so that each net of a pair has the same neighbours.
+SLOTS = ["vss", "x1p", "vss", "ap", "vss", "bp", "vgp", "vss", "vgn", "bn", "vss", "an", "vss", "x1n", "vss"]
 
 
 def array_plan():
@@ -186,7 +188,7 @@ def draw(out):
     # ---- array units and their gap tracks
     for r in range(9):
         gy = ay0 + r * PITCH_Y - PITCH_Y + UNIT + 600 + 600  # 0.6 um above the row below's plates
-        track_y = {net: gy + SLOTS.index(net) * 500 for net in SLOTS}  # a unit's vss lands on the lowest vss
+        track_y = {net: gy + SLOTS.index(net) * 500 for net in SLOTS}  # a dummy's plates land on the lowest vss
         for i, net in enumerate(SLOTS):
             if net == "vss":  # shields, joined to vss in both channels
                 cell.bridge("vss", gy + i * 500)
