@@ -50,7 +50,8 @@ SIDE_N = [
     (("vgn", "p2e", "bn", 1000), ("vgn", "p2eb", "bn", 2000), 1),       # XMS3NN/NP
     (("vgn", "rst", "x1n", 1000), ("vgn", "rstb", "x1n", 2000), 1),     # XMRSNN/NP
 ]
-# reference decode (p side): (NMOS fingers, PMOS fingers, finger widths N/P, output, gate order)
+# reference decode (p side): (band, NMOS devices, PMOS devices, NMOS fingers, PMOS fingers, NMOS and PMOS finger
+# widths); a NAND3's NMOS are one strip of three fingers in series, its PMOS one strip of three in parallel
 INV_N, INV_P = 600, 1200
 NAND_N, NAND_P = 1200, 600
 LOGIC = [
@@ -114,7 +115,7 @@ def array_plan():
     return plan
 
 
-def unit(cell, name, x, y, top, bottom, track_y, channel_of):
+def unit(cell, name, x, y, top, bottom, track_y):
     """One array unit with its MIM's lower left corner at (x, y); plates down to their tracks in the gap."""
     cell.place(name, x, y)
     ends = []
@@ -195,7 +196,7 @@ def draw(out):
         reach = {}
         for c in range(13):
             top_net, bottom_net = GROUP[plan[(c, r)]]
-            for net, x in unit(cell, "cmim_unit", ax0 + c * PITCH_X, ay0 + r * PITCH_Y, top_net, bottom_net, track_y, SIDE_OF):
+            for net, x in unit(cell, "cmim_unit", ax0 + c * PITCH_X, ay0 + r * PITCH_Y, top_net, bottom_net, track_y):
                 reach.setdefault(net, []).append(x)
         for net, xs in reach.items():
             if net == "vss":
@@ -211,6 +212,9 @@ def draw(out):
     active = []
 
     def tg_band(side, i, y):
+        """From the channel outwards: substrate tie, NMOS, PMOS (in the side's NWell strip), NWell tie.
+        Tracks: source and drain on the NMOS's diffusion (the PMOS's is taller), the NMOS gate on the first bar
+        below, the PMOS gate on the second, vss below them, vdda above."""
         n_strip, p_strip = tgs[(side, i)]
         if side == "p":
             band = Band(cell, y + 2600, channel="left", toward="right")
@@ -242,6 +246,8 @@ def draw(out):
         return high
 
     def logic_band(name, y):
+        """As a switch band; the columns reach 2.7 um up for the output, vss and vdda tracks, and the gates of
+        each input sit on their own bar below (first, second, third), joining NMOS and PMOS."""
         n_strip, p_strip = logic[name]
         band = Band(cell, y + 2600, channel="left", toward="right")
         tie_p = xl0 - 1500 - 360
@@ -295,7 +301,7 @@ def draw(out):
     cell.check()
     lib_out = gdstk.Library("tempbridge_int1_sc", unit=1e-6, precision=1e-9)
     lib_out.add(cell.cell, *cell.cell.dependencies(True))
-    lib_out.write_gds(str(out / "int1_sc.gds"))
+    lib_out.write_gds(str(out / "int1_sc.gds"), timestamp=kit.STAMP)
     kit.drawn_schematic(Path(__file__).resolve().parent.parent / "cells/int1_sc.spice", out / "int1_sc.spice")
     return out / "int1_sc.gds"
 

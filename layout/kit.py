@@ -15,6 +15,7 @@ Each band carries its own well ties. A small check in `Cell.check` refuses two n
 closer than a layer's spacing on the same routing layer, so a slip in the script stops the build.
 """
 
+import datetime
 import math
 import os
 import sys
@@ -31,6 +32,7 @@ L = {
     "metal4": (50, 0), "via4": (66, 0), "metal5": (67, 0), "mim": (36, 0), "topvia1": (125, 0),
     "topmetal1": (126, 0),
 }
+STAMP = datetime.datetime(2026, 1, 1)  # a fixed GDS time stamp: the same script writes the same file
 PIN = 2  # datatype of a metal's pin shapes and port labels
 # minimum spacing between shapes of two nets, per routing layer (nm): M1.b, M2.b.., TM1.b; MIM plates by MIM.b
 SPACE = {"metal1": 180, "metal2": 210, "metal3": 210, "metal4": 210, "metal5": 210, "topmetal1": 1640,
