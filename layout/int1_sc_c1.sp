@@ -2,7 +2,7 @@
 * The switches stand as in the integrating path with the sampling switch closed: p1 and p2e high (input switch and
 * top-plate switch closed), p1e and rst low, pol = 0 (inp -> up, inn -> un), d = db = 0 (no reference switch).
 * The virtual grounds vgp and vgn are held at their DC level by bench sources vvgp and vvgn, whose currents are the
-* charges delivered. A 10 kHz AC step of 1 V is put on inp and inn in opposite phase (through 1 kOhm), then on x1p
+* charges delivered. A 10 kHz AC signal of 1 V is put on inp and inn in opposite phase (through 1 kOhm), then on x1p
 * and x1n: c1 of a side is the current into its virtual ground per volt on its sampling plate's input over the same
 * per volt on its integrating plate's output, so every wiring capacitance that adds to either path counts.
 * Known answer: 10 units over 25 units of one cap_cmim, 0.4, plus what the wiring adds to either. Prints c1p, c1n.

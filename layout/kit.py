@@ -1,4 +1,4 @@
-"""Drawing helpers for tempbridge's hand-placed layouts on IHP SG13G2 (sg13_hv devices, cap_cmim).
+"""Drawing routines for tempbridge's hand-placed layouts on IHP SG13G2 (sg13_hv devices, cap_cmim).
 
 Devices come from the kit's PCells (pmosHV, nmosHV, cmim), made by KLayout's Python one at a time and copied
 into plain cells; gdstk places and wires them. Coordinates are integers in nm (the kit's grid is 5 nm).
