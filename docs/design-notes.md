@@ -155,3 +155,33 @@ Each design failure met while building tempbridge: what failed, its cause, its f
   holds it (128.4 uV a clock against 2kT/Cs1 = 128.8 uV at tt).
 - Result (`signoff sim ... noise --corner C`, schematic, 1024-clock conversion): 8.94 uVrms at tt, 10.45 at slow,
   7.55 at cold, 7.83 at fast; an estimate from .noise.
+
+## Layout of ota and int1_sc (layout/ota.py, layout/int1_sc.py)
+
+- Failed: LVS refused both schematics: the estimated wire loads cw* are ideal capacitors, which no layout can
+  match. Fix: the cells lose their wire loads once drawn (the extracted netlist carries the real ones); until then
+  the layout scripts wrote each netlist less its cw* lines beside the GDS.
+- Failed: the first ota extraction left the PMOS halves of the CMFB switches unconnected (46 nets against 30).
+  Cause: each row's tracks were drawn before the PMOS were placed. Fix: every device is placed before any track,
+  and the script refuses a row with an unwired terminal.
+- Failed: the ota_ugf operating point was wrong at fast (ngspice's transient fallback left the outputs at 0.53 V
+  against vcmo 1.53 V: 63.6 dB of DC gain instead of 67.7 dB) and failed at cold. Cause: the bench's 1 GOhm and
+  1 GH DC paths do not settle in that transient. Fix: itl1 1000, gminsteps 50, rshunt 1e13: every corner converges
+  without the fallback.
+- Failed: unequal coupling in the ota's trunk channel (fp 4.1 fF to outn, fn 0.13 fF to outp; sap-san 16 fF,
+  rpa-rpb 13 fF, 26 % of Cr). Cause: signal trunks at minimum spacing in an arbitrary order, plate tracks 0.5 um
+  apart. Fix: trunks ordered so that each signal pair has mirrored neighbours with quiet lines between, 1.2 um
+  between signal trunks, plate tracks 1.5 um apart: fn and fp carry 16.4 and 16.1 fF, fp-outn 0.41 fF against
+  fn-outp 0.15 fF, rpa-rpb 3.7 fF, sap-san 0.45 fF. Left: the sense plates carry 34 fF (sap) and 27 fF (san) of
+  wiring, the channel being on one side.
+- Failed: int1_sc broke DRC rule NW.e1 (NWell enclosing the well ties by 0.6 um against 0.62). Fix: 1.0 um.
+- Failed: int1_sc's c1 came out 6 % low (0.374 and 0.376). Cause: the Metal4 tracks under the array were packed in
+  net order, so top-plate tracks ran beside bottom-plate tracks (bp-x1p 77 fF, vgp-bp 89 fF, vgp-x1p 43 fF). A
+  first fix (vss shields) gave c1 0.3986 but left the sides unequal (bp 87 fF against bn 22 fF to vss) and ap-x1p at
+  83 fF, which moved int1_sign_dd to +5.3 mV at tt. Fix: 15 track positions a row, vss between every pair of plate
+  tracks, the n side's order mirroring the p side's: c1 0.398 on both sides, plate loads within 7 %, ap-x1p 7.8 fF,
+  int1_sign_dd 7 uV at tt. The planted layout fault (tests/faults/int1_sc_unshielded_tracks.patch) puts the tracks
+  back without shields; row c1p catches it (0.370 to 0.375 against 0.39 to 0.41).
+- Figures (`signoff run signoff/ota.toml` and `signoff run signoff/int1_sc.toml` on the branch that drew them,
+  extracted, SIGNOFF PASS): ota_ugf 22.27 MHz at tt, 15.89 at slow, 24.13 at cold, 29.62 at fast (schematic less
+  its wire loads: 22.69, 16.21, 24.58, 30.14); c1p 0.39826 to 0.39857, c1n 0.39803 to 0.39838 over the corners.
