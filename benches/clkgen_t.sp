@@ -2,9 +2,18 @@ clkgen_t: non-overlapping clock generator, phase timing and supply current at 2 
 * clk, pol and rst come from PULSE sources with 1 ns edges through kit buffers on vddd (as the
 * sequencer drives them). Each phase line carries its load in the chip, from the gate area of the switches it
 * drives plus ~20 fF of wire: p1/p2 80 fF, p1b/p2b (the PMOS, twice as wide) 150 fF, the early lines 40 fF;
-* pc/pcb drive a comparator (the chip's load); polh/polbh and rsth/rstbh carry 0.2 pF each.
+* pc/pcb drive a comparator (the chip's load); polh/polbh and rsth/rstbh carry 0.2 pF each (rsth/rstbh drive less
+* in the chip: the integrators' four reset TGs and wire); the gated wake line cmrsth 70 fF and cmrstbh 60 fF (both
+* OTAs' CMFB recharge switches and wire).
+* cmrst (the sequencer's wake line) is high from the start to 1.9 us: the gated line must pulse in the
+* non-overlap gaps around 1520 ns (p2 to p1) and 1770 ns (p1 to p2), and stay low after 1.9 us. Printed:
+* cmr_gap*_ns (pulse width at vdd/2), cmr_gap*_lead_ns (from the phase's fall to the pulse's rise),
+* cmr_gap*_lag_ns (from the next phase's rise to the pulse's fall), cmrb_gap1_ns (the complement's pulse),
+* cmr_edge_ns (10-90 % rise), cmr_peak_frac and cmr_off_frac (its highest level in the gap, and after
+* cmrst fell, as fractions of vdd).
 * Times are read in the fourth clock period (clk rising at 1520 ns): each edge is the first one
-* after 1510 ns (2010 ns for the fifth period's, 1000 ns for pol and rst).
+* after 1510 ns (2010 ns for the fifth period's, 1000 ns for pol and rst). The supply currents are
+* averaged over the sixth period (2520 to 3020 ns): cmrst low as in a conversion, no pol or rst edge.
 * supplies ramp up from 0 in 10 ns (a defined power-up: the operating point is taken with
 * everything at 0, and every latch then settles from the inputs' state)
 vdda vdda 0 pwl(0 0 10n {vdd})
@@ -14,10 +23,13 @@ vha ha 0 {vdd/2}
 vclk clks 0 pulse(0 {vddd} 20n 1n 1n 249n 500n)
 vpol pols 0 pulse(0 {vddd} 1100n 1n 1n 1000n 4000n)
 vrst rsts 0 pulse({vddd} 0 1100n 1n 1n 1000n 4000n)
+vcmr cmrsts 0 pwl(0 {vddd} 1900n {vddd} 1901n 0)
 xbc clk clks vddd 0 sg13g2_buf_2
 xbp pol pols vddd 0 sg13g2_buf_2
 xbr rst rsts vddd 0 sg13g2_buf_2
-xdut clk pol rst p1 p1b p1e p1eb pc pcb p2 p2b p2e p2eb polh polbh rsth rstbh vddd vdda 0 clkgen
+xbcr cmrst cmrsts vddd 0 sg13g2_buf_2
+xdut clk pol rst cmrst p1 p1b p1e p1eb pc pcb p2 p2b p2e p2eb polh polbh rsth rstbh cmrsth cmrstbh vddd vdda 0
++ clkgen
 cl1 p1 0 80f
 cl1b p1b 0 150f
 cl1e p1e 0 40f
@@ -30,6 +42,8 @@ clp polh 0 0.2p
 clpb polbh 0 0.2p
 clr rsth 0 0.2p
 clrb rstbh 0 0.2p
+clcr cmrsth 0 70f
+clcrb cmrstbh 0 60f
 * comparator as the strobe's load, inputs from the summer's ~0.45 pF through 5 kOhm
 vcm cm 0 {vdd/2}
 rsp cm sp 5k
@@ -45,7 +59,7 @@ cdl dl 0 10f
 * PSP (OSDI) has no voltage limiting: chgtol 1e-17 makes the step control resolve the onset of every small
 * node's edge, without which a Newton iterate can run away to NaN (docs/design-notes.md, section Whole chip)
 .options reltol=1e-3 chgtol=1e-17
-.tran 0.1n 2.1u 0 1n
+.tran 0.1n 3.1u 0 1n
 .control
 set num_threads=1
 run
@@ -80,8 +94,19 @@ meas tran trstbh when v(rstbh)=$&va rise=1 td=1000n
 let v10 = 0.2*va
 let v90 = 1.8*va
 meas tran p1tr trig v(p1) val=$&v10 rise=1 td=1510n targ v(p1) val=$&v90 rise=1 td=1510n
-meas tran iavg avg i(vdda) from=1520n to=2020n
-meas tran idavg avg i(vddd) from=1520n to=2020n
+* the gated wake line: its pulse in the p2-to-p1 gap at the 1520 ns edge and in the p1-to-p2 gap after it
+meas tran p2f3 when v(p2)=$&va fall=1 td=1510n
+meas tran cmr2r when v(cmrsth)=$&va rise=1 td=1510n
+meas tran cmr2f when v(cmrsth)=$&va fall=1 td=1510n
+meas tran cmr1r when v(cmrsth)=$&va rise=1 td=1600n
+meas tran cmr1f when v(cmrsth)=$&va fall=1 td=1600n
+meas tran cmrb1f when v(cmrstbh)=$&va fall=1 td=1600n
+meas tran cmrb1r when v(cmrstbh)=$&va rise=1 td=1600n
+meas tran cmr1tr trig v(cmrsth) val=$&v10 rise=1 td=1600n targ v(cmrsth) val=$&v90 rise=1 td=1600n
+meas tran cmr1hi max v(cmrsth) from=1600n to=1900n
+meas tran cmroff max v(cmrsth) from=1950n to=3100n
+meas tran iavg avg i(vdda) from=2520n to=3020n
+meas tran idavg avg i(vddd) from=2520n to=3020n
 let nov12a = p2r - p1f
 let nov12b = p2er - p1f
 let nov21a = p1r5 - p2f
@@ -112,6 +137,16 @@ let tpd_polb = 1e9*(tpolbh - ipol)
 let tpd_rst = 1e9*(trsth - irst)
 let tpd_rstb = 1e9*(trstbh - irst)
 let p1_tr = 1e9*p1tr
+let cmr1_ns = 1e9*(cmr1f - cmr1r)
+let cmr1_lead = 1e9*(cmr1r - p1f)
+let cmr1_lag = 1e9*(cmr1f - p2r)
+let cmr2_ns = 1e9*(cmr2f - cmr2r)
+let cmr2_lead = 1e9*(cmr2r - p2f3)
+let cmr2_lag = 1e9*(cmr2f - p1r)
+let cmrb1_ns = 1e9*(cmrb1r - cmrb1f)
+let cmr1_tr = 1e9*cmr1tr
+let cmr1_high = cmr1hi/va/2
+let cmr_off = cmroff/va/2
 let idd = -1e6*iavg
 let iddd = -1e6*idavg
 echo "nonoverlap12_ns = $&nov12"
@@ -140,6 +175,16 @@ echo "tpd_pol_ns = $&tpd_pol"
 echo "tpd_polb_ns = $&tpd_polb"
 echo "tpd_rst_ns = $&tpd_rst"
 echo "tpd_rstb_ns = $&tpd_rstb"
+echo "cmr_gap1_ns = $&cmr1_ns"
+echo "cmr_gap1_lead_ns = $&cmr1_lead"
+echo "cmr_gap1_lag_ns = $&cmr1_lag"
+echo "cmr_gap2_ns = $&cmr2_ns"
+echo "cmr_gap2_lead_ns = $&cmr2_lead"
+echo "cmr_gap2_lag_ns = $&cmr2_lag"
+echo "cmrb_gap1_ns = $&cmrb1_ns"
+echo "cmr_edge_ns = $&cmr1_tr"
+echo "cmr_peak_frac = $&cmr1_high"
+echo "cmr_off_frac = $&cmr_off"
 echo "idd_ua = $&idd"
 echo "iddd_ua = $&iddd"
 .endc

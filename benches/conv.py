@@ -1,11 +1,11 @@
 """conv: one two-half 128-clock conversion of the whole tempbridge at transistor level (a signoff command bench).
 
 The deck it writes holds the top (cells/tempbridge.spice with every analog block as transistors) and the sequencer
-(rtl/sequencer.sv, compiled here and run inside ngspice through d_cosim with Icarus), driving clkgen's pol and rst
-through kit buffers. Everything starts from a supply ramp: vdda, vddd, the bias current, the bridge (on vdda) and
-the reference (about vdda/2) rise together over 1 us; the clock starts at 1.5 us, rst_n of the sequencer rises
-after it, the sequencer spends its 4 wake clocks, then one start gives reset A, half A (64 clocks), reset B,
-half B (64 clocks).
+(rtl/sequencer.sv, compiled here and run inside ngspice through d_cosim with Icarus), driving clkgen's pol, rst and
+cmrst (the wake line: the OTAs' CMFB recharge) through kit buffers. Everything starts from a supply ramp: vdda, vddd,
+the bias current, the bridge (on vdda) and the reference (about vdda/2) rise together over 1 us; the clock starts at
+1.5 us, rst_n of the sequencer rises after it, the sequencer spends its 4 wake clocks, then one start gives reset A,
+half A (64 clocks), reset B, half B (64 clocks).
 The bridge has 2.5 kOhm a leg; the reference comes through 100 Ohm with 20 pF at the pins; the clock is a 1 ns edge
 source through a kit buffer.
 
@@ -97,11 +97,12 @@ vrstn rstn_a 0 pwl(0 0 {RST_N} 0 {RST_N + 1e-9} {vddd})
 vstart start_a 0 pwl(0 0 {START} 0 {START + 1e-9} {vddd} {START + T} {vddd} {START + T + 1e-9} 0)
 vlong long_a 0 0
 {seq.instance(clk="clk", rst_n="rstn_a", start="start_a", long="long_a", b="dl",
-              rst="rst_s", pol="pol_s", busy="busy_s", done="done_s", vddd=vddd)}
+              rst="rst_s", pol="pol_s", busy="busy_s", done="done_s", cmrst="cmrst_s", vddd=vddd)}
 xbrst rst rst_s vddd 0 sg13g2_buf_2
 xbpol pol pol_s vddd 0 sg13g2_buf_2
+xbcmrst cmrst cmrst_s vddd 0 sg13g2_buf_2
 
-xdut inp inn refp refn ib clk pol rst dl vdda vddd 0 tempbridge
+xdut inp inn refp refn ib clk pol rst cmrst dl vdda vddd 0 tempbridge
 
 .tran 1n {STOP} 0 1n
 .save v(xdut.pc) v(xdut.d) v(dl) v(xdut.rsth) v(xdut.polh) i(vdda) i(vddd) i(vrefp) v(xdut.x1p) v(xdut.x1n)

@@ -1,79 +1,200 @@
-* ota2_start: start-up of OTA2 in integrator 2 from each rail (review R10)
-* Two copies of int2 (ota + int2_sc) on one bias cell: in xh the outputs and every CMFB capacitor
-* plate start at vdda, in xl at vss (.ic, released after the operating point). rst is high for two
-* clocks, then the integrator clocks with x1 = +-0.1 V a side about vcmo alternating each clock
-* (bench sources through 1 kOhm: x2 steps +-0.1 V), loaded by 0.2 pF a side (the summer's Cx2).
-* Prints the output CM error against vcmo at the end of the first p2 after reset (cm_err_hi_mv,
-* cm_err_lo_mv), at the end of reset (cmrst_*_mv), and the clocks after reset until the CM error
-* at the end of p2 stays within 10 mV (settle_hi_clk, settle_lo_clk; 10 clocks after reset).
+* ota2_start: start-up of OTA2 in integrator 2 from each rail (review R10), its common mode through reset (R15)
+* Two copies of bias + int2 (ota + int2_sc), each with its own bias cell and bias current, so that nothing but
+* the supply and the bench's sources is shared. Both start from a supply ramp (review R18): vdda and the bias
+* currents rise from 0 over 1 us, the phases start at T0 = 1.5 us.
+* The start each copy claims: until T0 bench holders (ideal switches, released at T0) keep, in xh, the outputs and
+* the CMFB sense and refresh capacitors' output plates at vdda and their gate-side plates (cmsense, cm2) at vss,
+* and in xl the reverse: each CMFB capacitor holds the full supply across it, in opposite signs, the state in
+* which the closed CM loop holds the outputs at that rail (what a long-stopped clock or a railed input can
+* leave). The deck checks that the two copies start there (below), and prints how they converge.
+* From T0, as the sequencer and clkgen give them (rtl/sequencer.sv, cells/clkgen.spice), with the clock
+* running from the release: the wake, clocks 0..3 (rst high; the wake line, gated as clkgen gates it,
+* recharges the CMFB capacitors in each non-overlap gap), the two reset clocks 4..5 (rst high, Ci2 shorted, the
+* CM loop closed), and ten clocks with rst low: x1 = +-0.2 V differential about 0.41 vdda, alternating each clock
+* and changing in p2 as OTA1's output does (bench sources through 1 kOhm: x2 steps +-0.125 V, c2 = 0.625),
+* loaded by 0.2 pF a side (the summer's Cx2).
+* Prints, per copy (hi, lo), the output CM error against the copy's own vcmo:
+*   cm_start_*_mv, vcs_start_*_v   at the end of the hold: output CM error, and the voltage across CMFB sense
+*                                  capacitor Csp (sap - cmsense); the run stops with an error unless hi and lo
+*                                  start at opposite rails (so no row can pass on a start the deck did not make)
+*   vcs_wake_*_v, vcs_rest_*_v     across Csp at the end of the wake, and its rest value vcmo - vbn then
+*   cmrst_*_mv                     output CM error at the end of the reset clocks (the CM loop closed)
+*   vicm_rst_*_v, vicm_rst_v       OTA2's input CM (its virtual grounds, shorted to the outputs) at the end of
+*                                  reset, and the higher of the two
+*   vcmo_move_*_mv                 vcmo at the end of reset less vcmo at T0: what the start moved the divider
+*   cm_err_*_mv                    output CM error at the end of the first p2 after reset (rows ota2_start_*)
+*   settle_*_clk                   clocks after reset until the CM error at the end of p2 stays within 10 mV
+*                                  of the copy's value at the end of the run (its steady state)
+*   cm_end_*_mv                    output CM error at the end of the last of the ten clocks (steady state)
+*   cm_gap_end_mv                  |cm_end_hi - cm_end_lo|: how far apart the two copies end
 .include $ROOT/cells/int2.spice
-vdda vdda 0 {vdd}
-ibias vdda ibn 10u
-xbias ibn vbp1 vbp2 vbcp vbcn vbn1 vbn2 vcmi vcmo vcmc vdda 0 bias
-* clock phases, 2 MHz, 2 ns edges: p1 2..240 ns, p1e falls 5 ns earlier, p2 252..495 ns, p2e falls
-* 5 ns earlier; rst high for the first two clocks (falls at 1 us, the start of clock 2)
-vp1 p1 0 pulse(0 {vdd} 0 2n 2n 238n 500n)
-vp1b p1b 0 pulse({vdd} 0 0 2n 2n 238n 500n)
-vp1e p1e 0 pulse(0 {vdd} 0 2n 2n 233n 500n)
-vp1eb p1eb 0 pulse({vdd} 0 0 2n 2n 233n 500n)
-vp2 p2 0 pulse(0 {vdd} 250n 2n 2n 243n 500n)
-vp2b p2b 0 pulse({vdd} 0 250n 2n 2n 243n 500n)
-vp2e p2e 0 pulse(0 {vdd} 250n 2n 2n 238n 500n)
-vp2eb p2eb 0 pulse({vdd} 0 250n 2n 2n 238n 500n)
-vrst rst 0 pwl(0 {vdd} 1u {vdd} 1.002u 0)
-vrstb rstb 0 pwl(0 0 1u 0 1.002u {vdd})
-* x1 alternates +0.2 V / -0.2 V differential each clock, changing in p2 as OTA1's output does
-vx1p x1ps 0 pulse({0.41*vdd+0.1} {0.41*vdd-0.1} 300n 20n 20n 480n 1000n)
-vx1n x1ns 0 pulse({0.41*vdd-0.1} {0.41*vdd+0.1} 300n 20n 20n 480n 1000n)
+.param t0=1.5u
+vdda vdda 0 pwl(0 0 1u {vdd})
+ibh vdda ibnh pwl(0 0 1u 10u)
+ibl vdda ibnl pwl(0 0 1u 10u)
+xbh ibnh vbp1h vbp2h vbcph vbcnh vbn1h vbn2h vcmih vcmoh vcmch vdda 0 bias
+xbl ibnl vbp1l vbp2l vbcpl vbcnl vbn1l vbn2l vcmil vcmol vcmcl vdda 0 bias
+* clock phases, 2 MHz, 2 ns edges, from T0: p1 2..240 ns, p1e falls 5 ns earlier, p2 252..493 ns, p2e falls
+* 5 ns earlier (non-overlap gaps of 8 and 5 ns at half swing, clkgen's 5 to 12 ns); each complement is vdda
+* less its phase (all switches off during the ramp)
+vp1 p1 0 pulse(0 {vdd} {t0} 2n 2n 238n 500n)
+vp1e p1e 0 pulse(0 {vdd} {t0} 2n 2n 233n 500n)
+vp2 p2 0 pulse(0 {vdd} {t0+250n} 2n 2n 241n 500n)
+vp2e p2e 0 pulse(0 {vdd} {t0+250n} 2n 2n 236n 500n)
+ep1b p1b 0 vdda p1 1
+ep1eb p1eb 0 vdda p1e 1
+ep2b p2b 0 vdda p2 1
+ep2eb p2eb 0 vdda p2e 1
+* rst: high with the supply until the end of clock 5 (4.5 us). The wake line: the sequencer's cmrst (here the
+* envelope cme, from just after T0 until p2 of clock 3, the holders standing for it before T0) AND NOT p1 AND
+* NOT p2, as clkgen's NOR3 makes it: a pulse in each non-overlap gap of the wake
+vrst rst 0 pwl(0 0 1u {vdd} {t0+3u} {vdd} {t0+3u+2n} 0)
+ermb rstb 0 vdda rst 1
+vcme cme 0 pwl(0 0 {t0+10n} 0 {t0+11n} 1 {t0+1.99u} 1 {t0+1.991u} 0)
+bcmr cmrst 0 v = v(vdda)*v(cme)*(1 - v(p1)/{vdd})*(1 - v(p2)/{vdd})
+ecmrb cmrstb 0 vdda cmrst 1
+* x1 alternates +0.2 V / -0.2 V differential each clock about 0.41 vdda, changing in p2 as OTA1's output does,
+* scaled with the supply during the ramp
+vx1d x1d 0 pulse(1 -1 {t0+300n} 20n 20n 480n 1000n)
+bx1p x1ps 0 v = v(vdda)*(0.41 + 0.1*v(x1d)/{vdd})
+bx1n x1ns 0 v = v(vdda)*(0.41 - 0.1*v(x1d)/{vdd})
 rx1p x1ps x1p 1k
 rx1n x1ns x1n 1k
-xh x1p x1n p1 p1b p1e p1eb p2 p2b p2e p2eb rst rstb vcmi vcmo vbp2 vbcp vbcn vbn2 xhp xhn vdda 0 int2
-xl x1p x1n p1 p1b p1e p1eb p2 p2b p2e p2eb rst rstb vcmi vcmo vbp2 vbcp vbcn vbn2 xlp xln vdda 0 int2
+xh x1p x1n p1 p1b p1e p1eb p2 p2b p2e p2eb rst rstb cmrst cmrstb vcmih vcmoh vbp2h vbcph vbcnh vbn2h xhp xhn
++ vdda 0 int2
+xl x1p x1n p1 p1b p1e p1eb p2 p2b p2e p2eb rst rstb cmrst cmrstb vcmil vcmol vbp2l vbcpl vbcnl vbn2l xlp xln
++ vdda 0 int2
 xchp xhp 0 cap_cmim w=11.5u l=11.5u
 xchn xhn 0 cap_cmim w=11.5u l=11.5u
 xclp xlp 0 cap_cmim w=11.5u l=11.5u
 xcln xln 0 cap_cmim w=11.5u l=11.5u
-* start from the rails: outputs and CMFB capacitor plates
-.ic v(xhp)={vdd} v(xhn)={vdd} v(xh.cm2)={vdd} v(xh.xota.sap)={vdd} v(xh.xota.san)={vdd} v(xh.xota.rpa)={vdd} v(xh.xota.rpb)={vdd} v(xh.xota.rna)={vdd} v(xh.xota.rnb)={vdd}
-.ic v(xlp)=0 v(xln)=0 v(xl.cm2)=0 v(xl.xota.sap)=0 v(xl.xota.san)=0 v(xl.xota.rpa)=0 v(xl.xota.rpb)=0 v(xl.xota.rna)=0 v(xl.xota.rnb)=0
+* the start: bench holders, closed until T0 (10 Ohm against at most tens of uA)
+.model holdsw sw vt=0.5 vh=0.1 ron=10 roff=1e12
+vhold hold 0 pwl(0 1 {t0-1n} 1 {t0} 0)
+shop xhp vdda hold 0 holdsw
+shon xhn vdda hold 0 holdsw
+shsp xh.xota.sap vdda hold 0 holdsw
+shsn xh.xota.san vdda hold 0 holdsw
+shrp xh.xota.rpa vdda hold 0 holdsw
+shrn xh.xota.rna vdda hold 0 holdsw
+shcm xh.cm2 0 hold 0 holdsw
+shrpb xh.xota.rpb 0 hold 0 holdsw
+shrnb xh.xota.rnb 0 hold 0 holdsw
+slop xlp 0 hold 0 holdsw
+slon xln 0 hold 0 holdsw
+slsp xl.xota.sap 0 hold 0 holdsw
+slsn xl.xota.san 0 hold 0 holdsw
+slrp xl.xota.rpa 0 hold 0 holdsw
+slrn xl.xota.rna 0 hold 0 holdsw
+slcm xl.cm2 vdda hold 0 holdsw
+slrpb xl.xota.rpb vdda hold 0 holdsw
+slrnb xl.xota.rnb vdda hold 0 holdsw
 .control
 set num_threads=1
-tran 0.5n 6u 0 2n
-let vcm_h = (v(xhp) + v(xhn))/2 - v(vcmo)
-let vcm_l = (v(xlp) + v(xln))/2 - v(vcmo)
-meas tran eh_rst find vcm_h at=0.99u
-meas tran el_rst find vcm_l at=0.99u
-meas tran eh1 find vcm_h at=1.49u
-meas tran el1 find vcm_l at=1.49u
+save v(xhp) v(xhn) v(xlp) v(xln) v(vcmoh) v(vcmol) v(xh.vgp) v(xh.vgn) v(xl.vgp) v(xl.vgn)
+save v(xh.xota.sap) v(xh.cm2) v(xl.xota.sap) v(xl.cm2) v(vdda) v(vbn2h) v(vbn2l)
+tran 0.5n 9.5u 0 2n
+let vcm_h = (v(xhp) + v(xhn))/2 - v(vcmoh)
+let vcm_l = (v(xlp) + v(xln))/2 - v(vcmol)
+let vcs_h = v(xh.xota.sap) - v(xh.cm2)
+let vcs_l = v(xl.xota.sap) - v(xl.cm2)
+let vicm_h = (v(xh.vgp) + v(xh.vgn))/2
+let vicm_l = (v(xl.vgp) + v(xl.vgn))/2
+* the start (end of the hold), the end of the wake, the end of reset, the first p2 after reset
+meas tran eh_start find vcm_h at=1.49u
+meas tran el_start find vcm_l at=1.49u
+meas tran csh_start find vcs_h at=1.49u
+meas tran csl_start find vcs_l at=1.49u
+meas tran vdd_start find v(vdda) at=1.49u
+meas tran csh_wake find vcs_h at=3.49u
+meas tran csl_wake find vcs_l at=3.49u
+let rest_h = v(vcmoh) - v(vbn2h)
+let rest_l = v(vcmol) - v(vbn2l)
+meas tran rsh_wake find rest_h at=3.49u
+meas tran rsl_wake find rest_l at=3.49u
+meas tran eh_rst find vcm_h at=4.49u
+meas tran el_rst find vcm_l at=4.49u
+meas tran ih_rst find vicm_h at=4.49u
+meas tran il_rst find vicm_l at=4.49u
+meas tran voh_0 find v(vcmoh) at=1.49u
+meas tran vol_0 find v(vcmol) at=1.49u
+meas tran voh_rst find v(vcmoh) at=4.49u
+meas tran vol_rst find v(vcmol) at=4.49u
+meas tran eh1 find vcm_h at=4.99u
+meas tran el1 find vcm_l at=4.99u
+let cm_start_hi_mv = eh_start*1000
+let cm_start_lo_mv = el_start*1000
+echo "cm_start_hi_mv = $&cm_start_hi_mv"
+echo "cm_start_lo_mv = $&cm_start_lo_mv"
+echo "vcs_start_hi_v = $&csh_start"
+echo "vcs_start_lo_v = $&csl_start"
+* the claimed start: outputs at the rails (vcmo is 0.425 vdda: hi 0.575 vdda above it, lo 0.425 vdda below)
+* and the sense capacitor charged to the full supply in opposite signs; anything else stops the run
+let startok = 1
+if eh_start < 0.5*vdd_start
+  let startok = 0
+end
+if el_start > -0.35*vdd_start
+  let startok = 0
+end
+if csh_start < 0.9*vdd_start
+  let startok = 0
+end
+if csl_start > -0.9*vdd_start
+  let startok = 0
+end
+if startok < 1
+  echo "ota2_start: the copies did not start at opposite rails; no figures"
+  quit 1
+end
+echo "vcs_wake_hi_v = $&csh_wake"
+echo "vcs_wake_lo_v = $&csl_wake"
+echo "vcs_rest_hi_v = $&rsh_wake"
+echo "vcs_rest_lo_v = $&rsl_wake"
 let cmrst_hi_mv = eh_rst*1000
 let cmrst_lo_mv = el_rst*1000
-let cm_err_hi_mv = eh1*1000
-let cm_err_lo_mv = el1*1000
 echo "cmrst_hi_mv = $&cmrst_hi_mv"
 echo "cmrst_lo_mv = $&cmrst_lo_mv"
+echo "vicm_rst_hi_v = $&ih_rst"
+echo "vicm_rst_lo_v = $&il_rst"
+let vicm_rst = ih_rst
+if il_rst > ih_rst
+  let vicm_rst = il_rst
+end
+echo "vicm_rst_v = $&vicm_rst"
+let vcmo_move_hi_mv = (voh_rst - voh_0)*1000
+let vcmo_move_lo_mv = (vol_rst - vol_0)*1000
+echo "vcmo_move_hi_mv = $&vcmo_move_hi_mv"
+echo "vcmo_move_lo_mv = $&vcmo_move_lo_mv"
+let cm_err_hi_mv = eh1*1000
+let cm_err_lo_mv = el1*1000
 echo "cm_err_hi_mv = $&cm_err_hi_mv"
 echo "cm_err_lo_mv = $&cm_err_lo_mv"
-* CM error at the end of p2 of clocks 2..11 (the 10 clocks after reset)
+* CM error at the end of p2 of clocks 6..15 (the ten clocks after reset), against each copy's last value
+meas tran eh_end find vcm_h at=9.49u
+meas tran el_end find vcm_l at=9.49u
 let sh = 0
 let sl = 0
 let k = 0
 while k < 10
-  let tk = 1.49e-6 + k*0.5e-6
+  let tk = 4.99e-6 + k*0.5e-6
   meas tran xh find vcm_h at=$&tk
   meas tran xl find vcm_l at=$&tk
-  if abs(xh) > 0.01
+  if abs(xh - eh_end) > 0.01
     let sh = k + 1
   end
-  if abs(xl) > 0.01
+  if abs(xl - el_end) > 0.01
     let sl = k + 1
   end
   let k = k + 1
 end
 echo "settle_hi_clk = $&sh"
 echo "settle_lo_clk = $&sl"
-let eh_end = xh*1000
-let el_end = xl*1000
-echo "cm_end_hi_mv = $&eh_end"
-echo "cm_end_lo_mv = $&el_end"
+let cm_end_hi_mv = eh_end*1000
+let cm_end_lo_mv = el_end*1000
+let cm_gap_end_mv = abs(eh_end - el_end)*1000
+echo "cm_end_hi_mv = $&cm_end_hi_mv"
+echo "cm_end_lo_mv = $&cm_end_lo_mv"
+echo "cm_gap_end_mv = $&cm_gap_end_mv"
 .endc
 .end

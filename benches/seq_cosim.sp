@@ -1,4 +1,4 @@
-seq_cosim: the sequencer (rtl/sequencer.sv, Icarus in d_cosim) on the 2 MHz clock, driving rst and pol through kit buffers
+seq_cosim: the sequencer (rtl/sequencer.sv, Icarus in d_cosim) on the 2 MHz clock, driving rst, pol and cmrst through kit buffers
 * Needs build/rtl/sequencer.vvp (make rtl). signoff supplies the models, temperature, {vddd}, and
 * the kit's standard cells; this deck loads none of them.
 *
@@ -6,7 +6,8 @@ seq_cosim: the sequencer (rtl/sequencer.sv, Icarus in d_cosim) on the 2 MHz cloc
 *   rst_n low until 2.3 us -> wake ends on the 4th edge after it, 4.0 us (busy falls)
 *   start at 3.5 us (during wake: ignored), at 20.5 us (accepted, long = 0: M = 64), at 30.5 us
 *   (during half A: ignored). Expected: rst falls 21.5 us, pol rises 54.0 us (middle of reset B),
-*   done 86.5 us, pol falls 87.0 us (end of done, rst still high).
+*   done 86.5 us, pol falls 87.0 us (end of done, rst still high); cmrst (the wake line) high while rst_n
+*   is low and through the wake, falling with busy at 4.0 us, and low from then on.
 
 vddd vddd 0 {vddd}
 
@@ -38,31 +39,34 @@ xbb b ba vddd 0 sg13g2_buf_2
 ain [clk rstn start long b] [dclk drstn dstart dlong db] tb_in
 .model tb_in adc_bridge(in_low=0.6 in_high=0.6)
 
-* ---- the sequencer: inputs clk rst_n start long b, outputs rst pol busy done (port order) -----
-aseq [dclk drstn dstart dlong db] [drst dpol dbusy ddone] null seqmod
+* ---- the sequencer: inputs clk rst_n start long b, outputs rst pol busy done cmrst (port order) ---
+aseq [dclk drstn dstart dlong db] [drst dpol dbusy ddone dcmrst] null seqmod
 .model seqmod d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer.vvp"]
 
 * ---- out of the digital domain into kit buffers on vddd: 1 ns edges, unknown drives mid-rail ---
-aout [drst dpol dbusy ddone] [rstd pold busyd doned] tb_out
+aout [drst dpol dbusy ddone dcmrst] [rstd pold busyd doned cmrstd] tb_out
 .model tb_out dac_bridge(out_low=0 out_high=1.2 out_undef=0.6 t_rise=1n t_fall=1n)
 xbrst rst rstd vddd 0 sg13g2_buf_2
 xbpol pol pold vddd 0 sg13g2_buf_2
 xbbusy busy busyd vddd 0 sg13g2_buf_2
 xbdone done doned vddd 0 sg13g2_buf_2
+xbcmrst cmrst cmrstd vddd 0 sg13g2_buf_2
 * loads: each net into clkgen's input inverter and wire, about 20 fF
 cload_rst rst 0 20f
 cload_pol pol 0 20f
 cload_busy busy 0 20f
 cload_done done 0 20f
+cload_cmrst cmrst 0 20f
 
 .control
-save v(clk) v(rst) v(pol) v(busy) v(done) v(rstn) v(vddd)
+save v(clk) v(rst) v(pol) v(busy) v(done) v(cmrst) v(rstn) v(vddd)
 tran 1n 89u
 * thresholds at 0.6 V: mid-rail of the 1.2 V logic (1.08 to 1.32 V across the corners)
 meas tran vrst_r  find v(rst)  at=1.5u
 meas tran vpol_r  find v(pol)  at=1.5u
 meas tran vbusy_r find v(busy) at=1.5u
 meas tran vdone_r find v(done) at=1.5u
+meas tran vcmrst_r find v(cmrst) at=1.5u
 meas tran vdd_r   find v(vddd) at=1.5u
 meas tran t_rstn_rise when v(rstn)=0.6 rise=1
 meas tran t_busy_fall when v(busy)=0.6 fall=1 td=3u
@@ -76,6 +80,9 @@ meas tran t_pol_fall when v(pol)=0.6 fall=1 td=3u
 meas tran t_done when v(done)=0.6 rise=1 td=3u
 meas tran t_done_fall when v(done)=0.6 fall=1 td=19u
 meas tran t_clk_before_fall_a when v(clk)=0.6 rise=43 td=0
+* the wake line: its fall after rst_n, and its high time from then to the end (none after the wake)
+meas tran t_cmrst_fall when v(cmrst)=0.6 fall=1 td=2.3u
+meas tran cmrst_area integ v(cmrst) from=4.2u to=89u
 * time high of pol and low of rst over the whole conversion (an extra edge would change them)
 meas tran pol_area integ v(pol) from=3u to=89u
 meas tran rst_area integ v(rst) from=19u to=89u
@@ -114,7 +121,9 @@ if vrst_r > 0.9*vdd_r
   if vbusy_r > 0.9*vdd_r
     if vpol_r < 0.1*vdd_r
       if vdone_r < 0.1*vdd_r
-        let outputs_defined = 1
+        if vcmrst_r > 0.9*vdd_r
+          let outputs_defined = 1
+        end
       end
     end
   end
@@ -122,6 +131,17 @@ end
 * clocks of wake: rising clk edges from rst_n's release to busy's fall, that edge included
 let wake_clocks = floor((t_busy_fall - t_rstn_rise)/tclk) + 1
 let t_busy_fall_us = t_busy_fall*1e6
+* cmrst falls with busy (the end of the wake, same clock edge) and stays low through the conversion
+let t_cmrst_fall_us = t_cmrst_fall*1e6
+let cmrst_after_wake_ns = cmrst_area/vdd_r*1e9
+let cmrst_wake_only = 0
+if abs(t_cmrst_fall - t_busy_fall) < 5e-9
+  if cmrst_after_wake_ns < 1
+    if vcmrst_r > 0.9*vdd_r
+      let cmrst_wake_only = 1
+    end
+  end
+end
 let t_rst_fall_a_us = t_rst_fall_a*1e6
 let t_pol_rise_us = t_pol_rise*1e6
 let t_pol_fall_us = t_pol_fall*1e6
@@ -144,5 +164,8 @@ echo "rst_delay_ns = $&rst_delay_ns"
 echo "pol_margin_ns = $&pol_margin_ns"
 echo "pol_only_in_rst = $&pol_only_in_rst"
 echo "outputs_defined = $&outputs_defined"
+echo "t_cmrst_fall_us = $&t_cmrst_fall_us"
+echo "cmrst_after_wake_ns = $&cmrst_after_wake_ns"
+echo "cmrst_wake_only = $&cmrst_wake_only"
 .endc
 .end

@@ -40,9 +40,14 @@ vclkb cb 0 pwl(0 0 0.5u 0 0.501u {vddd} 0.75u {vddd} 0.751u 0 1u 0 1.001u {vddd}
 + 2.5u 0 2.501u {vddd} 2.75u {vddd} 2.751u 0)
 xbca clka ca vddd 0 sg13g2_buf_2
 xbcb clkb cb vddd 0 sg13g2_buf_2
-* rst (1.2 V) high until the clock edge at 2 us, as the sequencer gives it; pol = 0
+* rst (1.2 V) high until the clock edge at 2 us, as the sequencer gives it; pol = 0. The wake line cmrst (1.2 V)
+* high until the clock edge at 1 us: the OTAs' CMFB capacitors are recharged in the non-overlap gaps of the
+* clock from 0.5 us (clkgen gates it with the phases), and the CM loops are closed for the two reset clocks
+* from 1 us, as after the sequencer's wake
 vrst rs 0 pwl(0 {vddd} 2.002u {vddd} 2.003u 0)
 xbrst rst rs vddd 0 sg13g2_buf_2
+vcmr cmrs 0 pwl(0 {vddd} 1.002u {vddd} 1.003u 0)
+xbcmr cmrst cmrs vddd 0 sg13g2_buf_2
 vpol pl 0 0
 xbpol pol pl vddd 0 sg13g2_buf_2
 
@@ -63,21 +68,23 @@ ibibs vdda ibb pwl(0 0 0.4u 10u)
 
 * ---- copy A (the cells instanced as in cells/tempbridge.spice) ----
 xbiasa iba vbp1a vbp2a vbcpa vbcna vbn1a vbn2a vcmia vcmoa vcmca vdda 0 bias
-xclkga clka pol rst p1a p1ba p1ea p1eba pca pcba p2a p2ba p2ea p2eba polha polbha rstha rstbha vddd vdda 0 clkgen
-xi1a inp inn refp refn polha polbha da dba p1a p1ba p1ea p1eba p2a p2ba p2ea p2eba rstha rstbha vcmia vcmoa
-+ vbp1a vbcpa vbcna vbn1a upa una x1pa x1na vdda 0 int1
-xi2a x1pa x1na p1a p1ba p1ea p1eba p2a p2ba p2ea p2eba rstha rstbha vcmia vcmoa vbp2a vbcpa vbcna vbn2a x2pa x2na
-+ vdda 0 int2
+xclkga clka pol rst cmrst p1a p1ba p1ea p1eba pca pcba p2a p2ba p2ea p2eba polha polbha rstha rstbha cmrstha
++ cmrstbha vddd vdda 0 clkgen
+xi1a inp inn refp refn polha polbha da dba p1a p1ba p1ea p1eba p2a p2ba p2ea p2eba rstha rstbha cmrstha cmrstbha
++ vcmia vcmoa vbp1a vbcpa vbcna vbn1a upa una x1pa x1na vdda 0 int1
+xi2a x1pa x1na p1a p1ba p1ea p1eba p2a p2ba p2ea p2eba rstha rstbha cmrstha cmrstbha vcmia vcmoa vbp2a vbcpa
++ vbcna vbn2a x2pa x2na vdda 0 int2
 xsuma upa una x1pa x1na x2pa x2na p1a p1ba p2a p2ba vcmca spa sna vdda 0 summer
 xcmpa spa sna pca pcba da dba dla vdda vddd 0 comparator
 
 * ---- copy B (p2 of clock 1 stretched) ----
 xbiass ibb vbp1s vbp2s vbcps vbcns vbn1s vbn2s vcmis vcmos vcmcs vdda 0 bias
-xclkgs clkb pol rst p1s p1bs p1es p1ebs pcs pcbs p2s p2bs p2es p2ebs polhs polbhs rsths rstbhs vddd vdda 0 clkgen
-xi1s inp inn refp refn polhs polbhs ds dbs p1s p1bs p1es p1ebs p2s p2bs p2es p2ebs rsths rstbhs vcmis vcmos
-+ vbp1s vbcps vbcns vbn1s ups uns x1ps x1ns vdda 0 int1
-xi2s x1ps x1ns p1s p1bs p1es p1ebs p2s p2bs p2es p2ebs rsths rstbhs vcmis vcmos vbp2s vbcps vbcns vbn2s x2ps x2ns
-+ vdda 0 int2
+xclkgs clkb pol rst cmrst p1s p1bs p1es p1ebs pcs pcbs p2s p2bs p2es p2ebs polhs polbhs rsths rstbhs cmrsths
++ cmrstbhs vddd vdda 0 clkgen
+xi1s inp inn refp refn polhs polbhs ds dbs p1s p1bs p1es p1ebs p2s p2bs p2es p2ebs rsths rstbhs cmrsths cmrstbhs
++ vcmis vcmos vbp1s vbcps vbcns vbn1s ups uns x1ps x1ns vdda 0 int1
+xi2s x1ps x1ns p1s p1bs p1es p1ebs p2s p2bs p2es p2ebs rsths rstbhs cmrsths cmrstbhs vcmis vcmos vbp2s vbcps
++ vbcns vbn2s x2ps x2ns vdda 0 int2
 xsums ups uns x1ps x1ns x2ps x2ns p1s p1bs p2s p2bs vcmcs sps sns vdda 0 summer
 xcmps sps sns pcs pcbs ds dbs dls vdda vddd 0 comparator
 

@@ -5,14 +5,15 @@
 * OTA's cmsense and cmctl ports. Loop gains by Middlebrook's double injection (voltage then
 * current), T = (Tv*Ti - 1)/(Tv + Ti + 2), exact at any break impedance.
 * Switch gates are held by bench sources at the phase levels; configurations: p1, p2, and reset
-* (rst high, its real reset switches) in p1 and in p2. d = 1, db = 0 (refp on Cs1p in p2), pol = 0.
+* (rst high, the integrators' real reset switches) in p1 and in p2. The OTAs' CMFB recharge (cmrst, the
+* wake line, which acts only in the wake's non-overlap gaps) is off in all four, so the CM loops are closed
+* in reset too (review R15). d = 1, db = 0 (refp on Cs1p in p2), pol = 0.
 * Bench-only DC paths, open at the analysed frequencies: 1 GOhm across each Ci (virtual grounds),
 * 1 GOhm from each summer top plate to vcmc, and each OTA's cmsense held at its switched-capacitor
-* steady state (Vocm - vcmo + vbn; vbn while rst pins cmsense) through a 1 GH inductor (review R6).
+* steady state (Vocm - vcmo + vbn) through a 1 GH inductor (review R6).
 * Prints pm1_deg, pmcm1_deg, pm2_deg, pmcm2_deg: the worst phase margin over the configurations
-* in which that loop crosses unity (a loop whose gain stays below 1, as the CM loop in reset where
-* rst holds cmsense at vbn, has no margin to lose and is noted, not counted), and per configuration
-* pm*_<cfg>_deg and the crossover frequencies ugf*_<cfg>_mhz.
+* in which that loop crosses unity (a loop whose gain stays below 1 has no margin to lose and is noted,
+* not counted), and per configuration pm*_<cfg>_deg and the crossover frequencies ugf*_<cfg>_mhz.
 vdda vdda 0 {vdd}
 ibias vdda ibn 10u
 xbias ibn vbp1 vbp2 vbcp vbcn vbn1 vbn2 vcmi vcmo vcmc vdda 0 bias
@@ -36,13 +37,15 @@ vp2e p2e 0 0
 vp2eb p2eb 0 {vdd}
 vrst rst 0 0
 vrstb rstb 0 {vdd}
+vcmr cmrst 0 0
+vcmrb cmrstb 0 {vdd}
 vd d 0 {vdd}
 vdb db 0 0
 vpol pol 0 0
 vpolb polb 0 {vdd}
 * OTA1: inp = vg1p, inn = vg1n, outp -> x1n, outn -> x1p (crossed as in int1)
 xsc1 inp inn refp refn pol polb d db p1 p1b p1e p1eb p2 p2b p2e p2eb rst rstb vcmi up un vg1p vg1n x1p x1n vdda 0 int1_sc
-xota1 vg1p vg1n o1p o1n c1s c1c vcmo vbp1 vbcp vbcn vbn1 p1 p1b p2 p2b rst rstb vdda 0 ota
+xota1 vg1p vg1n o1p o1n c1s c1c vcmo vbp1 vbcp vbcn vbn1 p1 p1b p2 p2b cmrst cmrstb vdda 0 ota
 vz1p x1n o1p dc 0 ac 0
 vz1n x1p o1n dc 0 ac 0 180
 iz1p 0 x1n dc 0 ac 0
@@ -51,7 +54,7 @@ vz1c c1c c1s dc 0 ac 0
 iz1c 0 c1c dc 0 ac 0
 * OTA2
 xsc2 x1p x1n p1 p1b p1e p1eb p2 p2b p2e p2eb rst rstb vcmi vg2p vg2n x2p x2n vdda 0 int2_sc
-xota2 vg2p vg2n o2p o2n c2s c2c vcmo vbp2 vbcp vbcn vbn2 p1 p1b p2 p2b rst rstb vdda 0 ota
+xota2 vg2p vg2n o2p o2n c2s c2c vcmo vbp2 vbcp vbcn vbn2 p1 p1b p2 p2b cmrst cmrstb vdda 0 ota
 vz2p x2n o2p dc 0 ac 0
 vz2n x2p o2n dc 0 ac 0 180
 iz2p 0 x2n dc 0 ac 0
@@ -67,9 +70,9 @@ rd2p x2p vg2p 1g
 rd2n x2n vg2n 1g
 rdsp sp vcmc 1g
 rdsn sn vcmc 1g
-b1cm c1dc 0 v = v(rst) > {vdd/2} ? v(vbn1) : 0.5*(v(o1p)+v(o1n)) - v(vcmo) + v(vbn1)
+b1cm c1dc 0 v = 0.5*(v(o1p)+v(o1n)) - v(vcmo) + v(vbn1)
 l1cm c1dc c1s 1g
-b2cm c2dc 0 v = v(rst) > {vdd/2} ? v(vbn2) : 0.5*(v(o2p)+v(o2n)) - v(vcmo) + v(vbn2)
+b2cm c2dc 0 v = 0.5*(v(o2p)+v(o2n)) - v(vcmo) + v(vbn2)
 l2cm c2dc c2s 1g
 .nodeset v(ibn)=0.85 v(vbn1)=0.85 v(vbn2)=0.78 v(vbp1)={vdd-0.9} v(vbp2)={vdd-0.82} v(vbcp)={vdd-1.2} v(vbcn)=1.08 v(vcmo)={0.41*vdd} v(vcmi)={0.39*vdd}
 .nodeset v(c1s)=0.85 v(c1c)=0.85 v(c2s)=0.78 v(c2c)=0.78

@@ -13,7 +13,8 @@
 * pc (comparator strobe) is p1e delayed by one RC stage on vdda, reset while phase 1 is off: it rises
 * about 120 ns after p1e at tt, inside p1 once the summer has settled, and falls when p1e falls, at the
 * start of p2 (the comparator's latch holds the decision through p2). pcb is its complement for the comparator's port (the StrongARM uses pc alone).
-* pol and rst are shifted to polh/polbh and rsth/rstbh.
+* pol and rst are shifted to polh/polbh and rsth/rstbh, and the sequencer's wake line cmrst to cmrsth/cmrstbh
+* (the OTAs' CMFB recharge), gated by the phases so that it acts only between them.
 * Line drivers are single inverters sized to the chip's lines (about 40 to 80 fF of switch gates and
 * wire each): edges of a few hundred ps, no faster than the switches need (review R18). Every net of a
 * gate output carries an estimated wire load (cw*).
@@ -54,7 +55,8 @@ xo yb y vdd vss clkgen_inv wn=0.5u wp=1u
 
 
 
-.subckt clkgen clk pol rst p1 p1b p1e p1eb pc pcb p2 p2b p2e p2eb polh polbh rsth rstbh vddd vdda vss
+.subckt clkgen clk pol rst cmrst p1 p1b p1e p1eb pc pcb p2 p2b p2e p2eb polh polbh rsth rstbh cmrsth cmrstbh
++ vddd vdda vss
 * --- clock shift and SR latch (review R5) ---
 xclkb clkb clk vddd vss sg13g2_inv_1
 xlsa clk ca cab vddd vdda vss lvlshift
@@ -111,14 +113,39 @@ xpc1 pcdb pc vdda vss clkgen_inv wn=1u wp=2u
 xpcb pc pcb vdda vss clkgen_inv
 
 * --- pol and rst to 3.3 V (change only while rsth is high: no timing of their own) ---
-* Each shifter output drives one line driver (N 2u, P 4u in two fingers: ~0.2 pF of cross-over and reset
-* switch gates in a few ns); polh = NOT polob, polbh = NOT polo.
+* Each shifter output drives one line driver (N 2u, P 4u in two fingers: up to ~0.2 pF of cross-over switch
+* gates in a few ns; rsth/rstbh carry only the integrators' four reset TGs and their wire, the OTAs' CMFB
+* switches being on the wake line below); polh = NOT polob, polbh = NOT polo.
 xlspol pol polo polob vddd vdda vss lvlshift
 xpol1 polob polh vdda vss clkgen_inv wn=2u wp=4u ngp=2
 xpolb1 polo polbh vdda vss clkgen_inv wn=2u wp=4u ngp=2
 xlsrst rst rsto rstob vddd vdda vss lvlshift
 xrst1 rstob rsth vdda vss clkgen_inv wn=2u wp=4u ngp=2
 xrstb1 rsto rstbh vdda vss clkgen_inv wn=2u wp=4u ngp=2
+* --- the wake line cmrst to 3.3 V, gated by the phases: the OTAs' CMFB recharge (cells/ota.spice) ---
+* cmrsth = cmrst AND NOT p1 AND NOT p2. While the sequencer holds cmrst high (rst_n low, and the wake), the
+* recharge acts only in the non-overlap gaps, twice a clock, where every switch of int1_sc, int2_sc and the
+* summer is open; while the clock is stopped one phase stays on, so it waits for the clock (the wake's four
+* clocks give it eight gaps). Between the gaps the OTAs' CM loops stay closed, so the outputs, and the
+* virtual grounds shorted to them in reset, stay at vcmo through the wake. An ungated line would leave them
+* about 1 V above vcmo for the whole wake, and each clock the integrators' top plates would carry that CM
+* into vcmi (about 1 pC a clock), moving the divider's taps by tenths of a volt that take it microseconds to
+* lose (bench ota1_start at tt: vcmo +0.27 V by the end of reset, against +0.14 V gated).
+* The pulse is 5.4 to 9.3 ns wide at vdda/2 (fast to slow, clkgen_t), against about 1 ns of switch RC.
+* Loads, both OTAs: cmrsth 6 NMOS 1/0.45 and 4 PMOS 4/0.4 (9.1 um2 of gate, ~45 fF), cmrstbh 4 NMOS 2/0.45
+* and 4 PMOS 2/0.4 (6.8 um2, ~35 fF), each with ~20 fF of wire to the two OTAs. The NOR3 drives cmrsth itself:
+* three series PMOS of 3u pull up as a 1u PMOS, NMOS 1u pull down: 10-90 % edges of 0.8 to 1.9 ns on 70 fF,
+* no faster than the switches need (review R18); cmrstbh is its complement from a minimum inverter (N 0.5u,
+* P 1u). The NOR3 inputs add ~8 fF to the ~80 fF of each phase line. cmrstob's PMOS sits next to vdda, so
+* that after the wake the stack is cut off from the supply while p1 and p2 go on switching.
+xlscmr cmrst cmrsto cmrstob vddd vdda vss lvlshift
+xcmrp1 cmrm1 cmrstob vdda vdda sg13_hv_pmos w=3u l=0.4u
+xcmrp2 cmrm2 p1 cmrm1 vdda sg13_hv_pmos w=3u l=0.4u
+xcmrp3 cmrsth p2 cmrm2 vdda sg13_hv_pmos w=3u l=0.4u
+xcmrn1 cmrsth cmrstob vss vss sg13_hv_nmos w=1u l=0.45u
+xcmrn2 cmrsth p1 vss vss sg13_hv_nmos w=1u l=0.45u
+xcmrn3 cmrsth p2 vss vss sg13_hv_nmos w=1u l=0.45u
+xcmrb1 cmrsth cmrstbh vdda vss clkgen_inv
 
 * --- estimated wire loads (latch and logic nets ~20 um, RC nodes ~40 um, pcb runs to the comparator) ---
 cwq q vss 3f
@@ -134,4 +161,6 @@ cwl2b l2b vss 3f
 cwpcr pcr vss 5f
 cwpcdb pcdb vss 3f
 cwpcb pcb vss 10f
+cwcmr1 cmrm1 vss 1f
+cwcmr2 cmrm2 vss 1f
 .ends clkgen

@@ -3,8 +3,10 @@
 * early phase p1e), charge transfer into Ci1 in p2 (top plates to the OTA's virtual grounds vgp/vgn on p2e), the
 * reference chosen by the latched decision and decoded p2*d*!db (refp on Cs1p) and p2*db*!d (refn on Cs1p), so that
 * neither reference switch closes while the comparator's latch is unresolved (d = db) and never both (review R4).
-* rst shorts Ci1 (x1 = 0; the OTA then sits in unity feedback). Its output CM is not regulated while rst holds
-* the OTA's CMFB at rest: bench ota1_start reads it about 1 V above vcmo at tt (signoff/pending, reset_cm).
+* rst shorts Ci1 (x1 = 0; the OTA then sits in unity feedback). The OTA's CM loop stays closed through reset (its
+* CMFB recharge is on the wake line cmrst, not on rst: review R15), so x1p, x1n and the virtual grounds shorted to
+* them sit at the OTA's output CM, vcmo plus the CMFB's offset: bench ota1_start reads OTA1's input CM at the end
+* of reset at 1.46 V at cold and 3.0 V, below the 1.9 V top of its input pair's range there (row ota1_vicm_rst).
 * Signs (architecture, section Signs): x1 = x1p - x1n rises by c1*(u - v) in p2, c1 = Cs1/Ci1, v = +1 when d = 1.
 * Capacitors: 50 fF cap_cmim units (5.72 um square: 1.5 fF/um2 * 32.7 um2 + 40 aF/um * 22.9 um = 50.0 fF), each a
 * separate instance so that every unit draws its own mismatch. Cs1 = 10 units = 0.5 pF (kT/C: about 7 uVrms after

@@ -9,12 +9,17 @@
 * CMFB: sense capacitors Cs* from outp/outn to cmsense; refresh capacitors Cr* are charged to
 * vcmo (output side) and vbn (gate side) in p2 and set in parallel with Cs* in p1. The gate of the
 * CM-controlled half of the sinks is cmctl; cmsense and cmctl are joined one level up, so a bench
-* can open the CM loop there. rst lifts the sense plates off the outputs, puts them at vcmo and
-* cmsense at vbn: every CMFB capacitor is recharged to its rest value (vcmo - vbn) whatever the
-* outputs do, and when rst falls the CM loop returns the outputs to vcmo.
+* can open the CM loop there. cmrst (clkgen's cmrsth: the sequencer's wake line, high while its
+* rst_n is low and through the wake, gated by the phases so that it acts only in the non-overlap
+* gaps of the running clock) lifts the sense plates off the outputs, puts them at vcmo and cmsense
+* at vbn: every CMFB capacitor is recharged to its rest value (vcmo - vbn) whatever the outputs do,
+* and when cmrst falls the CM loop returns the outputs to vcmo. The CM loop is open only in those
+* gaps, where no switch of the integrators samples the outputs. The integrators' resets (rst) do not
+* touch the CMFB: the CM loop stays closed through them, so the outputs, and in reset the virtual
+* grounds shorted to them, sit at vcmo (plus the CMFB's own offset).
 * Switches: transmission gates on the output side (0.7..2.1 V), single NMOS on the gate side
 * (~0.8 V). Wire loads cw* are estimates for the schematic.
-.subckt ota inp inn outp outn cmsense cmctl vcmo vbp vbcp vbcn vbn p1 p1b p2 p2b rst rstb vdda vss
+.subckt ota inp inn outp outn cmsense cmctl vcmo vbp vbcp vbcn vbn p1 p1b p2 p2b cmrst cmrstb vdda vss
 
 * input pair: 14 uA each, L = 1 um, W = 64 um: WL = 64 um2 (offset 4.5 mV*um / 8 um = 0.56 mV
 * sigma; gm/ID 12.5 alone would give W = 59 um), gm/ID ~12.8, gm ~180 uS; bulk tied to the common
@@ -45,21 +50,21 @@ xm11 pp vbp vdda vdda sg13_hv_pmos w=33u l=2u ng=3
 
 * CMFB sense capacitors: 100 fF each (8.2 x 8.2 um cap_cmim, 1.5 fF/um2): 3x the cmctl gate load
 * of ~60 fF keeps the CM sense gain near 0.75 and loads each output by less than 0.1 pF. Their
-* output plates sap/san reach the outputs through TGs that rst opens (N 2/0.45, P 4/0.4: ~5 kOhm
+* output plates sap/san reach the outputs through TGs that cmrst opens (N 2/0.45, P 4/0.4: ~5 kOhm
 * with 100 fF is a 0.5 ns pole, far above the CM crossover)
 xcsp sap cmsense cap_cmim w=8.2u l=8.2u
 xcsn san cmsense cap_cmim w=8.2u l=8.2u
-xstpn sap rstb outp vss sg13_hv_nmos w=2u l=0.45u
-xstpp sap rst outp vdda sg13_hv_pmos w=4u l=0.4u
-xstnn san rstb outn vss sg13_hv_nmos w=2u l=0.45u
-xstnp san rst outn vdda sg13_hv_pmos w=4u l=0.4u
-* rst: sense plates to vcmo (TG N 1/0.45, P 2/0.4), cmsense (and so cmctl) to vbn (N 1/0.45): the
+xstpn sap cmrstb outp vss sg13_hv_nmos w=2u l=0.45u
+xstpp sap cmrst outp vdda sg13_hv_pmos w=4u l=0.4u
+xstnn san cmrstb outn vss sg13_hv_nmos w=2u l=0.45u
+xstnp san cmrst outn vdda sg13_hv_pmos w=4u l=0.4u
+* cmrst: sense plates to vcmo (TG N 1/0.45, P 2/0.4), cmsense (and so cmctl) to vbn (N 1/0.45): the
 * capacitors take their rest charge (vcmo - vbn) without any OTA current reaching the vcmo divider
-xsrstpn sap rst vcmo vss sg13_hv_nmos w=1u l=0.45u
-xsrstpp sap rstb vcmo vdda sg13_hv_pmos w=2u l=0.4u
-xsrstnn san rst vcmo vss sg13_hv_nmos w=1u l=0.45u
-xsrstnp san rstb vcmo vdda sg13_hv_pmos w=2u l=0.4u
-xsrstc cmsense rst vbn vss sg13_hv_nmos w=1u l=0.45u
+xsrstpn sap cmrst vcmo vss sg13_hv_nmos w=1u l=0.45u
+xsrstpp sap cmrstb vcmo vdda sg13_hv_pmos w=2u l=0.4u
+xsrstnn san cmrst vcmo vss sg13_hv_nmos w=1u l=0.45u
+xsrstnp san cmrstb vcmo vdda sg13_hv_pmos w=2u l=0.4u
+xsrstc cmsense cmrst vbn vss sg13_hv_nmos w=1u l=0.45u
 * refresh capacitors: 50 fF each (5.8 x 5.8 um): half of Cs, so a CM error decays by ~1/3 per clock
 xcrp rpa rpb cap_cmim w=5.8u l=5.8u
 xcrn rna rnb cap_cmim w=5.8u l=5.8u

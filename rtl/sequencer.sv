@@ -1,10 +1,10 @@
 // tempbridge sequencer: wake, idle, and the two polarity halves of a conversion
 // (architecture, sections "Logic" and "Timing"; design review R10, R11).
 //
-// 1.2 V logic on the 2 MHz converter clock. Every output is a flip-flop, so rst and pol reach the
-// level shifters glitch-free, one clock-to-q after a rising clk edge (the start of p1).
+// 1.2 V logic on the 2 MHz converter clock. Every output is a flip-flop, so rst, pol and cmrst reach
+// the level shifters glitch-free, one clock-to-q after a rising clk edge (the start of p1).
 //
-//   WAKE     4 clocks after rst_n rises           rst = 1, busy = 1   (recharges the CMFB, R10)
+//   WAKE     4 clocks after rst_n rises           rst = 1, busy = 1, cmrst = 1
 //   IDLE     until a start is sampled             rst = 1, busy = 0
 //   RESET_A  2 clocks                             rst = 1, busy = 1
 //   HALF_A   M clocks                             rst = 0, pol = 0
@@ -12,6 +12,13 @@
 //   HALF_B   M clocks                             rst = 0, pol = 1
 //   DONE     1 clock                              rst = 1, done = 1  pol 1 -> 0 at its end
 //
+// cmrst is high while rst_n is low and through the wake, and low in every other state. It drives the
+// OTAs' CMFB recharge (cells/ota.spice) through clkgen, which gates it with the phases: the sense
+// capacitors take their rest charge in the non-overlap gaps of the wake's clocks, and the common-mode
+// loops stay closed between the gaps (review R10). rst drives only the integrators' resets, so the OTAs'
+// common-mode loops stay closed through every reset clock and the outputs and virtual grounds sit at
+// vcmo there (review R15). The wake is short because the CM levels track the supply (bias: split
+// decoupling) and the recharge takes nanoseconds (R17).
 // M = 64 when long = 0, 512 when long = 1; long is latched on the edge that accepts a start (IDLE to
 // RESET_A: rst high before it and for two clocks after it). busy is 1 in every state but IDLE, from
 // rst_n through the whole wake: a start sampled while busy = 1 is ignored, a start sampled with
@@ -33,7 +40,8 @@ module sequencer (
     output reg  rst,
     output reg  pol,
     output reg  busy,
-    output reg  done
+    output reg  done,
+    output reg  cmrst
 );
     localparam int WAKE_CLOCKS  = 4;   // the CM levels track the supply (bias: split decoupling), so
                                        // the wake only recharges the CMFB capacitors (R10, R17)
@@ -54,7 +62,7 @@ module sequencer (
     state_t     state, state_n;
     logic [9:0] cnt, cnt_n;            // clocks spent in the present state, 0..M_LONG-1
     logic       long_q, long_n;        // latched M choice
-    logic       pol_n, rst_o_n, busy_n, done_n;
+    logic       pol_n, rst_o_n, busy_n, done_n, cmrst_n;
     logic [9:0] m_last;                // M-1 of the latched length
 
     assign m_last = long_q ? 10'(M_LONG - 1) : 10'(M_SHORT - 1);
@@ -111,6 +119,7 @@ module sequencer (
         rst_o_n = !(state_n == S_HALF_A || state_n == S_HALF_B);
         busy_n  = (state_n != S_IDLE);
         done_n  = (state_n == S_DONE);
+        cmrst_n = (state_n == S_WAKE);
     end
 
     always_ff @(posedge clk or negedge rst_n) begin
@@ -122,6 +131,7 @@ module sequencer (
             pol    <= 1'b0;
             busy   <= 1'b1;
             done   <= 1'b0;
+            cmrst  <= 1'b1;
         end else begin
             state  <= state_n;
             cnt    <= cnt_n;
@@ -130,6 +140,7 @@ module sequencer (
             pol    <= pol_n;
             busy   <= busy_n;
             done   <= done_n;
+            cmrst  <= cmrst_n;
         end
     end
 endmodule

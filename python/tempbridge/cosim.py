@@ -10,11 +10,13 @@ buffers (sg13g2_buf_2 on vddd) that drive the output nets. The same lines run in
 sequencer(folder) compiles and returns an object whose instance(...) gives those lines without the
 buffers, at the threshold vddd/2 of the corner's logic supply, for a bench that buffers them itself.
 
-Ports of the module, in d_cosim's order: inputs clk rst_n start long b, outputs rst pol busy done.
+Ports of the module, in d_cosim's order: inputs clk rst_n start long b, outputs rst pol busy done cmrst
+(cmrst, the OTAs' CMFB recharge, is high while rst_n is low and through the wake).
 """
 
 from __future__ import annotations
 
+import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -22,19 +24,41 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 RTL = ROOT / "rtl" / "sequencer.sv"
 VVP_NAME = "sequencer.vvp"  # lower case: see the module docstring
+# d_cosim connects by position: the module's ports in its declared order
+INPUTS = ("clk", "rst_n", "start", "long", "b")
+OUTPUTS = ("rst", "pol", "busy", "done", "cmrst")
 
 
 class CosimError(RuntimeError):
     """The sequencer could not be compiled or placed."""
 
 
+def ports(source: Path = RTL) -> tuple[tuple[str, ...], tuple[str, ...]]:
+    """The sequencer module's (inputs, outputs), in declared order, from its ANSI port list."""
+    text = re.sub(r"//[^\n]*", "", Path(source).read_text())
+    header = re.search(r"\bmodule\s+sequencer\s*\((.*?)\);", text, re.S)
+    if header is None:
+        raise CosimError(f"{source}: no 'module sequencer (...);' port list")
+    ins, outs = [], []
+    for decl in header.group(1).split(","):
+        words = decl.split()
+        if not words or words[0] not in ("input", "output"):
+            raise CosimError(f"{source}: port declaration '{decl.strip()}' is not 'input ...' or 'output ...'")
+        (ins if words[0] == "input" else outs).append(words[-1])
+    return tuple(ins), tuple(outs)
+
+
 def compile_sequencer(folder, source: Path = RTL) -> Path:
-    """Compile the sequencer into folder/sequencer.vvp and return that path."""
+    """Compile the sequencer into folder/sequencer.vvp and return that path. The module's ports must be
+    INPUTS and OUTPUTS in that order, the positions the deck lines give them."""
     folder = Path(folder)
     if shutil.which("iverilog") is None:
         raise CosimError("iverilog is not on PATH")
     if not Path(source).is_file():
         raise CosimError(f"no sequencer source at {source}")
+    found = ports(source)
+    if found != (INPUTS, OUTPUTS):
+        raise CosimError(f"{source}: ports {found} are not {(INPUTS, OUTPUTS)} in that order")
     folder.mkdir(parents=True, exist_ok=True)
     out = folder / VVP_NAME
     r = subprocess.run(["iverilog", "-g2012", "-o", str(out), str(source)],
@@ -45,15 +69,15 @@ def compile_sequencer(folder, source: Path = RTL) -> Path:
 
 
 def sequencer_text(clk="clk", rst_n="rstn", start="start", long="long", b="b",
-                   rst="rst", pol="pol", busy="busy", done="done",
+                   rst="rst", pol="pol", busy="busy", done="done", cmrst="cmrst",
                    vddd="vddd", vss="0", vth=0.6, vhigh=1.2, buffers=True, prefix="seq") -> str:
     """Deck lines that run the compiled sequencer between analog nets (1.2 V logic).
 
-    Inputs clk..b are analog nets read at vth; outputs rst..done are driven by kit buffers on vddd
+    Inputs clk..b are analog nets read at vth; outputs rst..cmrst are driven by kit buffers on vddd
     when buffers is True (else straight from the dac_bridge at 0..vhigh with 1 ns edges).
     """
     ins = [clk, rst_n, start, long, b]
-    outs = [rst, pol, busy, done]
+    outs = [rst, pol, busy, done, cmrst]
     d_in = [f"{prefix}_d{i}" for i in range(len(ins))]
     d_out = [f"{prefix}_q{i}" for i in range(len(outs))]
     a_out = [f"{prefix}_a{i}" for i in range(len(outs))] if buffers else outs
@@ -81,13 +105,14 @@ class Sequencer:
         self.vvp = compile_sequencer(self.folder)
 
     def instance(self, clk="clk", rst_n="rstn", start="start", long="long", b="b",
-                 rst="rst", pol="pol", busy="busy", done="done", vddd=1.2, prefix="seq") -> str:
+                 rst="rst", pol="pol", busy="busy", done="done", cmrst="cmrst", vddd=1.2,
+                 prefix="seq") -> str:
         """Bridges and d_cosim between analog nets; vddd (volts) sets the threshold, vddd/2, and the
         dac_bridge's high level. The caller buffers the outputs (kit buffers on vddd)."""
         vddd = float(vddd)
         if not 0.9 < vddd < 1.5:
             raise CosimError(f"vddd = {vddd} V is not a 1.2 V logic supply")
-        return sequencer_text(clk, rst_n, start, long, b, rst, pol, busy, done,
+        return sequencer_text(clk, rst_n, start, long, b, rst, pol, busy, done, cmrst,
                               vth=round(vddd / 2, 4), vhigh=vddd, buffers=False, prefix=prefix)
 
 
