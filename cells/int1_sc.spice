@@ -3,8 +3,10 @@
 * early phase p1e), charge transfer into Ci1 in p2 (top plates to the OTA's virtual grounds vgp/vgn on p2e), the
 * reference chosen by the latched decision and decoded p2*d*!db (refp on Cs1p) and p2*db*!d (refn on Cs1p), so that
 * neither reference switch closes while the comparator's latch is unresolved (d = db) and never both (review R4).
-* rst shorts Ci1 (x1 = 0; the OTA then sits in unity feedback). Its output CM is not regulated while rst holds
-* the OTA's CMFB at rest: bench ota1_start reads it about 1 V above vcmo at tt (signoff/pending, reset_cm).
+* rst shorts Ci1 (x1 = 0; the OTA then sits in unity feedback). The OTA's CM loop stays closed through reset (its
+* CMFB recharge is on the wake line cmrst, not on rst: review R15), so x1p, x1n and the virtual grounds shorted to
+* them sit at the OTA's output CM, vcmo plus the CMFB's offset: bench ota1_start reads OTA1's input CM at the end
+* of reset at 1.46 V at cold and 3.0 V, below the 1.9 V top of its input pair's range there (row ota1_vicm_rst).
 * Signs (architecture, section Signs): x1 = x1p - x1n rises by c1*(u - v) in p2, c1 = Cs1/Ci1, v = +1 when d = 1.
 * Capacitors: 50 fF cap_cmim units (5.72 um square: 1.5 fF/um2 * 32.7 um2 + 40 aF/um * 22.9 um = 50.0 fF), each a
 * separate instance so that every unit draws its own mismatch. Cs1 = 10 units = 0.5 pF (kT/C: about 7 uVrms after
@@ -12,7 +14,8 @@
 * (python/tempbridge/scaling.py; the plan's first cut 0.5 let |x1| reach 0.93 V against a 0.9 V budget). The top plate (PLUS) faces the virtual ground, the
 * bottom plate the driven side, so that the bottom-plate parasitic loads a low-impedance node.
 * Switches are transmission gates of sg13_hv devices at minimum length (NMOS 0.45 um, PMOS 0.40 um); the PMOS is
-* twice the NMOS width to balance the on-conductance near mid-supply. Wire loads cw* are estimates, a few fF a node.
+* twice the NMOS width to balance the on-conductance near mid-supply. The cell is drawn
+* (layout/int1_sc.py): the wiring's capacitance comes from its extraction, so this netlist carries no wire loads.
 .subckt int1_sc inp inn refp refn pol polb d db p1 p1b p1e p1eb p2 p2b p2e p2eb rst rstb vcmi up un vgp vgn
 + x1p x1n vdda vss
 
@@ -157,15 +160,4 @@ XCI1N22 vgn x1n cap_cmim w=5.72u l=5.72u
 XCI1N23 vgn x1n cap_cmim w=5.72u l=5.72u
 XCI1N24 vgn x1n cap_cmim w=5.72u l=5.72u
 
-* ---- estimated wire loads (to vss): plate nodes 3 fF, virtual grounds 5 fF, cross-over outputs 5 fF ----
-cwap ap vss 3f
-cwan an vss 3f
-cwbp bp vss 3f
-cwbn bn vss 3f
-cwvgp vgp vss 5f
-cwvgn vgn vss 5f
-cwup up vss 5f
-cwun un vss 5f
-cwselp selp vss 2f
-cwseln seln vss 2f
 .ends int1_sc

@@ -28,7 +28,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import kit  # noqa: E402
 from kit import Band, Cell, Strip  # noqa: E402
 
-PORTS = "inp inn outp outn cmsense cmctl vcmo vbp vbcp vbcn vbn p1 p1b p2 p2b rst rstb vdda vss".split()
+PORTS = "inp inn outp outn cmsense cmctl vcmo vbp vbcp vbcn vbn p1 p1b p2 p2b cmrst cmrstb vdda vss".split()
 INNER = "tail fn fp pn pp sap san rpa rpb rna rnb".split()
 
 # devices of cells/ota.spice: name -> (drain, gate, source)
@@ -40,15 +40,15 @@ DEV = {
 }
 # CMFB switches: (NMOS (drain, gate, source, w), PMOS (drain, gate, source, w) or None); l = 0.45 / 0.40 um
 SWITCHES = [
-    (("sap", "rstb", "outp", 2000), ("sap", "rst", "outp", 4000)),      # xstpn, xstpp
-    (("san", "rstb", "outn", 2000), ("san", "rst", "outn", 4000)),      # xstnn, xstnp
-    (("sap", "rst", "vcmo", 1000), ("sap", "rstb", "vcmo", 2000)),      # xsrstpn, xsrstpp
-    (("san", "rst", "vcmo", 1000), ("san", "rstb", "vcmo", 2000)),      # xsrstnn, xsrstnp
+    (("sap", "cmrstb", "outp", 2000), ("sap", "cmrst", "outp", 4000)),      # xstpn, xstpp
+    (("san", "cmrstb", "outn", 2000), ("san", "cmrst", "outn", 4000)),      # xstnn, xstnp
+    (("sap", "cmrst", "vcmo", 1000), ("sap", "cmrstb", "vcmo", 2000)),      # xsrstpn, xsrstpp
+    (("san", "cmrst", "vcmo", 1000), ("san", "cmrstb", "vcmo", 2000)),      # xsrstnn, xsrstnp
     (("rpa", "p2", "vcmo", 1000), ("rpa", "p2b", "vcmo", 2000)),        # xsrp2n, xsrp2p
     (("rna", "p2", "vcmo", 1000), ("rna", "p2b", "vcmo", 2000)),        # xsrn2n, xsrn2p
     (("rpa", "p1", "sap", 1000), ("rpa", "p1b", "sap", 2000)),          # xsrp1n, xsrp1p
     (("rna", "p1", "san", 1000), ("rna", "p1b", "san", 2000)),          # xsrn1n, xsrn1p
-    (("cmsense", "rst", "vbn", 1000), None),                            # xsrstc
+    (("cmsense", "cmrst", "vbn", 1000), None),                            # xsrstc
     (("rpb", "p2", "vbn", 1000), None),                                 # xsrpbn
     (("rnb", "p2", "vbn", 1000), None),                                 # xsrnbn
     (("rpb", "p1", "cmsense", 1000), None),                             # xsrpsn
@@ -101,12 +101,12 @@ def draw(out):
 
     # Trunk order: the clocks together between the supplies; each signal pair mirrored about a calm line or
     # about its partner, so that both halves see the same neighbours (fn beside outn as fp beside outp).
-    nets = ["vss", "rst", "rstb", "p1", "p1b", "p2", "p2b", "vdda",
+    nets = ["vss", "cmrst", "cmrstb", "p1", "p1b", "p2", "p2b", "vdda",
             "sap", "rpa", "rpb", "cmsense", "cmctl", "rnb", "rna", "san", "vcmo",
             "outn", "fn", "vbn", "fp", "outp", "vbcn", "inp", "tail", "inn", "vbcp", "pn", "vbp", "pp"]
     assert sorted(nets) == sorted(PORTS + INNER), "every net of the subcircuit has one trunk"
     calm = {"vss", "vdda", "vbp", "vbcp", "vbcn", "vbn", "vcmo"}
-    alike = [{"rst", "rstb", "p1", "p1b", "p2", "p2b"}, {"cmsense", "cmctl"}]
+    alike = [{"cmrst", "cmrstb", "p1", "p1b", "p2", "p2b"}, {"cmsense", "cmctl"}]
     right = cell.channel(nets, 0, calm, alike)
     x0 = right + 1500                     # left ties
     xs = x0 + TIE_W + TIE_GAP             # strips start here
@@ -215,7 +215,6 @@ def draw(out):
     lib_out = gdstk.Library("tempbridge_ota", unit=1e-6, precision=1e-9)
     lib_out.add(cell.cell, *cell.cell.dependencies(True))
     lib_out.write_gds(str(out / "ota.gds"), timestamp=kit.STAMP)
-    kit.drawn_schematic(Path(__file__).resolve().parent.parent / "cells/ota.spice", out / "ota.spice")
     return out / "ota.gds"
 
 
