@@ -134,7 +134,7 @@ def decisions(w, vdd, vddd, n_halves=2, m=M):
     rst_fall = rst_fall[rst_fall > START]
     if len(rst_fall) < n_halves:
         raise SystemExit(f"conv: rsth fell {len(rst_fall)} times after the start; the sequencer did not run "
-                         f"{n_halves} half{'ves' if n_halves > 1 else ''}")
+                         f"{n_halves} {'half' if n_halves == 1 else 'halves'}")
     pc = spicerun.edges(t, w["pc"], vdd / 2, rising=True)
     halves = []
     for fall in rst_fall[:n_halves]:

@@ -14,8 +14,7 @@
 * (python/tempbridge/scaling.py; the plan's first cut 0.5 let |x1| reach 0.93 V against a 0.9 V budget). The top plate (PLUS) faces the virtual ground, the
 * bottom plate the driven side, so that the bottom-plate parasitic loads a low-impedance node.
 * Switches are transmission gates of sg13_hv devices at minimum length (NMOS 0.45 um, PMOS 0.40 um); the PMOS is
-* twice the NMOS width to balance the on-conductance near mid-supply. The cell is drawn
-* (layout/int1_sc.py): the wiring's capacitance comes from its extraction, so this netlist carries no wire loads.
+* twice the NMOS width to balance the on-conductance near mid-supply. Wire loads cw* are estimates, a few fF a node.
 .subckt int1_sc inp inn refp refn pol polb d db p1 p1b p1e p1eb p2 p2b p2e p2eb rst rstb vcmi up un vgp vgn
 + x1p x1n vdda vss
 
@@ -160,4 +159,15 @@ XCI1N22 vgn x1n cap_cmim w=5.72u l=5.72u
 XCI1N23 vgn x1n cap_cmim w=5.72u l=5.72u
 XCI1N24 vgn x1n cap_cmim w=5.72u l=5.72u
 
+* ---- estimated wire loads (to vss): plate nodes 3 fF, virtual grounds 5 fF, cross-over outputs 5 fF ----
+cwap ap vss 3f
+cwan an vss 3f
+cwbp bp vss 3f
+cwbn bn vss 3f
+cwvgp vgp vss 5f
+cwvgn vgn vss 5f
+cwup up vss 5f
+cwun un vss 5f
+cwselp selp vss 2f
+cwseln seln vss 2f
 .ends int1_sc

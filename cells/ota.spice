@@ -18,8 +18,7 @@
 * touch the CMFB: the CM loop stays closed through them, so the outputs, and in reset the virtual
 * grounds shorted to them, sit at vcmo (plus the CMFB's own offset).
 * Switches: transmission gates on the output side (0.7..2.1 V), single NMOS on the gate side
-* (~0.8 V). The cell is drawn (layout/ota.py): the wiring's capacitance comes from its extraction, so
-* this netlist carries no estimated wire loads.
+* (~0.8 V). Wire loads cw* are estimates for the schematic.
 .subckt ota inp inn outp outn cmsense cmctl vcmo vbp vbcp vbcn vbn p1 p1b p2 p2b cmrst cmrstb vdda vss
 
 * input pair: 14 uA each, L = 1 um, W = 64 um: WL = 64 um2 (offset 4.5 mV*um / 8 um = 0.56 mV
@@ -85,4 +84,11 @@ xsrn1p rna p1b san vdda sg13_hv_pmos w=2u l=0.4u
 xsrpsn rpb p1 cmsense vss sg13_hv_nmos w=1u l=0.45u
 xsrnsn rnb p1 cmsense vss sg13_hv_nmos w=1u l=0.45u
 
+* estimated wire loads
+cwfn fn vss 5f
+cwfp fp vss 5f
+cwop outp vss 10f
+cwon outn vss 10f
+cwtl tail vss 5f
+cwcm cmsense vss 3f
 .ends ota

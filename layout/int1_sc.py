@@ -302,6 +302,7 @@ def draw(out):
     lib_out = gdstk.Library("tempbridge_int1_sc", unit=1e-6, precision=1e-9)
     lib_out.add(cell.cell, *cell.cell.dependencies(True))
     lib_out.write_gds(str(out / "int1_sc.gds"), timestamp=kit.STAMP)
+    kit.drawn_schematic(Path(__file__).resolve().parent.parent / "cells/int1_sc.spice", out / "int1_sc.spice")
     return out / "int1_sc.gds"
 
 

@@ -91,6 +91,16 @@ def make_devices(specs, path, scratch):
     layout.write(str(path), options)
 
 
+def drawn_schematic(source, target):
+    """The cell's netlist as drawn: the hand-written subcircuit less its estimated wire loads (the plain
+    capacitors named cw*), which the extraction replaces. Everything else is copied line for line."""
+    lines = Path(source).read_text().splitlines(keepends=True)
+    kept = [line for line in lines if not (line[:2].lower() == "cw" and len(line.split()) == 4)]
+    if len(kept) == len(lines):
+        raise RuntimeError(f"{source} has no wire loads (cw*): is it already the drawn netlist?")
+    Path(target).parent.mkdir(parents=True, exist_ok=True)
+    Path(target).write_text("* " + Path(source).name + " less its estimated wire loads (cw*), for layout versus schematic\n" + "".join(kept))
+
 
 # ---------------------------------------------------------------------------------------------------- cell
 

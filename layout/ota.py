@@ -215,6 +215,7 @@ def draw(out):
     lib_out = gdstk.Library("tempbridge_ota", unit=1e-6, precision=1e-9)
     lib_out.add(cell.cell, *cell.cell.dependencies(True))
     lib_out.write_gds(str(out / "ota.gds"), timestamp=kit.STAMP)
+    kit.drawn_schematic(Path(__file__).resolve().parent.parent / "cells/ota.spice", out / "ota.spice")
     return out / "ota.gds"
 
 
