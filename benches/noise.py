@@ -125,7 +125,8 @@ rrp rp refp 100
 rrn rn refn 100
 crp refp 0 20p
 crn refn 0 20p
-* switches held in {phase}; conversion state: rst low; d = 1 (refp on Cs1p in p2), pol = 0
+* switches held in {phase}; conversion state: rst and cmrst low (the CMFB's recharge off: its CM loop closed);
+* d = 1 (refp on Cs1p in p2), pol = 0
 vp1 p1 0 {p1}
 vp1b p1b 0 {bar[p1]}
 vp1e p1e 0 {p1}
@@ -136,12 +137,14 @@ vp2e p2e 0 {p2}
 vp2eb p2eb 0 {bar[p2]}
 vrst rst 0 0
 vrstb rstb 0 {{vdd}}
+vcmrst cmrst 0 0
+vcmrstb cmrstb 0 {{vdd}}
 vpol pol 0 0
 vpolb polb 0 {{vdd}}
 vd d 0 {{vdd}}
 vdb db 0 0
-xi inp inn refp refn pol polb d db p1 p1b p1e p1eb p2 p2b p2e p2eb rst rstb vcmi vcmo vbp1 vbcp vbcn vbn1
-+ up un x1p x1n vdda 0 int1
+xi inp inn refp refn pol polb d db p1 p1b p1e p1eb p2 p2b p2e p2eb rst rstb cmrst cmrstb vcmi vcmo vbp1 vbcp
++ vbcn vbn1 up un x1p x1n vdda 0 int1
 * the next stage's load (Cs2 and the summer's a1 units), kit MIM
 xclp x1p 0 cap_cmim w=17u l=17u
 xcln x1n 0 cap_cmim w=17u l=17u

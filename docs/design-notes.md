@@ -185,3 +185,30 @@ Each design failure met while building tempbridge: what failed, its cause, its f
 - Figures (`signoff run signoff/ota.toml` and `signoff run signoff/int1_sc.toml` on the branch that drew them,
   extracted, SIGNOFF PASS): ota_ugf 22.27 MHz at tt, 15.89 at slow, 24.13 at cold, 29.62 at fast (schematic less
   its wire loads: 22.69, 16.21, 24.58, 30.14); c1p 0.39826 to 0.39857, c1n 0.39803 to 0.39838 over the corners.
+
+## Reset with its common mode regulated (review R15, R18)
+
+- Failed (review R15): in reset the OTAs' common mode was not regulated. rst lifted the CMFB sense plates off the
+  outputs and held cmsense at vbn, so the outputs and OTA1's virtual grounds rose until the input pair's tail
+  reached triode: ota1_start read 0.90 V above vcmo at tt, and in the whole chip OTA1's input CM was 2.48 V at the
+  end of reset A, above the pair's range, with vcmo lifted 0.56 V by the charge the integrators carried into vcmi
+  each clock. The start-up decks read the same value from both rails, because the two copies shared a bias and
+  every reset rebuilt their state. Cause: the CMFB's recharge (R10) was on the integrators' reset line. Fix: the
+  recharge has its own line: the sequencer's cmrst (high while rst_n is low and through the wake), shifted in
+  clkgen and gated into the non-overlap gaps (cmrsth = cmrst AND NOT p1 AND NOT p2, pulses of 5.4 to 9.3 ns over
+  the corners), where no switch of the integrators or the summer samples the outputs. A plain wake line was tried
+  first: it left the outputs about 1 V high through the wake and moved vcmo by +0.27 V (ota1_start, tt) against
+  +0.14 V gated. Result (`signoff sim`, schematic): OTA1's input CM at the end of reset 1.46 V at cold against its
+  pair's 1.9 V top (row ota1_vicm_rst); the cancelled offset at tt 0.84 uV on the row's statistic (5.3 uV before,
+  same seeds); in the whole chip's first 11 us at tt the OTAs' output CM at the end of reset A is +39 and +12 mV
+  from vcmo and x1 over half A's first eleven clocks is as before.
+- Still open: the divider's taps are not settled at the end of reset A after a power-up (vcmo 1.584 V against
+  1.397 V, relaxing with about 9 us through half A; signoff/pending, divider_cm). ota1_start_hi reads 98.9 mV at
+  fast against its 100 mV row: most of it is the CMFB's own offset (cmctl1 0.845 V against vbn1 0.810 V at tt).
+- Failed (R18): offset, int1_sign, ota1_start and ota2_start found their operating point only by ngspice's
+  transient fallback. Fix: they start from a supply ramp, as conv does; their logs show no fallback. A 1 ns pol edge
+  in the offset deck then stopped one mismatch sample (the PSP runaway of section Whole chip): that edge is 5 ns.
+  The offset known answer of R8 still holds: +100 uV planted read 99.32 to 100.28 uV over 16 samples at tt.
+- Found: the sequencer in d_cosim has unknown outputs until the first clock edge, because rst_n is low from t = 0
+  and Icarus sees no falling edge; in conv, rst and cmrst are therefore not high during the supply ramp as a
+  power-on reset would make them. Not changed yet.

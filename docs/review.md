@@ -17,7 +17,7 @@ signoff/tempbridge.toml or of the locked limits; "test" a pytest test under test
 | R7 CI time | the README's bench times, measured on the last whole run; see R17 below for what is still over budget |
 | R8 finite-gain term in the offset drift | bench offset with d = 1,0,0,1 repeated; test `tests/test_slopefit.py` (+100 uV reads 100 ± 5 uV, 200 uV twice that, a leak at A0 = 1000 reads under 5 uV); a run of the offset deck with +100 uV planted (`--at vdiff=1e-4`, 16 mismatch samples at tt) read 99.05 to 100.18 uV cancelled |
 | R9 model parameters from a bench of another corner | open: comes with the model (model/loop_model.sv and its command bench) |
-| R10 SC CMFB charge never set | rows ota1_start_hi/lo and ota2_start_hi/lo (benches ota1_start, ota2_start: outputs and CMFB plates started at each rail, rst recharges the CMFB capacitors); the conv bench starts from a supply ramp and runs the sequencer's 4-clock wake |
+| R10 SC CMFB charge never set | rows ota1_start_hi/lo and ota2_start_hi/lo (benches ota1_start, ota2_start: two copies on their own bias cells, outputs and CMFB plates started at opposite rails; the wake line cmrst recharges the CMFB capacitors in the non-overlap gaps of the wake); the conv bench starts from a supply ramp and runs the sequencer's 4-clock wake |
 | R11 mode changes corrupt the code | the sequencer (rtl/sequencer.sv): long latched at start, start ignored while busy, pol only inside resets; bench seq_cosim shows a start during wake and one during half A ignored. Open: the logic bench of each case, with the RTL filter |
 | R12 input CM undefined | open: conv at the CM extremes (input CM vdda/2 ± 150 mV, reference CM ± 50 mV) is a crossing outside CI, not run yet |
 
@@ -35,7 +35,7 @@ signoff/tempbridge.toml or of the locked limits; "test" a pytest test under test
 |---|---|---|
 | R13 settle window measured at 0 V | repaired | bench settle: thresholds at {vdd}/2 (`.csparam vhalf`), the decision from each copy's own comparator strobed by its clkgen's pc, the largest step taken in the second clock (d = 0 with u = +400 mV); a window outside 150 to 245 ns, a wrong decision or a step more than 10 % off 0.56 V ends the run with an error; row settle at slow and cold |
 | R14 noise estimate | repaired | test `tests/test_coinoise.py` (white, RC, correlated RC and 1/f spectra against closed forms and a brute-force sum, chopping, garbled spectra; the bench's sign cases and leakage bound); row noise (bench noise, every corner, schematic): single-corner runs read 8.94 uVrms at tt and 10.45 at slow, the worst; an estimate from .noise |
-| R15 OTA output CM in reset | open: on signoff/pending (reset_cm) | ota1_start prints the CM during reset (`cmrst_hi_mv`): 0.67 to 1.08 V above vcmo over the corners |
+| R15 OTA output CM in reset | repaired | the CMFB recharge is on its own line, the sequencer's cmrst gated into the non-overlap gaps (cells/clkgen.spice), not on rst; row ota1_vicm_rst (ota1_start at cold: 1.46 V against the pair's 1.9 V top); rows ota1_start_hi/_lo and ota2_start_hi/_lo on two copies with their own bias cells, started at opposite rails (the deck stops unless the starts differ): within 72 mV at the first p2 after reset at tt; bench stability counts the CM loops in reset; open: the divider's taps after power-up (signoff/pending, divider_cm) |
 | R16 figures never produced | repaired | every figure this table names was printed by the run it names; conv finished at every corner in the whole run of 28cc462 and printed first10_equal, irefp_peak_ua, qrefp_max_pc and dl_mismatch at each point (R1, R2, R4 above); the short R2 deck is bench first10 (row first10 at tt) |
-| R17 whole chip in CI time | partly | the stops are gone (see docs/design-notes.md, section Whole chip); the clock generator and comparator were resized and the wake shortened to 4 clocks; a conv point still takes far more than 15 minutes and `make check` more than 45 minutes (README, run times) |
-| R18 lesser points | partly | conv decodes dl and prints dl_mismatch (d against dl); clkgen's comments say which shifter edge sets the latch; its line drivers are single inverters sized to the lines. Open: the swing scaling at the measured 3-sigma offset, and the supply ramp in offset, int1_sign, ota1_start and ota2_start |
+| R17 whole chip in CI time | not met after three attempts | docs/attempts/ci_time.md: a conv point takes 22 minutes on one core at tt against 15, the whole run 113 minutes in CI against 45; signoff/pending, ci_time |
+| R18 lesser points | repaired | conv decodes dl and prints dl_mismatch (0 at every point of the whole run of 28cc462); clkgen's comments say which shifter edge sets the latch; single-stage line drivers; the swing scaling at the measured 5.2 mV (same coefficients, python/tempbridge/scaling.py); offset, int1_sign, ota1_start and ota2_start start from a supply ramp and their tt logs show no transient fallback |
