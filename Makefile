@@ -7,10 +7,11 @@ PYPATH  := PYTHONPATH=$(CURDIR)/python
 export PATH := $(VENV)/bin:$(PATH)
 export TMPDIR ?= /tmp
 export PDK_ROOT ?= /opt/pdk
-# Runs side by side in `make check`. The twelve conversion points (about 45 minutes each on one core) are the
-# longest runs: with 12 slots on 8 cores they all start at once and end after about 1.5 points' time, where 8
-# slots would run them in two waves (2 points' time). Every ngspice run stays on one thread.
-SIGNOFF_JOBS ?= 12
+# Runs side by side in `make check`, one per core: every ngspice run stays on one thread. With more runs than cores
+# each run slows by more than its share (twelve short copies of the conversion beside two other runs on 8 cores
+# took 417 s each, 11 % above their share of the 215 s that eight alone took), so the twelve conversion points run
+# in two waves and the offset samples fill the cores that the second wave leaves.
+SIGNOFF_JOBS ?= 8
 
 .PHONY: help setup gmid scaling rtl test check conv clean layout layout-png
 

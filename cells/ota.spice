@@ -32,11 +32,11 @@ xm3 tail vbp vdda vdda sg13_hv_pmos w=77u l=2u ng=7
 
 * folding sinks: 26 uA a side (14 uA from the pair + 12 uA of the cascode branch) in two equal
 * halves, gm/ID 8, L = 2 um, W = 7.36 * 13/9 = 10.63 um for 13 uA (gm/gds 250); half a side on
-* vbn, half on cmctl; two fingers each, as drawn in the common-centroid row (layout/ota.py)
-xm4a fn vbn vss vss sg13_hv_nmos w=10.63u l=2u ng=2
-xm4b fn cmctl vss vss sg13_hv_nmos w=10.63u l=2u ng=2
-xm5a fp vbn vss vss sg13_hv_nmos w=10.63u l=2u ng=2
-xm5b fp cmctl vss vss sg13_hv_nmos w=10.63u l=2u ng=2
+* vbn, half on cmctl
+xm4a fn vbn vss vss sg13_hv_nmos w=10.63u l=2u
+xm4b fn cmctl vss vss sg13_hv_nmos w=10.63u l=2u
+xm5a fp vbn vss vss sg13_hv_nmos w=10.63u l=2u
+xm5b fp cmctl vss vss sg13_hv_nmos w=10.63u l=2u
 * NMOS cascodes: 12 uA, gm/ID 16, L = 0.45 um (ft 1.9 GHz: folding pole well above the crossover),
 * W = 6.6 * 1.5 = 9.9 um, gm = 190 uS
 xm6 outn vbcn fn vss sg13_hv_nmos w=9.9u l=0.45u
@@ -44,10 +44,9 @@ xm7 outp vbcn fp vss sg13_hv_nmos w=9.9u l=0.45u
 * PMOS cascodes: 12 uA, gm/ID 10, L = 1 um, W = 1.5 x 18 = 27 um (gm/gds 1000)
 xm8 outn vbcp pn vdda sg13_hv_pmos w=27u l=1u ng=3
 xm9 outp vbcp pp vdda sg13_hv_pmos w=27u l=1u ng=3
-* PMOS sources: 12 uA, gm/ID 8 (low gm: low noise), L = 2 um, W = 1.5 x 22 = 33 um; six fingers each, as
-* drawn in their two-row common centroid (three fingers have no common-centroid arrangement)
-xm10 pn vbp vdda vdda sg13_hv_pmos w=33u l=2u ng=6
-xm11 pp vbp vdda vdda sg13_hv_pmos w=33u l=2u ng=6
+* PMOS sources: 12 uA, gm/ID 8 (low gm: low noise), L = 2 um, W = 1.5 x 22 = 33 um
+xm10 pn vbp vdda vdda sg13_hv_pmos w=33u l=2u ng=3
+xm11 pp vbp vdda vdda sg13_hv_pmos w=33u l=2u ng=3
 
 * CMFB sense capacitors: 100 fF each (8.2 x 8.2 um cap_cmim, 1.5 fF/um2): 3x the cmctl gate load
 * of ~60 fF keeps the CM sense gain near 0.75 and loads each output by less than 0.1 pF. Their

@@ -22,42 +22,57 @@ Coefficients c1 = 0.4, c2 = 0.625, a1 = 5, a2 = 4 come from the coefficient scal
 
 ## Results
 
-The last whole sign-off run is that of commit 28cc462 (`make check` by .ci/run on a clean clone, empty HOME): it
-ended SIGNOFF OPEN (every failing item on signoff/pending) and took 113 minutes in CI on 8 cores (6776 s; 128
-minutes in a local run of the same commit that shared the machine with one more conversion). All figures are on the
-schematic: every block as transistors, kit devices, estimated wire loads; no layout is drawn yet. Corners: tt,
-slow (ss, 3.0 V, 125 C), cold (ss, 3.0 V, -40 C) and fast (ff, 3.6 V, -40 C). Only SIGNOFF PASS is signed off.
+The last whole sign-off run is that of commit 2cf9ddf (`bash .ci/run` on a clean clone with an empty HOME, on this
+project's 8-core machine, beside two other simulations): 85 minutes (5093 s). Its configurations signoff/ota.toml and
+signoff/int1_sc.toml ended SIGNOFF PASS; signoff/tempbridge.toml ended SIGNOFF FAIL on two items that were not on
+signoff/pending: 3 of the offset bench's 64 mismatch samples stopped with 'timestep too small' (tt sample 9, slow
+sample 4, fast sample 5, each 1 ns after a phase edge), and ota1_start_hi read 100.43 mV at fast against 100. Both
+came with a change made just before it, the ota's finger counts set to the drawing's (ng 2 on the sinks, 6 on the
+PMOS sources), which moves every mismatch draw and the CMFB's offset; that change is taken back (docs/design-notes.md,
+section Reset), and with the ota as before `signoff sim ... ota1_start --corner fast` reads 98.93 mV and the offset
+bench's 64 samples (`signoff sim -j 8 ... offset`, all corners) ran but one: slow sample 4 stopped the
+same way, so the row offset is on signoff/pending; the other 63 read the cancelled offset within -0.75 to +0.73 uV
+(sigma 0.28 to 0.36 uV a corner) and the uncancelled within -4.2 to +5.8 mV. The previous whole run, of commit 28cc462, passed CI in 113 minutes (6776 s),
+SIGNOFF OPEN. Only SIGNOFF PASS is signed off.
 
-Conversion figures of that run (bench conv, one two-half 128-clock conversion a point, schematic):
+Figures of the whole run of 2cf9ddf, all on the schematic (ota and int1_sc are drawn, and the main configuration still
+simulates them as schematics: signoff/pending, extracted_frontend). Corners: tt, slow (ss, 3.0 V, 125 C), cold (ss,
+3.0 V, -40 C), fast (ff, 3.6 V, -40 C).
 
-| figure | tt | slow | cold | fast |
-|---|---|---|---|---|
-| err_mv at -0.32 / 0 / +0.32 V (conv_typ 3 mV at tt, conv_all 4 mV) | 0.437 / 0.000 / 0.437 | 0.437 / 0.000 / 0.437 | 0.437 / 0.000 / 0.437 | 0.437 / 0.000 / 0.437 |
-| code at ±0.32 V | ±1292 | ±1292 | ±1292 | ±1292 |
-| power_uw (power 600 uW, at tt) | 399.5 | 341.7 | 358.5 | 469.6 |
-| first10_equal at ±0.32 V / 0 V (R2) | 10 / 0 | 10 / 0 | 10 / 0 | 10 / 10 |
-| dl_mismatch (R18) | 0 | 0 | 0 | 0 |
+| row (limit) | worst figure | where | source |
+|---|---|---|---|
+| conv_typ (3 mV at tt), conv_all (4 mV) | 0.4365 mV at ±0.32 V, 0.0000 mV at 0 V (code ±1292 and 0) | every corner | schematic |
+| power (600 uW at tt) | 401.1 uW (342.5 slow, 360.4 cold, 472.2 fast) | tt | schematic |
+| first10 (own, R2: at least 9 of 10 at +0.32 V) | 10 | tt | schematic |
+| pm_ota1 / pm_ota2 (55 deg) | 85.2 / 80.0 deg | fast | schematic |
+| pm_cm1 / pm_cm2 (55 deg) | 93.4 / 88.7 deg | fast | schematic |
+| settle (0.05 %, slow and cold) | 0.00020 % | slow | schematic |
+| noise, stretch (30 uVrms, an estimate from .noise) | 10.45 uVrms (7.57 at best) | slow | schematic |
+| offset, offset_stretch, offset_uncancelled | not measured in that run (three samples stopped, above) | | |
+| int1_sign_d0 / _d1 (own, R3: +0.48 / -0.32 V) | +0.4793 / -0.3197 V | slow | schematic |
+| int1_sign_dd / _nn (own, R4: ±10 mV) | -0.82 / -0.83 mV | fast | schematic |
+| ota1_start_hi / _lo (own, R10: ±100 mV) | 100.43 (missed) / 30.5 mV | fast | schematic |
+| ota2_start_hi / _lo (own, R10) | 68.6 / -15.3 mV | fast / slow | schematic |
+| ota1_vicm_rst (own, R15: 0 to 1.9 V at cold) | 1.463 V | cold | schematic |
+| ota_ugf (signoff/ota.toml, 9 MHz) | 15.9 MHz | slow | extracted layout |
+| c1p / c1n (signoff/int1_sc.toml, 0.39 to 0.41) | 0.398 / 0.398 | every corner | extracted layout |
+| inl, agree, logic_bench, logic_reset, flow rows | not built yet | | |
 
-irefp_peak_ua read 29 to 59 uA and qrefp_max_pc 0.26 to 0.43 pC over the points (R4: both reference switches
-closed would draw about 0.4 mA through a whole p2); |x1| stayed under 0.771 V and |x2| under 0.572 V. At 0 V the
-first decision is a tie (y = 0): the ideal loop takes d = 1 there and the transistors its complement, so the whole
-first ten differ while the code is exact; at +0.32 V the bench first10 repeats the comparison alone.
+Conversion points of that run: first10_equal 10 at ±0.32 V at every corner; at 0 V 0 at tt, slow and cold and 10
+at fast (the first decision is a tie, y = 0, which the ideal loop takes as d = 1 and the transistors as its
+complement, while the code is exact); dl_mismatch 0 everywhere; irefp_peak_ua 29 to 59 uA and qrefp_max_pc at most
+0.373 pC (R4: both reference switches closed would draw about 0.4 mA through a whole p2); |x1| at most 0.770 V and
+|x2| at most 0.573 V.
 
-The other rows that run was judged on (offset and its stretch, pm_ota1, pm_ota2, pm_cm1, pm_cm2, settle at slow and
-cold, the project's int1_sign and start-up rows) were met, as SIGNOFF OPEN with none of them on signoff/pending
-says; that run's table of their figures was not kept, and the next whole run's figures take this place. Figures of
-those benches from single-corner runs of the same cells (`signoff sim`, schematic): settle 0.00034 % at slow
-(window 234.8 ns) and 0.00023 % at cold (236.6 ns); noise 16.2 uVrms at tt (an estimate from .noise); int1_sign
-+0.4794 to +0.4796 V (d = 0) and -0.3197 to -0.3198 V (d = 1) against +0.48 and -0.32 V; ota1_start -11 to -31 mV,
-ota2_start +8 to +28 mV after reset.
+Run times in that run (8 cores, `signoff run -j 12`, two other simulations on the machine): each conversion point
+50 to 58 minutes with the twelve side by side; offset samples 0.3 to 4 minutes; settle 3.7 (slow) and 11.9 (cold)
+minutes; first10 3.8 minutes; stability, noise, int1_sign and the start-up decks under a minute a run;
+signoff/ota.toml and signoff/int1_sc.toml 12 and 14 s. One conversion point alone on one core took 22 minutes at tt
+(docs/attempts/ci_time.md). `make check` now runs one simulation a core (`SIGNOFF_JOBS` 8, Makefile).
 
-Still open (signoff/pending): the model and agree, inl, the logic bench, the flow, the layout, the datasheet, their
-planted faults, the crossings, the reset common mode (review R15) and the CI time (review R17).
-
-Run times of that whole run: each of the twelve conversion points took 88 to 97 minutes with twelve runs on 8
-cores (tt 92 to 94, slow 88 to 90, cold and fast 96 to 97); one point at tt took 22 minutes on one core in a
-run beside other work (docs/attempts/ci_time.md). The other benches (offset's 64 mismatch samples, stability, settle, noise, the block decks) took about 20
-minutes together after them.
+Still open (signoff/pending): the model and agree, inl, the logic bench, the flow, the datasheet, their planted
+faults, the front end simulated extracted in the main configuration, the bias divider's CM after power-up, the
+crossings, and the CI time (review R17).
 
 ## Set-up and use
 

@@ -212,3 +212,15 @@ Each design failure met while building tempbridge: what failed, its cause, its f
 - Found: the sequencer in d_cosim has unknown outputs until the first clock edge, because rst_n is low from t = 0
   and Icarus sees no falling edge; in conv, rst and cmrst are therefore not high during the supply ramp as a
   power-on reset would make them. Not changed yet.
+- Failed: the ota's finger counts set to the drawing's (ng 2 on the folding sinks, 6 on the PMOS sources; the
+  drawing needs them for its common centroid) moved the whole run of 2cf9ddf to SIGNOFF FAIL: ota1_start_hi read
+  100.43 mV at fast against 100 (98.93 mV before), and 3 of the offset bench's 64 mismatch samples stopped with
+  'timestep too small' 1 ns after a phase edge (tt sample 9, slow 4, fast 5). Cause: the finger counts move the
+  junction geometry, so every mismatch draw and the CMFB's own offset move; the start-up row's margin at fast was
+  only 1.1 mV, and the offset deck from a supply ramp meets the PSP runaway (section Whole chip) in some samples.
+  Tried: chgtol 1e-17 in the offset deck, as in conv: all 64 samples then stopped at the first phase edges (1.5 to
+  2.5 us). Fix for now: the ota's finger counts as before (the drawing matches them in total width, which is what
+  LVS compares); the schematic's finger counts, the CMFB's offset and a start-up row with margin are open.
+- Still failing: with the ota's finger counts as before, the offset deck's 64 samples (all corners) ran but one:
+  slow sample 4 stopped 1 ns after the phase edge at 7.25 us. The row offset is on signoff/pending until the deck
+  from a supply ramp runs every sample (the other 63: cancelled -0.75 to +0.73 uV).
