@@ -70,7 +70,7 @@ minutes; first10 3.8 minutes; stability, noise, int1_sign and the start-up decks
 signoff/ota.toml and signoff/int1_sc.toml 12 and 14 s. One conversion point alone on one core took 22 minutes at tt
 (docs/attempts/ci_time.md). `make check` now runs one simulation a core (`SIGNOFF_JOBS` 8, Makefile).
 
-Still open (signoff/pending): the model and agree, inl, the logic bench, the flow, the datasheet, their planted
+Still open (signoff/pending): the offset row (one sample of 64 stops), the model and agree, inl, the logic bench, the flow, the datasheet, their planted
 faults, the front end simulated extracted in the main configuration, the bias divider's CM after power-up, the
 crossings, and the CI time (review R17).
 
