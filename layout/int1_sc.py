@@ -211,6 +211,15 @@ def draw(out):
     wells = {"left": [], "right": []}
     active = []
 
+    def p_side_columns(n_strip, p_strip):
+        """x of the p side's columns, from the array outwards: substrate tie, NMOS strip (right-aligned to the
+        tie), PMOS strip (in a column as wide as the widest NMOS, 2.6 um on), NWell tie."""
+        tie_p = xl0 - 1500 - 360
+        xn = tie_p - 600 - n_strip.width
+        xp = tie_p - 600 - nmax - 2600 - p_strip.width
+        tie_n = xp - 600 - 360
+        return tie_p, xn, xp, tie_n
+
     def tg_band(side, i, y):
         """From the channel outwards: substrate tie, NMOS, PMOS (in the side's NWell strip), NWell tie.
         Tracks: source and drain on the NMOS's diffusion (the PMOS's is taller), the NMOS gate on the first bar
@@ -218,11 +227,7 @@ def draw(out):
         n_strip, p_strip = tgs[(side, i)]
         if side == "p":
             band = Band(cell, y + 2600, channel="left", toward="right")
-            tie_p = xl0 - 1500 - 360
-            xn = tie_p - 600 - n_strip.width
-            pcol = tie_p - 600 - nmax - 2600
-            xp = pcol - p_strip.width
-            tie_n = xp - 600 - 360
+            tie_p, xn, xp, tie_n = p_side_columns(n_strip, p_strip)
         else:
             band = Band(cell, y + 2600, channel="right", toward="left")
             tie_p = xr1 + 1500
@@ -250,11 +255,7 @@ def draw(out):
         each input sit on their own bar below (first, second, third), joining NMOS and PMOS."""
         n_strip, p_strip = logic[name]
         band = Band(cell, y + 2600, channel="left", toward="right")
-        tie_p = xl0 - 1500 - 360
-        xn = tie_p - 600 - n_strip.width
-        pcol = tie_p - 600 - nmax - 2600
-        xp = pcol - p_strip.width
-        tie_n = xp - 600 - 360
+        tie_p, xn, xp, tie_n = p_side_columns(n_strip, p_strip)
         band.tie("p", tie_p, 0, top, "vss")
         band.strip(n_strip, xn)
         band.strip(p_strip, xp)
@@ -298,12 +299,7 @@ def draw(out):
     cell.rect("metal3", px - 130, by - 300, px + 130, by + 300, "p2b")
     cell.label("metal3", "p2b", px, by)
     cell.draw_trunks([p for p in PORTS if p != "p2b"])
-    cell.check()
-    lib_out = gdstk.Library("tempbridge_int1_sc", unit=1e-6, precision=1e-9)
-    lib_out.add(cell.cell, *cell.cell.dependencies(True))
-    lib_out.write_gds(str(out / "int1_sc.gds"), timestamp=kit.STAMP)
-    kit.drawn_schematic(Path(__file__).resolve().parent.parent / "cells/int1_sc.spice", out / "int1_sc.spice")
-    return out / "int1_sc.gds"
+    return kit.write_cell(cell, "int1_sc", out)
 
 
 if __name__ == "__main__":

@@ -91,6 +91,18 @@ def make_devices(specs, path, scratch):
     layout.write(str(path), options)
 
 
+def write_cell(cell, name, out):
+    """Checks the drawn cell for shorts, writes out/NAME.gds (a fixed time stamp) and out/NAME.spice, the schematic
+    that LVS compares it with (drawn_schematic of cells/NAME.spice); returns the GDS's path."""
+    cell.check()
+    out = Path(out)
+    lib = gdstk.Library(f"tempbridge_{name}", unit=1e-6, precision=1e-9)
+    lib.add(cell.cell, *cell.cell.dependencies(True))
+    lib.write_gds(str(out / f"{name}.gds"), timestamp=STAMP)
+    drawn_schematic(Path(__file__).resolve().parent.parent / "cells" / f"{name}.spice", out / f"{name}.spice")
+    return out / f"{name}.gds"
+
+
 def drawn_schematic(source, target):
     """The cell's netlist as drawn: the hand-written subcircuit less its estimated wire loads (the plain
     capacitors named cw*), which the extraction replaces. Everything else is copied line for line."""

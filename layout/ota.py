@@ -211,12 +211,7 @@ def draw(out):
     cell.rect("tgo", x0 - 1500, min(a[1] for a in active) - 1500, max(a[2] for a in active) + 1500, max(a[3] for a in active) + 1500)
 
     cell.draw_trunks(PORTS)
-    cell.check()
-    lib_out = gdstk.Library("tempbridge_ota", unit=1e-6, precision=1e-9)
-    lib_out.add(cell.cell, *cell.cell.dependencies(True))
-    lib_out.write_gds(str(out / "ota.gds"), timestamp=kit.STAMP)
-    kit.drawn_schematic(Path(__file__).resolve().parent.parent / "cells/ota.spice", out / "ota.spice")
-    return out / "ota.gds"
+    return kit.write_cell(cell, "ota", out)
 
 
 if __name__ == "__main__":
