@@ -48,10 +48,16 @@ test: setup
 
 # Drawn cells: gdstk scripts in layout/ place the kit's PCells (made by KLayout) and wire them.
 LAYOUT_PY := layout/kit.py
-layout: $(BUILD)/layout/ota.gds $(BUILD)/layout/int1_sc.gds
+layout: $(BUILD)/layout/ota.gds $(BUILD)/layout/int1_sc.gds $(BUILD)/layout/ota_pex.spice
 
 $(BUILD)/layout/%.gds: layout/%.py $(LAYOUT_PY) cells/%.spice | setup
 	$(PY) layout/$*.py --out $(BUILD)/layout
+
+# The ota's netlist for the main configuration: Magic's extraction with each drawn device's fingers as one instance
+# (layout/reduce.py); signoff checks it against the schematic and Magic's capacitance in every run.
+$(BUILD)/layout/ota_pex.spice: $(BUILD)/layout/ota.gds layout/reduce.py signoff/ota.toml
+	signoff extract signoff/ota.toml ota
+	$(PY) layout/reduce.py $(BUILD)/extracted/ota.spice $@
 
 layout-png: layout
 	$(PY) layout/png.py $(BUILD)/layout/ota.gds ota docs/layout-ota.png --size 1100 \
@@ -68,7 +74,7 @@ check: test rtl layout
 	echo "== signoff/pending (what is not met or not built yet)"; cat signoff/pending; exit $$status
 
 VIN ?= 0.32
-conv: setup rtl
+conv: setup rtl layout
 	signoff sim signoff/tempbridge.toml conv --corner tt --at vin=$(VIN)
 
 clean:

@@ -11,9 +11,12 @@ offset: input offset of the front end (bias, ota, int1_sc), input shorted, both 
 * x1 is written to x1.txt with its time counted from T0 (clock k starts at k*500 ns in that file);
 * benches/offset_post.py samples it at the end of each clock, fits the drift in each state
 * (python/tempbridge/slopefit.py) and prints vos_cancelled_uv and vos_uncancelled_uv.
-* Phases come from bench sources with 1 ns edges at the plan's timing (p1 0..240 ns, p1e falls 5 ns earlier,
-* p2 250..495 ns, p2e falls 5 ns earlier); the OTA's load is the next stage's, int2 and the summer, as 0.45 pF of
-* kit MIM a side.
+* Phases come from bench sources with 2 ns edges at the plan's timing (p1 0..241 ns, p1e falls 5 ns earlier,
+* p2 250..496 ns, p2e falls 5 ns earlier, each time where an edge ends); the OTA's load is the next stage's, int2
+* and the summer, as 0.45 pF of kit MIM a side. With 1 ns edges one mismatch sample (slow, sample 4) stopped with
+* 'timestep too small' at the end of a p2 edge (the kit's PSP runaway: docs/design-notes.md, section Whole chip);
+* clkgen's lines switch in about 0.4 ns; the edge's rate moves how each switch's channel charge splits between
+* its two sides, and the row reads what of it the polarity swap leaves.
 .include $ROOT/cells/int1.spice
 .param vdiff=0
 .param t0=1.5u
@@ -39,10 +42,10 @@ crp refp 0 20p
 crn refn 0 20p
 
 * phases, 3.3 V, 1 ns edges, 50 Ohm drivers, from T0; each complement is vdda less its phase
-vp1 p1s 0 pulse(0 {vdd} {t0} 1n 1n 239n 500n)
-vp1e p1es 0 pulse(0 {vdd} {t0} 1n 1n 234n 500n)
-vp2 p2s 0 pulse(0 {vdd} {t0+250n} 1n 1n 244n 500n)
-vp2e p2es 0 pulse(0 {vdd} {t0+250n} 1n 1n 239n 500n)
+vp1 p1s 0 pulse(0 {vdd} {t0} 2n 2n 237n 500n)
+vp1e p1es 0 pulse(0 {vdd} {t0} 2n 2n 232n 500n)
+vp2 p2s 0 pulse(0 {vdd} {t0+250n} 2n 2n 242n 500n)
+vp2e p2es 0 pulse(0 {vdd} {t0+250n} 2n 2n 237n 500n)
 ep1b p1bs 0 vdda p1s 1
 ep1eb p1ebs 0 vdda p1es 1
 ep2b p2bs 0 vdda p2s 1

@@ -51,9 +51,13 @@ SWITCHES = [
     (("cmsense", "cmrst", "vbn", 1000), None),                            # xsrstc
     (("rpb", "p2", "vbn", 1000), None),                                 # xsrpbn
     (("rnb", "p2", "vbn", 1000), None),                                 # xsrnbn
-    (("rpb", "p1", "cmsense", 1000), None),                             # xsrpsn
-    (("rnb", "p1", "cmsense", 1000), None),                             # xsrnsn
+    (("cmsense", "p1", "rpb", 1000), None),                             # xsrpsn
+    (("cmsense", "p1", "rnb", 1000), None),                             # xsrnsn
 ]
+# In a band the source's track runs next to the gate's bar, the drain's one track further off. cmsense floats through
+# p2 (held only by the sense capacitors), so it is the drain of every switch: with the gate p1 beside it, 3 fF of
+# track coupling left each p1 edge's charge on it and moved the output CM by about +30 mV (ota1_start at tt,
+# extracted); beside the refresh plate rpb, that charge is reset to vbn in every p2.
 # CMFB capacitors: (top plate, bottom plate, side in nm); cap_cmim's first node is its top plate
 CAPS = [("sap", "cmsense", 8200), ("san", "cmsense", 8200), ("rpa", "rpb", 5800), ("rna", "rnb", 5800)]
 

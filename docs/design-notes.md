@@ -224,3 +224,28 @@ Each design failure met while building tempbridge: what failed, its cause, its f
 - Still failing: with the ota's finger counts as before, the offset deck's 64 samples (all corners) ran but one:
   slow sample 4 stopped 1 ns after the phase edge at 7.25 us. The row offset is on signoff/pending until the deck
   from a supply ramp runs every sample (the other 63: cancelled -0.75 to +0.73 uV).
+
+## Front end simulated extracted (signoff/tempbridge.toml, layout/reduce.py)
+
+- Failed: with the drawn ota and int1_sc in the main configuration, a conversion point took 35 % longer (290 s
+  against 214 s for the first 11 us at tt), which would have taken the whole run past CI's limit. Cause: Magic
+  extracts every finger of a drawn device as its own MOS (the ota: 80 against the schematic's 38), and each costs a
+  PSP evaluation at every Newton iteration. Fix: layout/reduce.py joins the fingers of each drawn device (the same
+  gate, bulk, w, l and pair of source and drain nets) into one instance with m = their count, their junction areas
+  and perimeters kept per net, every extracted capacitor kept; the kit's subcircuit scales the mismatch draw by
+  1/sqrt(m w l), the spread of the mean of m fingers. signoff checks the reduced netlist against the schematic and
+  Magic's capacitance (its `extracted` key). int1_sc stays as Magic gives it (60 MOS against 52 groups: each switch
+  and MIM unit draws its own mismatch). First10 at tt (`signoff sim`, load of about 4 to 6 on 8 cores): 3 min 49 s
+  extracted, 3 min 26 s schematic.
+- Failed: on the extracted ota, ota1_start_hi read 102.0 mV at tt against its 100 mV row (71.6 mV on the schematic)
+  and the output CM settled 134 mV above vcmo (84 mV on the schematic). Cause: in the bands of the CMFB switches
+  xsrpsn and xsrnsn the source's Metal2 track runs beside the gate's bar; with cmsense as the source, the p1 track
+  coupled 3.0 fF to cmsense, which floats through p2 on the sense capacitors alone, so each p1 edge left its charge
+  there and the CM loop moved the outputs to cancel it. Fix: cmsense is the drain of both switches (its track one
+  further off, the refresh plate rpb between): 0.30 fF to p1; ota1_start_hi 50.0 mV at tt and 79.1 mV at fast
+  (98.9 mV on the schematic before), ota2_start_hi 25.5 mV at tt (`signoff sim`, extracted front end).
+- Failed: the offset deck's slow sample 4 stopped at 7.25 us, 1 ns after a p2 edge, at every setting tried in a
+  copy of that run (step limit 0.5 ns, itl4 50; maxord 1 ran but took 5 min 21 s against 1 min 12 s). Fix: the
+  deck's phase sources have 2 ns edges (the same end times of each phase, so the same non-overlap gaps) in place
+  of 1 ns; that sample then ran (cancelled -0.45 uV) in 1 min 12 s. clkgen's lines switch in about 0.4 ns; the deck
+  stands for them with an ideal source either way.
