@@ -20,9 +20,14 @@ extracted:
   irefp_peak_ua   peak current out of the refp source, and qrefp_max_pc, the largest charge it gives in one clock
                   (R4: both reference switches closed would draw about 0.4 mA through a whole p2)
   dl_mismatch     decisions where the 3.3 V d (reference switches) differs from dl (the code's bits)
+  vcm_wake_mv     the bias cell's CM levels at the end of reset A (review R15, R17): the largest |error| of vcmc,
+                  vcmo and vcmi against their string ratio times vdda, each averaged over the last clock of
+                  reset A (python/tempbridge/cmwake.py); vcmc_wake_mv, vcmo_wake_mv and vcmi_wake_mv are each
+                  level's signed error
 
 With --first N (bench first10, review R2 and R16) the run stops after half A's first N clocks and prints only
-first10_equal over those N decisions: the short deck that shows which clock gives v[0] without the long run.
+first10_equal over those N decisions, and vcm_wake_mv with each level's error: the short deck that shows which
+clock gives v[0] without the long run.
 """
 
 import argparse
@@ -34,7 +39,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "python"))
-from tempbridge import cosim, records, refloop, spicerun  # noqa: E402
+from tempbridge import cmwake, cosim, records, refloop, spicerun  # noqa: E402
 
 STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 M = 64
@@ -52,7 +57,9 @@ def stop_after_first(n):
     return START + (2 + n) * T + 0.2e-6
 SAMPLE_AFTER_PC = 120e-9
 
-WAVES = ["pc", "d", "dl", "rsth", "polh", "ivdda", "ivddd", "irefp", "x1", "x2"]
+# the bias cell's CM levels are the top's nets vcmc, vcmo and vcmi (instance xdut)
+LEVELS = ["vcmc", "vcmo", "vcmi"]
+WAVES = ["pc", "d", "dl", "rsth", "polh", "ivdda", "ivddd", "irefp", "x1", "x2", "vdda"] + LEVELS
 
 
 def deck(env, vin, folder, stop=STOP):
@@ -115,13 +122,13 @@ xdut inp inn refp refn ib clk pol rst cmrst dl vdda vddd 0 tempbridge
 
 .tran 1n {stop} 0 1n
 .save v(xdut.pc) v(xdut.d) v(dl) v(xdut.rsth) v(xdut.polh) i(vdda) i(vddd) i(vrefp) v(xdut.x1p) v(xdut.x1n)
-+ v(xdut.x2p) v(xdut.x2n)
++ v(xdut.x2p) v(xdut.x2n) v(vdda) v(xdut.vcmc) v(xdut.vcmo) v(xdut.vcmi)
 .control
 set xtrtol=7
 run
 let x1 = v(xdut.x1p) - v(xdut.x1n)
 let x2 = v(xdut.x2p) - v(xdut.x2n)
-wrdata waves.txt v(xdut.pc) v(xdut.d) v(dl) v(xdut.rsth) v(xdut.polh) i(vdda) i(vddd) i(vrefp) x1 x2
+wrdata waves.txt v(xdut.pc) v(xdut.d) v(dl) v(xdut.rsth) v(xdut.polh) i(vdda) i(vddd) i(vrefp) x1 x2 v(vdda) v(xdut.vcmc) v(xdut.vcmo) v(xdut.vcmi)
 .endc
 .end
 """
@@ -154,6 +161,14 @@ def decisions(w, vdd, vddd, n_halves=2, m=M):
     return halves
 
 
+def print_levels(w, half_a):
+    """The bias cell's CM levels against their string ratios over the last clock of reset A (review R15, R17)."""
+    errors = cmwake.level_errors(w["time"], {name: w[name] for name in LEVELS}, w["vdda"], half_a["start"], T)
+    for name in LEVELS:
+        print(f"{name}_wake_mv = {errors[f'{name}_wake_mv']:.3f}")
+    print(f"vcm_wake_mv = {errors['vcm_wake_mv']:.3f}")
+
+
 def first(env, vin, folder, n):
     """Half A's first n decisions against the ideal reference loop at the same vin (review R2)."""
     path = folder / "conv.sp"
@@ -167,6 +182,7 @@ def first(env, vin, folder, n):
     print(f"half A's first {n} decisions {''.join(str(b) for b in half_a['bits'])}, "
           f"ideal loop {''.join(str(b) for b in ideal)}")
     print(f"first10_equal = {sum(int(a == b) for a, b in zip(half_a['bits'], ideal))}")
+    print_levels(w, half_a)
 
 
 def main():
@@ -219,10 +235,11 @@ def main():
     print(f"dl_mismatch = {dl_bad}")
     print(f"x1_peak_v = {x1max:.4f}")
     print(f"x2_peak_v = {x2max:.4f}")
+    print_levels(w, half_a)
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (spicerun.SpiceError, records.RecordError) as error:
+    except (spicerun.SpiceError, records.RecordError, cmwake.CmWakeError) as error:
         raise SystemExit(f"conv: {error}") from None
