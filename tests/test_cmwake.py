@@ -42,12 +42,10 @@ def test_largest_error_is_the_magnitude_of_a_negative_one():
 
 
 def test_ratios_are_the_cells_string():
-    """RATIOS hold the string of cells/bias.spice: vcmc and vcmo are taps of the string, and vcmi follows the
-    tap 16 units above vss (the buffer's input, vcmit)."""
+    """RATIOS hold the string of cells/bias.spice, whose taps vcmct, vcmot and vcmit feed the buffers that
+    drive vcmc, vcmo and vcmi."""
     taps = string_taps((ROOT / "cells" / "bias.spice").read_text())
-    assert taps["vcmc"] == (20, 40)
-    assert taps["vcmo"] == (17, 40)
-    assert taps["vcmit"] == (16, 40)
+    assert taps == {"vcmct": (20, 40), "vcmot": (17, 40), "vcmit": (16, 40)}
     assert RATIOS == {"vcmc": 0.5, "vcmo": 0.425, "vcmi": 0.4}
 
 
