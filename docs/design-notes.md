@@ -224,3 +224,38 @@ Each design failure met while building tempbridge: what failed, its cause, its f
 - Still failing: with the ota's finger counts as before, the offset deck's 64 samples (all corners) ran but one:
   slow sample 4 stopped 1 ns after the phase edge at 7.25 us. The row offset is on signoff/pending until the deck
   from a supply ramp runs every sample (the other 63: cancelled -0.75 to +0.73 uV).
+
+## Common-mode levels after power-up (cells/bias.spice; review R15, R17)
+
+- Failed: in the whole chip from a supply ramp, the bias cell's levels were not at their string ratios at the end
+  of reset A, and relaxed through half A (signoff/pending, divider_cm). New figure vcm_wake_mv (conv and first10,
+  python/tempbridge/cmwake.py): each of vcmc, vcmo and vcmi less its string ratio times vdda, averaged over the
+  last clock of reset A; the largest |error|. first10 at tt on the cell as it was: vcmi +194.3, vcmo +183.5,
+  vcmc +155.6 mV (the conv bench's deck on the previous bias cell, run by hand at tt, schematic).
+- Cause 1, a DC load in reset, not a slow start (found with current probes on the three levels in a scratch copy
+  of the top, 11 us of the whole chip at tt): while rst is high (wake, idle and reset A: 8 clocks after the
+  ramp), the integrators' virtual grounds are shorted to their outputs, at the OTAs' output CM (vcmo plus the
+  CMFB's offset), and every clock int1's Cs1 top plates and int2's Cs2 top and bottom plates go between those
+  nodes and vcmi: 127 fC a clock from int1 and 194 fC from int2 at tt, 0.64 uA into vcmi (0.75 uA at cold).
+  On the string's 394 kOhm at vcmi that is an equilibrium some 180 mV high, which vcmo and vcmc follow through
+  the string; the levels sat there, and relaxed only when half A began (in operation the virtual grounds' CM
+  settles where those switches carry no net charge).
+- Cause 2, found once vcmi alone was buffered (first10: 9.2 mV at tt but 30.4 mV at cold and 18.8 mV at fast):
+  in the first clock after the ramp the OTA outputs sit 0.9 to 1.3 V above vcmo, and the CMFB recharge and the
+  summer's top plates put up to 0.74 pC on vcmo and 1.4 pC on vcmc, which the string (time constant about 2 us)
+  had not cleared 3.5 us later.
+- Fix: each level is its string tap through a unity-gain buffer; the taps (vcmct, vcmot, vcmit) only drive gates
+  and keep 1 pF split in their ratio, the levels keep their 4 pF split. vcmi: a current-mirror OTA (PMOS pair
+  at 1 uA, mirrors 1:8 to the output), 5.5 uA nominal, output resistance 10 kOhm at tt and 15 kOhm at slow, so
+  the reset load moves vcmi by 6 to 11 mV. vcmo, vcmc: five-transistor followers at 1 uA, which clear the
+  start-up charge at 0.25 V/us. The bias cell draws 31.5 uA at tt instead of 23.0 uA (bias_op), 4.5 to 6.5 uA
+  over the architecture's first-cut 25 uA for bias and dividers: about 28 uW more at tt than the 401 uW of the
+  last whole run.
+- Tried and not kept: a five-transistor buffer for vcmi (output resistance 1/gm of the pair: 23 kOhm at tt and
+  31 kOhm at slow with a 4 uA tail, 27 kOhm at slow with 5 uA); a two-stage Miller buffer (0.3 mV at 2 uA),
+  which held vcmi 0.6 V low after the ramp: during the ramp the Miller capacitor carried the rising output onto
+  the output device's gate while the first stage had no current yet, and the 1 uA pull-up then needed some 4 us
+  to recover; the same with a smaller capacitor and a 2 uA tail.
+- Result (`signoff sim signoff/tempbridge.toml first10 --corner ...`, schematic, vin = 0.32 V): vcm_wake_mv 6.57
+  at tt, 8.59 at slow, 7.13 at cold, 4.79 at fast (row cm_wake: 20 mV; the largest is vcmi each time, +4.8 to
+  +8.6 mV, vcmo and vcmc within 3.8 mV); first10_equal 10 at each corner.
