@@ -6,9 +6,10 @@
 *   vbcn = VGS(NMOS cascode) + 0.35 V, vbcp = vdda - (|VGS|(PMOS cascode) + 0.35 V): wide-swing,
 *   0.35 V across each current source at OTA1's current (more at OTA2's).
 * Branches of 2 uA: 10 uA in + 5 x 2 uA + 2 uA divider + 5.5 uA vcmi buffer + 2 x 1 uA vcmo and vcmc
-* buffers = 29.5 uA from vdda: 4.5 uA over the architecture's first-cut budget for bias and dividers
-* (section Budgets: 25 uA), 25 uW more at tt than the 401 uW of the chip without the buffers (the
-* specification's row: 600 uW; the architecture's planning total: 450 uW).
+* buffers = 29.5 uA from vdda nominal, 31.5 uA in bias_op at tt (23.0 uA without the buffers): 6.5 uA over
+* the architecture's first-cut budget for bias and dividers (section Budgets: 25 uA), some 28 uW at tt on
+* top of the 401 uW of the chip without the buffers (the specification's row: 600 uW; the architecture's
+* planning total: 450 uW).
 * CM levels (fractions of vdda from one string of equal rppd units; the cell alone, 20 us after a 1 us
 * power-up at tt, reads 0.4997, 0.4248 and 0.3999 vdda; each level is its tap of the string through a
 * unity-gain buffer):
@@ -97,23 +98,25 @@ xcdmi vcmi vss cap_cmim w=40.0u l=40.0u
 * tail: 1 uA from vbp2 (OTA2 sources, 2 uA in 11/2 um): 5.5/2 um
 xmi0 si vbp2 vdda vdda sg13_hv_pmos w=5.5u l=2u
 * pair: 40/2 um each at 0.5 uA, near weak inversion, for the largest gm at the current; bulk on the common
-* source (own n-well, no body effect); the source sits near vcmi + 0.9 V, 0.6 V or more below vdda
+* source (own n-well, no body effect); the source sits 1.04 V (cold) to 1.50 V (fast) below vdda
 xmi1 ni1 vcmi si si sg13_hv_pmos w=40u l=2u
 xmi2 ni2 vcmit si si sg13_hv_pmos w=40u l=2u
-* NMOS diodes 2/3 um at 0.5 uA; mni6 sinks 8 x ni2's current (16/3 um), mni5 copies ni1's (2/3 um) into the
-* PMOS diode; L = 3 um keeps the mirrors' error (output at vcmi, diodes at VGS) to about 1 mV at the input,
-* with their poles above 15 MHz
+* NMOS diodes 2/3 um at 0.5 uA; xmi6 sinks 8 x ni2's current (16/3 um), xmi5 copies ni1's (2/3 um) into the
+* PMOS diode. L = 3 um: at 2 um the mirrors' error (output at vcmi, diodes at VGS) put +2 mV at the input
+* and 4.4 mV sigma of mismatch; at 4 um their poles took the phase margin to 51 deg at fast
 xmi3 ni1 ni1 vss vss sg13_hv_nmos w=2u l=3u
 xmi4 ni2 ni2 vss vss sg13_hv_nmos w=2u l=3u
 xmi6 vcmi ni2 vss vss sg13_hv_nmos w=16u l=3u
 xmi5 pi ni1 vss vss sg13_hv_nmos w=2u l=3u
-* PMOS diode 2/1 um at 0.5 uA, mpi7 sources 8 x its current (16/1 um): L = 1 um keeps the PMOS mirror's pole
-* (the 16 um gate) near 10 MHz, 4 x the unity-gain frequency at fast
+* PMOS diode 2/1 um at 0.5 uA, xmi7 sources 8 x its current (16/1 um): at L = 2 um the pole of this mirror
+* (the 16 um gate) took the phase margin to 48 deg at fast. At 1 um, xmi7's 2 V against the diode's 0.8 V
+* makes it source somewhat more than 8 x (the cell draws 31.5 uA at tt, not 29.5)
 xmi8 pi pi vdda vdda sg13_hv_pmos w=2u l=1u
 xmi7 vcmi pi vdda vdda sg13_hv_pmos w=16u l=1u
 * vcmo and vcmc buffers: five-transistor followers (PMOS pair, NMOS mirror) at 1 uA. Their levels carry no DC
-* load, only the start-up charge: 1 uA slews 4 pF at 0.25 V/us, and the output resistance, 1/gm = 70 kOhm,
-* gives a 0.3 us time constant. The pair 20/2 um at 0.5 uA; the mirror 1/4 um, low gm against the pair's.
+* load, only the start-up charge: 1 uA slews 4 pF at 0.25 V/us, and the output resistance, 1/gm of the pair
+* (75 kOhm at fast to 133 kOhm at slow), gives a 0.3 to 0.5 us time constant. The pair 20/2 um at 0.5 uA;
+* the mirror 1/4 um, low gm against the pair's. Offset at no load -0.7 to -1.6 mV (the mirror's VDS).
 * tails: 1 uA from vbp2, 5.5/2 um
 xmo0 so vbp2 vdda vdda sg13_hv_pmos w=5.5u l=2u
 xmo1 no vcmot so so sg13_hv_pmos w=20u l=2u
