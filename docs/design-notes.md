@@ -259,3 +259,13 @@ Each design failure met while building tempbridge: what failed, its cause, its f
 - Result (`signoff sim signoff/tempbridge.toml first10 --corner ...`, schematic, vin = 0.32 V): vcm_wake_mv 6.57
   at tt, 8.59 at slow, 7.13 at cold, 4.79 at fast (row cm_wake: 20 mV; the largest is vcmi each time, +4.8 to
   +8.6 mV, vcmo and vcmc within 3.8 mV); first10_equal 10 at each corner.
+- Other benches with the buffers, against the cell without them (`signoff sim`, schematic, the same commands on
+  both): bias_op at tt, bias cell 31.5 uA (23.0), the levels after 6 us 1.3186, 1.4004, 1.6480 V (1.3160,
+  1.3969, 1.6453), OTA currents and bias lines unchanged; ota1_start at tt 72.3 / 51.5 mV hi / lo (71.7 / 22.7),
+  at fast 88.7 / 66.4 mV (98.9 / 28.9), OTA1's input CM at the end of reset 1.475 V at tt (1.593), 1.347 V at
+  cold; ota2_start at tt 42.8 / 14.8 mV (50.2 / -13.2), at fast 43.4 / -37.3 mV. Before, each start moved its
+  copy's vcmo by up to +135 mV, so both copies' errors were read against a moved level; now they read the
+  CMFB's own offset, the same sign from both rails. offset at tt, 16 samples: cancelled -0.39 to +0.43 uV,
+  sigma 0.23 uV (-0.52 to +0.58, sigma 0.28), uncancelled sigma 2.3 mV (2.5); the new devices shift every
+  mismatch draw, so the samples are not the same draws. conv at tt, +0.32 V: code 1292, err_mv 0.4365 as
+  before, power_uw 428.3 (401.1 in the last whole run), vcm_wake_mv 6.57.
