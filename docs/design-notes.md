@@ -202,9 +202,11 @@ Each design failure met while building tempbridge: what failed, its cause, its f
   pair's 1.9 V top (row ota1_vicm_rst); the cancelled offset at tt 0.84 uV on the row's statistic (5.3 uV before,
   same seeds); in the whole chip's first 11 us at tt the OTAs' output CM at the end of reset A is +39 and +12 mV
   from vcmo and x1 over half A's first eleven clocks is as before.
-- Still open: the divider's taps are not settled at the end of reset A after a power-up (vcmo 1.584 V against
-  1.397 V, relaxing with about 9 us through half A; signoff/pending, divider_cm). ota1_start_hi reads 98.9 mV at
-  fast against its 100 mV row: most of it is the CMFB's own offset (cmctl1 0.845 V against vbn1 0.810 V at tt).
+- Left open here, mended since: the divider's taps were not settled at the end of reset A after a power-up (vcmo
+  1.584 V against 1.397 V, relaxing with about 9 us through half A): section Common-mode levels after power-up.
+  ota1_start_hi read 98.9 mV at fast against its 100 mV row, most of it the CMFB's own offset (cmctl1 0.845 V
+  against vbn1 0.810 V at tt); on the extracted ota with cmsense shielded from p1 it reads 79.1 mV at fast
+  (section Front end simulated extracted).
 - Failed (R18): offset, int1_sign, ota1_start and ota2_start found their operating point only by ngspice's
   transient fallback. Fix: they start from a supply ramp, as conv does; their logs show no fallback. A 1 ns pol edge
   in the offset deck then stopped one mismatch sample (the PSP runaway of section Whole chip): that edge is 5 ns.
