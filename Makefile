@@ -12,7 +12,7 @@ export PDK_ROOT ?= /opt/pdk
 # slots would run them in two waves (2 points' time). Every ngspice run stays on one thread.
 SIGNOFF_JOBS ?= 12
 
-.PHONY: help setup gmid scaling rtl test check conv clean layout layout-png
+.PHONY: help setup gmid scaling rtl test check conv clean layout layout-png crossings
 
 help:
 	@echo "make setup    Debian packages and the Python environment (build/venv); the other targets call it"
@@ -24,6 +24,7 @@ help:
 	@echo "make layout-png  the layout pictures in docs/ (layout-ota.png, layout-int1_sc.png), from the GDS"
 	@echo "make check    pytest, then signoff run on each configuration in signoff/, then the pending list"
 	@echo "make conv     one two-half 128-clock transistor conversion at typical (VIN=0.32 by default)"
+	@echo "make crossings  each block's shortest bench at the crossings of the ranges, outside CI (build/crossings)"
 
 setup: $(VENV)/.done
 
@@ -69,6 +70,14 @@ check: test rtl layout
 VIN ?= 0.32
 conv: setup rtl
 	signoff sim signoff/tempbridge.toml conv --corner tt --at vin=$(VIN)
+
+# The crossings of the specification's ranges that the locked corners do not cover, outside CI: each block's
+# shortest bench once at each crossing of crossings/tempbridge-crossings.toml, and conv at the common-mode extremes
+# (review R12). At most two simulations at once; the six conversions take about 25 minutes each on one core.
+# Results: build/crossings/results.md and results.csv; exit 1 if any run fails to run.
+crossings: setup rtl
+	$(PY) -m pytest -q crossings
+	$(PY) tools/crossings.py
 
 clean:
 	rm -rf $(BUILD)

@@ -4,6 +4,7 @@
 * outputs), their CMFB clocked by p1/p2 at 2 MHz (2 ns edges) after 1 us of rst. Currents are
 * averages over the last clock of a 6 us transient (not a bare operating point), levels are their
 * values at its end. Prints block currents in uA and levels in V.
+* bias current: parameter ib, 10 uA unless signoff sets it (the ibias crossings)
 .param ib=10u
 vdda vdda 0 {vdd}
 vmb vdda vdb 0

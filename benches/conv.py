@@ -23,6 +23,10 @@ extracted:
 
 With --first N (bench first10, review R2 and R16) the run stops after half A's first N clocks and prints only
 first10_equal over those N decisions: the short deck that shows which clock gives v[0] without the long run.
+
+Parameters besides vin (signoff's SIGNOFF_<NAME>; each default leaves the run as it was): ib, the bias current in A
+(10 uA); dcm_in and dcm_ref, the shifts in V of the bridge's and the reference's common mode from vdda/2 (0). The
+crossings set them: ib at +-20 %, dcm_in at +-0.15 V and dcm_ref at +-0.05 V (review R12).
 """
 
 import argparse
@@ -52,11 +56,29 @@ def stop_after_first(n):
     return START + (2 + n) * T + 0.2e-6
 SAMPLE_AFTER_PC = 120e-9
 
+
+def parameter(name, default, low, high):
+    """A number signoff gives as SIGNOFF_<NAME> (in volts or amperes, no suffix), or default where it gives none."""
+    text = os.environ.get(f"SIGNOFF_{name.upper()}")
+    if text is None or text == "":
+        return default
+    try:
+        value = float(text)
+    except ValueError:
+        raise SystemExit(f"conv: {name} = {text!r} is not a plain number") from None
+    if not low <= value <= high:
+        raise SystemExit(f"conv: {name} = {value:g} is outside {low:g} to {high:g}")
+    return value
+
 WAVES = ["pc", "d", "dl", "rsth", "polh", "ivdda", "ivddd", "irefp", "x1", "x2"]
 
 
 def deck(env, vin, folder, stop=STOP):
     vdd, vddd = env["vdd"], env["vddd"]
+    ib = parameter("ib", None, 1e-6, 50e-6)
+    ib_text = "10u" if ib is None else f"{ib:.6g}"
+    bridge_cm = f"{0.5 + parameter('dcm_in', 0.0, -0.5, 0.5) / vdd:.9g}"
+    ref_cm = f"{0.5 + parameter('dcm_ref', 0.0, -0.5, 0.5) / vdd:.9g}"
     seq = cosim.sequencer(folder)
     return f"""* conv: two-half 128-clock conversion at vin = {vin} V, corner {env['corner']}
 .include "{env['header']}"
@@ -81,15 +103,15 @@ def deck(env, vin, folder, stop=STOP):
 * supplies and bias current, ramped together from 0; the clock starts once they are up
 vdda vdda 0 pwl(0 0 {RAMP} {vdd})
 vddd vddd 0 pwl(0 0 {RAMP} {vddd})
-iib vdda ib pwl(0 0 {RAMP} 10u)
-* bridge on vdda: CM vdda/2, vin differential, 2.5 kOhm a leg
-ebr bcm 0 vdda 0 0.5
+iib vdda ib pwl(0 0 {RAMP} {ib_text})
+* bridge on vdda: CM vdda/2 (+ dcm_in, scaled with the ramp), vin differential, 2.5 kOhm a leg
+ebr bcm 0 vdda 0 {bridge_cm}
 vbp bp bcm {{vin/2}}
 vbn bcm bn {{vin/2}}
 rbp bp inp 2.5k
 rbn bn inn 2.5k
-* reference 1.0 V about vdda/2, through 100 Ohm, 20 pF at the pins
-erc rcm 0 vdda 0 0.5
+* reference 1.0 V about vdda/2 (+ dcm_ref, scaled with the ramp), through 100 Ohm, 20 pF at the pins
+erc rcm 0 vdda 0 {ref_cm}
 vrefp rp rcm 0.5
 vrefn rcm rn 0.5
 rrp rp refp 100

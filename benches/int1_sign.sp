@@ -9,7 +9,9 @@ int1_sign: sign known answer of integrator 1 (review R3) and its reference decod
 .include $ROOT/cells/int1.spice
 
 vdda vdda 0 {vdd}
-ibias vdda ib 10u
+* bias current: parameter ib, 10 uA unless signoff sets it (the ibias crossings)
+.param ib=10u
+ibias vdda ib {ib}
 xbias ib vbp1 vbp2 vbcp vbcn vbn1 vbn2 vcmi vcmo vcmc vdda 0 bias
 
 vip bp 0 {vdd/2+0.1}

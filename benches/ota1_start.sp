@@ -9,7 +9,9 @@
 * settle_lo_clk; the deck runs 10 clocks after reset).
 .include $ROOT/cells/int1.spice
 vdda vdda 0 {vdd}
-ibias vdda ibn 10u
+* bias current: parameter ib, 10 uA unless signoff sets it (the ibias crossings)
+.param ib=10u
+ibias vdda ibn {ib}
 xbias ibn vbp1 vbp2 vbcp vbcn vbn1 vbn2 vcmi vcmo vcmc vdda 0 bias
 * clock phases, 2 MHz, 2 ns edges: p1 2..240 ns, p1e falls 5 ns earlier, p2 252..495 ns, p2e falls
 * 5 ns earlier; rst high for the first two clocks (falls at 1 us, the start of clock 2)

@@ -11,7 +11,9 @@
 * pmcm_deg, slew_vus (differential output slew of a 2 V step, 20..80 %), idd_ua (OTA supply).
 vdda vdda 0 {vdd}
 vmo vdda vdo 0
-ibias vdda ibn 10u
+* bias current: parameter ib, 10 uA unless signoff sets it (the ibias crossings)
+.param ib=10u
+ibias vdda ibn {ib}
 xbias ibn vbp1 vbp2 vbcp vbcn vbn1 vbn2 vcmi vcmo vcmc vdda 0 bias
 * phase levels of p2
 vp1 p1 0 0

@@ -58,8 +58,10 @@ rrp rp refp 100
 rrn rn refn 100
 crp refp 0 20p
 crn refn 0 20p
-ibias vdda iba pwl(0 0 0.4u 10u)
-ibibs vdda ibb pwl(0 0 0.4u 10u)
+* bias current: parameter ib, 10 uA unless signoff sets it (the ibias crossings)
+.param ib=10u
+ibias vdda iba pwl(0 0 0.4u {ib})
+ibibs vdda ibb pwl(0 0 0.4u {ib})
 
 * ---- copy A (the cells instanced as in cells/tempbridge.spice) ----
 xbiasa iba vbp1a vbp2a vbcpa vbcna vbn1a vbn2a vcmia vcmoa vcmca vdda 0 bias

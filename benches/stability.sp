@@ -14,7 +14,9 @@
 * rst holds cmsense at vbn, has no margin to lose and is noted, not counted), and per configuration
 * pm*_<cfg>_deg and the crossover frequencies ugf*_<cfg>_mhz.
 vdda vdda 0 {vdd}
-ibias vdda ibn 10u
+* bias current: parameter ib, 10 uA unless signoff sets it (the ibias crossings)
+.param ib=10u
+ibias vdda ibn {ib}
 xbias ibn vbp1 vbp2 vbcp vbcn vbn1 vbn2 vcmi vcmo vcmc vdda 0 bias
 * references 1.0 V differential about vdda/2, input at vdda/2 (bench sources, 1 kOhm)
 vrp refps 0 {vdd/2 + 0.5}
