@@ -1,5 +1,6 @@
-"""Tests of tools/crossings.py's reading of `signoff sim` output and of its list of runs (`make crossings` runs them
-first). The lines are the shapes signoff printed in runs of int1_sign, bias_op and a broken deck."""
+"""Tests of tools/crossings.py: its reading of what `signoff sim` printed and of a run's log, and its list of runs
+(`make crossings` runs them first). The lines are the shapes signoff and ngspice printed in runs of int1_sign,
+ota1_start, clkgen_t, conv and a broken deck."""
 
 import importlib.util
 import sys
@@ -20,36 +21,42 @@ Not a sign-off. Schematic of bias, int1_sc, ota; runs in build/x/spec
 """
 
 
-def test_met_rows_and_figures():
-    status, figures, rows, message = parse(MET, "int1_sign", "fast_hot_low", 0)
+def test_met_rows():
+    status, rows, message = parse(MET, "int1_sign", "fast_hot_low", 0)
     assert status == "ran" and message == ""
-    assert figures == {"step_d0_v": "0.479516", "step_d1_v": "-0.319777", "qrefp_dd_pc": "1.2e-05"}
     assert [(r, v) for r, v, _ in rows] == [("int1_sign_d0", "met"), ("int1_sign_d1", "met")]
 
 
 def test_missed_row_is_a_result():
     text = MET.replace("row int1_sign_d1, met", "row int1_sign_d1, missed")
-    status, _, rows, _ = parse(text, "int1_sign", "fast_hot_low", 1)
+    status, rows, _ = parse(text, "int1_sign", "fast_hot_low", 1)
     assert status == "ran"
     assert dict((r, v) for r, v, _ in rows) == {"int1_sign_d0": "met", "int1_sign_d1": "missed"}
 
 
-def test_at_suffix_of_the_conversion():
-    text = "conv cm_in_hi vin=0.32: code=1292, err_mv=0.4370, power_uw=399.5\nrow conv_all, met: 0.437 at cm_in_hi\n"
-    status, figures, _, _ = parse(text, "conv", "cm_in_hi", 0)
-    assert status == "ran" and figures["err_mv"] == "0.4370" and figures["code"] == "1292"
+def test_unmeasured_row_is_a_result():
+    text = ("conv cm_in_hi vin=0.32: code=1292, err_mv=0.4365, power_uw=399.61, x1_peak_v=0.7531 and 2 more\n"
+            "row conv_all, met on the schematic: 0.4365 mV (at most 4) at cm_in_hi vin=0.32\n"
+            "row agree, not measured: 1 of 1 runs gave no value: at cm_in_hi vin=0.32, no line 'agree_mv = number'\n")
+    status, rows, _ = parse(text, "conv", "cm_in_hi", 1)
+    assert status == "ran" and dict((r, v) for r, v, _ in rows) == {"conv_all": "met", "agree": "not judged"}
+
+
+def test_ranges_and_a_cut_line_are_figures():
+    text = "ota1_start tt: eh_rst=0.90045, xh=-0.027325..0.099327, settle_hi_clk=10 and 27 more\n"
+    assert parse(text, "ota1_start", "tt", 0)[0] == "ran"
 
 
 def test_broken_run_fails():
     text = ("broken tt: ngspice: Error: unknown subckt: xq a b nosuchcell, Simulation interrupted due to error! "
             "and 1 more; see build/probe/o2/spec/broken/tt/run.log\nNot a sign-off. Configured netlists\n")
-    status, figures, _, message = parse(text, "broken", "tt", 1)
-    assert status == "failed" and figures == {} and "unknown subckt" in message
+    status, _, message = parse(text, "broken", "tt", 1)
+    assert status == "failed" and "unknown subckt" in message
 
 
-def test_exit_one_without_a_missed_row_fails():
-    status, _, _, message = parse(MET, "int1_sign", "fast_hot_low", 1)
-    assert status == "failed" and "no row was missed" in message
+def test_exit_one_with_every_row_met_fails():
+    status, _, message = parse(MET, "int1_sign", "fast_hot_low", 1)
+    assert status == "failed" and "every row was met" in message
 
 
 def test_other_exit_fails_even_with_figures():
@@ -60,6 +67,40 @@ def test_other_exit_fails_even_with_figures():
                                   "int1_sign fast_hot_low: step_d0_v=0.47 V, step_d1_v=oops\n"])
 def test_missing_or_garbled_output_fails(text):
     assert parse(text, "int1_sign", "fast_hot_low", 0)[0] == "failed"
+
+
+LOG = """Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
+iavg                =  -1.580449e-05 from=  1.520000e-06 to=  2.020011e-06
+xh                  =  3.185532e-02
+xh                  =  -2.732512e-02
+xh                  =  5.806654e-02
+nonoverlap12_ns = 6.668
+Note: Simulation executed from .control section
+"""
+
+
+def _run(tmp_path, name, text, bench="clkgen_t"):
+    folder = tmp_path / "spec" / bench / "tt"
+    folder.mkdir(parents=True)
+    (folder / name).write_text(text)
+    return tmp_path
+
+
+def test_figures_of_a_deck_log(tmp_path):
+    found = crossings.figures(_run(tmp_path, "run.log", LOG), "clkgen_t")
+    assert found == {"iavg": "-1.580449e-05", "xh": "-2.732512e-02..5.806654e-02", "nonoverlap12_ns": "6.668"}
+
+
+def test_figures_of_a_command_log(tmp_path):
+    found = crossings.figures(_run(tmp_path, "command.log", "code = -1292\nerr_mv = 0.4365\n", "conv"), "conv")
+    assert found == {"code": "-1292", "err_mv": "0.4365"}
+
+
+def test_figures_without_a_log_or_with_none_fail(tmp_path):
+    with pytest.raises(SystemExit):
+        crossings.figures(tmp_path, "clkgen_t")
+    with pytest.raises(SystemExit):
+        crossings.figures(_run(tmp_path, "run.log", "Note: nothing printed\n"), "clkgen_t")
 
 
 def test_plan_runs_every_bench_at_every_case():

@@ -4,7 +4,8 @@ Outside CI; the same benches run at tt beside them, to show what each crossing m
 `signoff sim CONFIG BENCH --corner CASE` (one bench at one corner; the conversion at vin = +0.32 V), at most two at
 once, the conversions first. Each run's output goes to build/crossings/logs/ and its
 folder to build/crossings/runs/; the figures each bench printed and signoff's verdict on each row it has go to
-build/crossings/results.md and results.csv, with the commit the cells came from.
+build/crossings/results.json and results.md, with the commit the cells came from. --only reruns some cases or
+benches and keeps the others' earlier records.
 
 A row that a figure misses is a result. A run that does not run (signoff prints no figures for it, or exits for
 any reason other than a missed row) is a failure: the others still run, then the target exits 1 and names it.
@@ -14,7 +15,7 @@ The cells, benches and configuration must be committed, so that the results name
 from __future__ import annotations
 
 import argparse
-import csv
+import json
 import re
 import subprocess
 import sys
@@ -72,30 +73,34 @@ class Run:
 def plan() -> list[Run]:
     """Every run of the crossings, in the order of the results."""
     runs = [Run(case, bench) for case in [REFERENCE] + CORNERS for _, bench in BENCHES]
-    runs += [Run(case, bench, skip=NO_IBIAS.get(bench, "")) for case in IBIAS for _, bench in BENCHES]
+    runs += [Run(case, bench, skip=NO_IBIAS.get(bench, ""), status="not run" if bench in NO_IBIAS else "")
+             for case in IBIAS for _, bench in BENCHES]
     runs += [Run(case, "conv", at=CONV_AT) for case in [REFERENCE] + COMMON_MODES]
     return runs
 
 
-_PAIR = re.compile(r"^([A-Za-z_]\w*)=([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?|[-+]?nan|[-+]?inf)$")
+_ITEM = re.compile(r"^[A-Za-z_]\w*=\S+( and \d+ more)?$")
 _ROW = re.compile(r"^row (\w+), (.*)$")
+_NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?|[-+]?nan|[-+]?inf"
+# "name = number" as a bench prints it (echo, print), or as ngspice prints a .meas (then "from=..." and the like)
+_FIGURE = re.compile(rf"^\s*([A-Za-z_]\w*)\s*=\s*({_NUMBER})(?:\s+(?:from|to|at|targ|trig)=.*)?\s*$", re.I)
 
 
-def parse(text: str, bench: str, case: str, code: int) -> tuple[str, dict, list, str]:
-    """What `signoff sim` printed for one bench at one corner: (status, figures, rows, message).
+def parse(text: str, bench: str, case: str, code: int) -> tuple[str, list, str]:
+    """What `signoff sim` printed for one bench at one corner: (status, rows, message).
 
-    status is 'ran' when signoff printed the bench's figures and any non-zero exit is explained by a row it
-    missed, else 'failed' with signoff's words in message."""
-    figures, rows, message = None, [], ""
+    status is 'ran' when signoff printed the bench's figures (its line of name=value items, which it cuts short
+    as '... and N more') and any non-zero exit is explained by a row it did not find met; else 'failed', with
+    signoff's words in message. rows are (row, 'met' | 'missed' | 'not judged', signoff's words)."""
+    printed, rows, message = False, [], ""
     head = re.compile(rf"^{re.escape(bench)} {re.escape(case)}(?: [^:]*)?: (.*)$")
     for line in text.splitlines():
         line = line.strip()
         match = head.match(line)
         if match:
             items = [item.strip() for item in match.group(1).split(", ")]
-            pairs = [_PAIR.match(item) for item in items]
-            if items and all(pairs):
-                figures = {p.group(1): p.group(2) for p in pairs}
+            if all(_ITEM.match(item) for item in items):
+                printed = True
             else:
                 message = match.group(1)
             continue
@@ -104,20 +109,42 @@ def parse(text: str, bench: str, case: str, code: int) -> tuple[str, dict, list,
             words = match.group(2)
             verdict = "met" if words.startswith("met") else "missed" if words.startswith("missed") else "not judged"
             rows.append((match.group(1), verdict, words))
-    if figures is None:
-        return "failed", {}, rows, message or f"signoff printed no figures of {bench} at {case} (exit {code})"
+    if not printed:
+        return "failed", rows, message or f"signoff printed no figures of {bench} at {case} (exit {code})"
     if code not in (0, 1):
-        return "failed", figures, rows, f"signoff exited with {code}"
-    if code == 1 and not any(verdict != "met" for _, verdict, _ in rows):
-        return "failed", figures, rows, "signoff exited with 1 and no row was missed"
-    return "ran", figures, rows, ""
+        return "failed", rows, f"signoff exited with {code}"
+    if code == 1 and all(verdict == "met" for _, verdict, _ in rows):
+        return "failed", rows, "signoff exited with 1 and every row was met"
+    return "ran", rows, ""
+
+
+def figures(folder: Path, bench: str) -> dict:
+    """Every figure the bench printed in its run under folder (signoff's --out): the "name = number" lines of
+    its ngspice log (a deck) or its output (a command). A name printed more than once gives 'least..greatest'.
+    A run folder without exactly one log, or a log without figures, raises SystemExit."""
+    logs = sorted(Path(folder).glob(f"spec/{bench}/*/run.log")) + sorted(Path(folder).glob(f"spec/{bench}/*/command.log"))
+    if len(logs) != 1:
+        raise SystemExit(f"crossings: {len(logs)} logs of {bench} in {folder}, expected one")
+    values = {}
+    for line in logs[0].read_text(errors="replace").splitlines():
+        match = _FIGURE.match(line)
+        if match:
+            values.setdefault(match.group(1).lower(), []).append(match.group(2))
+    if not values:
+        raise SystemExit(f"crossings: {logs[0]} holds no 'name = number' line")
+    found = {}
+    for name, texts in values.items():
+        numbers = [float(x) for x in texts]
+        low, high = texts[numbers.index(min(numbers))], texts[numbers.index(max(numbers))]
+        found[name] = texts[0] if len(set(texts)) == 1 else f"{low}..{high}"
+    return found
 
 
 def execute(run: Run) -> Run:
     """One `signoff sim` of one bench at one corner; its output is kept in build/crossings/logs."""
     name = f"{run.case}-{run.bench}"
-    cmd = ["signoff", "sim", CONFIG, run.bench, "--corner", run.case, "-j", "1",
-           "--out", str(OUT / "runs" / name)]
+    folder = OUT / "runs" / name
+    cmd = ["signoff", "sim", CONFIG, run.bench, "--corner", run.case, "-j", "1", "--out", str(folder)]
     if run.at:
         cmd += ["--at", run.at]
     print(f"start  {run.label} {run.at}".rstrip(), flush=True)
@@ -125,7 +152,12 @@ def execute(run: Run) -> Run:
     text = done.stdout + done.stderr
     (ROOT / OUT / "logs").mkdir(parents=True, exist_ok=True)
     (ROOT / OUT / "logs" / f"{name}.txt").write_text(" ".join(cmd) + "\n" + text)
-    run.status, run.figures, run.rows, run.message = parse(text, run.bench, run.case, done.returncode)
+    run.status, run.rows, run.message = parse(text, run.bench, run.case, done.returncode)
+    if run.status == "ran":
+        try:
+            run.figures = figures(ROOT / folder, run.bench)
+        except SystemExit as error:
+            run.status, run.message = "failed", str(error)
     missed = [row for row, verdict, _ in run.rows if verdict != "met"]
     print(f"{run.status:6} {run.label}" + (f": {run.message}" if run.message else "")
           + (f" (rows not met: {', '.join(missed)})" if missed else ""), flush=True)
@@ -147,40 +179,51 @@ def provenance() -> dict:
     return {"head": git("rev-parse", "--short", "HEAD"), "cells": git("log", "-1", "--format=%h", "--", "cells")}
 
 
-def write(runs: list[Run], source: dict) -> None:
+def write(runs: list[Run], source: dict, ran: set) -> None:
+    """results.json (the record) and results.md (its table) under build/crossings. Runs of this call carry this
+    commit; with --only, the others keep what an earlier call recorded for them, with its commit."""
     out = ROOT / OUT
     out.mkdir(parents=True, exist_ok=True)
-    with open(out / "results.csv", "w", newline="") as f:
-        w = csv.writer(f)
-        w.writerow(["case", "bench", "at", "status", "rows", "figures", "message", "head", "cells"])
-        for r in runs:
-            w.writerow([r.case, r.bench, r.at, r.status,
-                        "; ".join(f"{row} {verdict}" for row, verdict, _ in r.rows),
-                        "; ".join(f"{k}={v}" for k, v in r.figures.items()), r.message or r.skip,
-                        source["head"], source["cells"]])
-    lines = [f"# Crossings of tempbridge ({CONFIG})", "",
-             f"Commit {source['head']}; cells from commit {source['cells']}; schematic (no layout is simulated "
-             f"by these benches' configuration). Each run: `signoff sim {CONFIG} BENCH --corner CASE`.", "",
-             "| case | bench | status | rows | figures |", "|---|---|---|---|---|"]
+    record = out / "results.json"
+    earlier = {}
+    if record.is_file():
+        earlier = {(e["case"], e["bench"]): e for e in json.loads(record.read_text())}
+    entries = []
     for r in runs:
-        rows = "<br>".join(f"{row}: {words}" for row, _, words in r.rows) or "no row"
-        figures = ", ".join(f"{k} = {v}" for k, v in r.figures.items())
-        status = r.status if not r.message else f"{r.status}: {r.message}"
-        if r.skip:
-            status, rows = f"not run: {r.skip}", ""
-        lines.append(f"| {r.case} | {r.bench}{' ' + r.at if r.at else ''} | {status} | {rows} | {figures} |")
+        if r.label in ran or r.skip:
+            entries.append({"case": r.case, "bench": r.bench, "at": r.at, "status": r.status,
+                            "message": r.message or r.skip, "rows": r.rows, "figures": r.figures, **source})
+        else:
+            entries.append(earlier.get((r.case, r.bench)) or
+                           {"case": r.case, "bench": r.bench, "at": r.at, "status": "not run yet", "message": "",
+                            "rows": [], "figures": {}, "head": "", "cells": ""})
+    record.write_text(json.dumps(entries, indent=1) + "\n")
+    commits = sorted({(e["head"], e["cells"]) for e in entries if e["head"]})
+    lines = [f"# Crossings of tempbridge ({CONFIG})", "",
+             "Schematic: every block as transistors with its estimated wire loads (this configuration names no "
+             "layout). Each run: `signoff sim " + CONFIG + " BENCH --corner CASE`; conv with `--at vin=0.32`.",
+             "Commits: " + "; ".join(f"{h} (cells from {c})" for h, c in commits) + ".", "",
+             "| case | bench | status | rows | figures | commit |", "|---|---|---|---|---|---|"]
+    for e in entries:
+        rows = "<br>".join(f"{row}: {words}" for row, _, words in e["rows"]) or ("" if e["status"] != "ran" else "no row")
+        found = ", ".join(f"{k} = {v}" for k, v in e["figures"].items())
+        status = e["status"] + (f": {e['message']}" if e["message"] else "")
+        lines.append(f"| {e['case']} | {e['bench']}{' ' + e['at'] if e['at'] else ''} | {status} | {rows} | "
+                     f"{found} | {e['head']} |")
     (out / "results.md").write_text("\n".join(lines) + "\n")
 
 
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("-j", "--jobs", type=int, default=MAX_JOBS, help=f"simulations at once (1 or {MAX_JOBS})")
-    ap.add_argument("--only", default="", help="cases or benches to run, with commas (all by default)")
+    ap.add_argument("--only", default="", help="cases or benches to run, with commas (all by default); the others "
+                    "keep their earlier records")
     args = ap.parse_args(argv)
     if not 1 <= args.jobs <= MAX_JOBS:
         raise SystemExit(f"crossings: --jobs {args.jobs}: the machine is shared, at most {MAX_JOBS}")
     source = provenance()
-    runs = plan()
+    everything = plan()
+    runs = everything
     if args.only:
         wanted = set(args.only.split(","))
         unknown = wanted - {r.case for r in runs} - {r.bench for r in runs}
@@ -189,15 +232,14 @@ def main(argv=None) -> int:
         runs = [r for r in runs if r.case in wanted or r.bench in wanted]
     for r in runs:
         if r.skip:
-            r.status = "not run"
             print(f"not run {r.label}: {r.skip}")
     todo = [r for r in runs if not r.skip]
     todo.sort(key=lambda r: r.bench != "conv")  # the conversions are the long runs: first
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
         list(pool.map(execute, todo))
-    write(runs, source)
-    failed = [r for r in runs if r.status == "failed"]
-    missed = [(r.label, row) for r in runs for row, verdict, _ in r.rows if verdict != "met"]
+    write(everything, source, {r.label for r in todo})
+    failed = [r for r in todo if r.status == "failed"]
+    missed = [(r.label, row) for r in todo for row, verdict, _ in r.rows if verdict != "met"]
     print(f"crossings: {len(todo)} runs, {len(failed)} failed to run, {len(missed)} rows not met; "
           f"results in {OUT}/results.md")
     for r in failed:
