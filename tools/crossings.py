@@ -48,7 +48,8 @@ NO_IBIAS = {"lvlshift_t": "no bias input (a level shifter on the supplies)",
 REFERENCE = "tt"  # the locked typical corner, run beside the crossings to show what each one moves
 CORNERS = ["fast_hot_low", "slow_bcs", "fast_wcs"]
 IBIAS = ["ib_hi", "ib_lo"]
-COMMON_MODES = ["cm_in_hi", "cm_in_lo", "cm_ref_hi", "cm_ref_lo", "cm_shift_hi", "cm_shift_lo"]
+COMMON_MODES = ["cm_in_hi", "cm_in_lo", "cm_ref_hi", "cm_ref_lo", "cm_shift_hi", "cm_shift_lo",
+                "cm_shift_hi_cold", "cm_shift_lo_cold"]
 CONV_AT = "vin=0.32"
 # Files whose state the figures depend on: they must be committed.
 TRACKED = ["cells", "benches", "crossings", "python", "rtl", "signoff", "tools", "Makefile"]
