@@ -123,7 +123,8 @@ def figures(folder: Path, bench: str) -> dict:
     """Every figure the bench printed in its run under folder (signoff's --out): the "name = number" lines of
     its ngspice log (a deck) or its output (a command). A name printed more than once gives 'least..greatest'.
     A run folder without exactly one log, or a log without figures, raises SystemExit."""
-    logs = sorted(Path(folder).glob(f"spec/{bench}/*/run.log")) + sorted(Path(folder).glob(f"spec/{bench}/*/command.log"))
+    spec = Path(folder) / "spec" / bench
+    logs = sorted(spec.glob("*/run.log")) + sorted(spec.glob("*/command.log"))
     if len(logs) != 1:
         raise SystemExit(f"crossings: {len(logs)} logs of {bench} in {folder}, expected one")
     values = {}
@@ -206,7 +207,8 @@ def write(runs: list[Run], source: dict, ran: set) -> None:
              "Commits: " + "; ".join(f"{h} (cells from {c})" for h, c in commits) + ".", "",
              "| case | bench | status | rows | figures | commit |", "|---|---|---|---|---|---|"]
     for e in entries:
-        rows = "<br>".join(f"{row}: {words}" for row, _, words in e["rows"]) or ("" if e["status"] != "ran" else "no row")
+        rows = "<br>".join(f"{row}: {words}" for row, _, words in e["rows"])
+        rows = rows or ("no row" if e["status"] == "ran" else "")
         found = ", ".join(f"{k} = {v}" for k, v in e["figures"].items())
         status = e["status"] + (f": {e['message']}" if e["message"] else "")
         lines.append(f"| {e['case']} | {e['bench']}{' ' + e['at'] if e['at'] else ''} | {status} | {rows} | "
