@@ -195,5 +195,5 @@ No row was missed. agree (conv) has no figure in any run: the model it compares 
 one-line summary of a run cuts the figures short ("and N more") and prints a name printed more than once as a
 range. tools/crossings.py tells a run that ran from one that did not by that line (figures, or signoff's error),
 takes a non-zero exit as a result only where a row was not met, and reads every figure from the run's own log.
-The first reading took the summary's ranges for garbled figures and so counted clkgen_t, ota1_start and
-ota2_start as failed in the record of commit 77838ee.
+The first reading took the summary's cut line (clkgen_t) and its ranges (ota1_start, ota2_start) for garbled
+figures, and so counted those runs as failed in the record of commit 77838ee.
