@@ -106,13 +106,15 @@ def circuit(env, phase: str) -> str:
     if phase == "p2":
         probe += "\ne3 n3 0 x1p xi.vgp 1\ne4 n4 n3 x1n xi.vgn -1"
     return f"""* noise of integrator 1 in {phase}, corner {env['corner']}
+* bias current: parameter ib, 10 uA unless the corner sets it (the header's .param, after this one, wins)
+.param ib=10u
 .include "{env['header']}"
 .include "{env['netlist']}"
 .include "{INT1}"
 * KLU breaks .noise
 .options sparse
 vdda vdda 0 {{vdd}}
-ibias vdda ib 10u
+ibias vdda ib {{ib}}
 xbias ib vbp1 vbp2 vbcp vbcn vbn1 vbn2 vcmi vcmo vcmc vdda 0 bias
 * shorted bridge, 2.5 kOhm a leg at vdda/2 (these resistors make noise); the CM source is the .noise input
 vcm bcm 0 dc {{vdd/2}} ac 1
@@ -125,7 +127,8 @@ rrp rp refp 100
 rrn rn refn 100
 crp refp 0 20p
 crn refn 0 20p
-* switches held in {phase}; conversion state: rst low; d = 1 (refp on Cs1p in p2), pol = 0
+* switches held in {phase}; conversion state: rst and cmrst low (the CMFB's recharge off: its CM loop closed);
+* d = 1 (refp on Cs1p in p2), pol = 0
 vp1 p1 0 {p1}
 vp1b p1b 0 {bar[p1]}
 vp1e p1e 0 {p1}
@@ -136,12 +139,14 @@ vp2e p2e 0 {p2}
 vp2eb p2eb 0 {bar[p2]}
 vrst rst 0 0
 vrstb rstb 0 {{vdd}}
+vcmrst cmrst 0 0
+vcmrstb cmrstb 0 {{vdd}}
 vpol pol 0 0
 vpolb polb 0 {{vdd}}
 vd d 0 {{vdd}}
 vdb db 0 0
-xi inp inn refp refn pol polb d db p1 p1b p1e p1eb p2 p2b p2e p2eb rst rstb vcmi vcmo vbp1 vbcp vbcn vbn1
-+ up un x1p x1n vdda 0 int1
+xi inp inn refp refn pol polb d db p1 p1b p1e p1eb p2 p2b p2e p2eb rst rstb cmrst cmrstb vcmi vcmo vbp1 vbcp
++ vbcn vbn1 up un x1p x1n vdda 0 int1
 * the next stage's load (Cs2 and the summer's a1 units), kit MIM
 xclp x1p 0 cap_cmim w=17u l=17u
 xcln x1n 0 cap_cmim w=17u l=17u
@@ -153,10 +158,12 @@ xcln x1n 0 cap_cmim w=17u l=17u
 def bias_levels(env) -> dict:
     """vcmo, vcmi, vbn1 of the bias cell at this corner."""
     deck = f"""* bias levels, corner {env['corner']}
+* bias current: parameter ib, 10 uA unless the corner sets it (the header's .param, after this one, wins)
+.param ib=10u
 .include "{env['header']}"
 .include "{env['netlist']}"
 vdda vdda 0 {{vdd}}
-ibias vdda ib 10u
+ibias vdda ib {{ib}}
 xbias ib vbp1 vbp2 vbcp vbcn vbn1 vbn2 vcmi vcmo vcmc vdda 0 bias
 .control
 op

@@ -155,3 +155,72 @@ Each design failure met while building tempbridge: what failed, its cause, its f
   holds it (128.4 uV a clock against 2kT/Cs1 = 128.8 uV at tt).
 - Result (`signoff sim ... noise --corner C`, schematic, 1024-clock conversion): 8.94 uVrms at tt, 10.45 at slow,
   7.55 at cold, 7.83 at fast; an estimate from .noise.
+
+## Layout of ota and int1_sc (layout/ota.py, layout/int1_sc.py)
+
+- Failed: LVS refused both schematics: the estimated wire loads cw* are ideal capacitors, which no layout can
+  match. Fix: the cells lose their wire loads once drawn (the extracted netlist carries the real ones); until then
+  the layout scripts wrote each netlist less its cw* lines beside the GDS.
+- Failed: the first ota extraction left the PMOS halves of the CMFB switches unconnected (46 nets against 30).
+  Cause: each row's tracks were drawn before the PMOS were placed. Fix: every device is placed before any track,
+  and the script refuses a row with an unwired terminal.
+- Failed: the ota_ugf operating point was wrong at fast (ngspice's transient fallback left the outputs at 0.53 V
+  against vcmo 1.53 V: 63.6 dB of DC gain instead of 67.7 dB) and failed at cold. Cause: the bench's 1 GOhm and
+  1 GH DC paths do not settle in that transient. Fix: itl1 1000, gminsteps 50, rshunt 1e13: every corner converges
+  without the fallback.
+- Failed: unequal coupling in the ota's trunk channel (fp 4.1 fF to outn, fn 0.13 fF to outp; sap-san 16 fF,
+  rpa-rpb 13 fF, 26 % of Cr). Cause: signal trunks at minimum spacing in an arbitrary order, plate tracks 0.5 um
+  apart. Fix: trunks ordered so that each signal pair has mirrored neighbours with quiet lines between, 1.2 um
+  between signal trunks, plate tracks 1.5 um apart: fn and fp carry 16.4 and 16.1 fF, fp-outn 0.41 fF against
+  fn-outp 0.15 fF, rpa-rpb 3.7 fF, sap-san 0.45 fF. Left: the sense plates carry 34 fF (sap) and 27 fF (san) of
+  wiring, the channel being on one side.
+- Failed: int1_sc broke DRC rule NW.e1 (NWell enclosing the well ties by 0.6 um against 0.62). Fix: 1.0 um.
+- Failed: int1_sc's c1 came out 6 % low (0.374 and 0.376). Cause: the Metal4 tracks under the array were packed in
+  net order, so top-plate tracks ran beside bottom-plate tracks (bp-x1p 77 fF, vgp-bp 89 fF, vgp-x1p 43 fF). A
+  first fix (vss shields) gave c1 0.3986 but left the sides unequal (bp 87 fF against bn 22 fF to vss) and ap-x1p at
+  83 fF, which moved int1_sign_dd to +5.3 mV at tt. Fix: 15 track positions a row, vss between every pair of plate
+  tracks, the n side's order mirroring the p side's: c1 0.398 on both sides, plate loads within 7 %, ap-x1p 7.8 fF,
+  int1_sign_dd 7 uV at tt. The planted layout fault (tests/faults/int1_sc_unshielded_tracks.patch) puts the tracks
+  back without shields; row c1p catches it (0.370 to 0.375 against 0.39 to 0.41).
+- Figures (`signoff run signoff/ota.toml` and `signoff run signoff/int1_sc.toml` on the branch that drew them,
+  extracted, SIGNOFF PASS): ota_ugf 22.27 MHz at tt, 15.89 at slow, 24.13 at cold, 29.62 at fast (schematic less
+  its wire loads: 22.69, 16.21, 24.58, 30.14); c1p 0.39826 to 0.39857, c1n 0.39803 to 0.39838 over the corners.
+
+## Reset with its common mode regulated (review R15, R18)
+
+- Failed (review R15): in reset the OTAs' common mode was not regulated. rst lifted the CMFB sense plates off the
+  outputs and held cmsense at vbn, so the outputs and OTA1's virtual grounds rose until the input pair's tail
+  reached triode: ota1_start read 0.90 V above vcmo at tt, and in the whole chip OTA1's input CM was 2.48 V at the
+  end of reset A, above the pair's range, with vcmo lifted 0.56 V by the charge the integrators carried into vcmi
+  each clock. The start-up decks read the same value from both rails, because the two copies shared a bias and
+  every reset rebuilt their state. Cause: the CMFB's recharge (R10) was on the integrators' reset line. Fix: the
+  recharge has its own line: the sequencer's cmrst (high while rst_n is low and through the wake), shifted in
+  clkgen and gated into the non-overlap gaps (cmrsth = cmrst AND NOT p1 AND NOT p2, pulses of 5.4 to 9.3 ns over
+  the corners), where no switch of the integrators or the summer samples the outputs. A plain wake line was tried
+  first: it left the outputs about 1 V high through the wake and moved vcmo by +0.27 V (ota1_start, tt) against
+  +0.14 V gated. Result (`signoff sim`, schematic): OTA1's input CM at the end of reset 1.46 V at cold against its
+  pair's 1.9 V top (row ota1_vicm_rst); the cancelled offset at tt 0.84 uV on the row's statistic (5.3 uV before,
+  same seeds); in the whole chip's first 11 us at tt the OTAs' output CM at the end of reset A is +39 and +12 mV
+  from vcmo and x1 over half A's first eleven clocks is as before.
+- Still open: the divider's taps are not settled at the end of reset A after a power-up (vcmo 1.584 V against
+  1.397 V, relaxing with about 9 us through half A; signoff/pending, divider_cm). ota1_start_hi reads 98.9 mV at
+  fast against its 100 mV row: most of it is the CMFB's own offset (cmctl1 0.845 V against vbn1 0.810 V at tt).
+- Failed (R18): offset, int1_sign, ota1_start and ota2_start found their operating point only by ngspice's
+  transient fallback. Fix: they start from a supply ramp, as conv does; their logs show no fallback. A 1 ns pol edge
+  in the offset deck then stopped one mismatch sample (the PSP runaway of section Whole chip): that edge is 5 ns.
+  The offset known answer of R8 still holds: +100 uV planted read 99.32 to 100.28 uV over 16 samples at tt.
+- Found: the sequencer in d_cosim has unknown outputs until the first clock edge, because rst_n is low from t = 0
+  and Icarus sees no falling edge; in conv, rst and cmrst are therefore not high during the supply ramp as a
+  power-on reset would make them. Not changed yet.
+- Failed: the ota's finger counts set to the drawing's (ng 2 on the folding sinks, 6 on the PMOS sources; the
+  drawing needs them for its common centroid) moved the whole run of 2cf9ddf to SIGNOFF FAIL: ota1_start_hi read
+  100.43 mV at fast against 100 (98.93 mV before), and 3 of the offset bench's 64 mismatch samples stopped with
+  'timestep too small' 1 ns after a phase edge (tt sample 9, slow 4, fast 5). Cause: the finger counts move the
+  junction geometry, so every mismatch draw and the CMFB's own offset move; the start-up row's margin at fast was
+  only 1.1 mV, and the offset deck from a supply ramp meets the PSP runaway (section Whole chip) in some samples.
+  Tried: chgtol 1e-17 in the offset deck, as in conv: all 64 samples then stopped at the first phase edges (1.5 to
+  2.5 us). Fix for now: the ota's finger counts as before (the drawing matches them in total width, which is what
+  LVS compares); the schematic's finger counts, the CMFB's offset and a start-up row with margin are open.
+- Still failing: with the ota's finger counts as before, the offset deck's 64 samples (all corners) ran but one:
+  slow sample 4 stopped 1 ns after the phase edge at 7.25 us. The row offset is on signoff/pending until the deck
+  from a supply ramp runs every sample (the other 63: cancelled -0.75 to +0.73 uV).
