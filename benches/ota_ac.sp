@@ -9,6 +9,12 @@
 * Prints a0_db (OTA open-loop gain: the loop gain at 10 Hz, where the 1 GOhm paths make beta = 1),
 * ugf_mhz (DM loop crossover, beta*GBW), gbw_mhz (ugf / beta, beta = Ci/(Ci + Cs)), pm_deg,
 * pmcm_deg, slew_vus (differential output slew of a 2 V step, 20..80 %), idd_ua (OTA supply).
+* The slew transient runs with lcm at 100 kH, the op and ac analyses with 1 GH. In the transient lcm
+* carries its operating-point current, cmsense's junction leakage (ss, 3.0 V: 1.3 fA at 27 C, 97 fA at
+* 125 C). With 1 GH the first time steps stopped ('timestep too small') in 11 of the 81 combinations of
+* tt/ss/ff, 3.0/3.3/3.6 V, -40/27/125 C and typical/bcs/wcs passives, all at 125 C (at 125 C: 2 of 27 with
+* 10 MH, none with 1 MH or 100 kH). Over the 400 ns run 100 kH is as open as 1 GH (0.6 TOhm at 1 MHz
+* against cmsense's 0.26 pF, 0.6 MOhm): slew_vus moves by less than 1e-5 (relative) where both run.
 vdda vdda 0 {vdd}
 vmo vdda vdo 0
 * bias current: parameter ib, 10 uA unless signoff sets it (the ibias crossings)
@@ -53,7 +59,8 @@ lcm cmdc cms 1g
 .nodeset v(ibn)=0.85 v(vbn1)=0.85 v(vbp1)={vdd-0.9} v(vbcp)={vdd-1.2} v(vbcn)=1.08 v(vcmo)={0.41*vdd}
 .control
 set num_threads=1
-* slew: 2 V differential output step
+* slew: 2 V differential output step (lcm at 100 kH: see the header)
+alter lcm 100k
 tran 0.05n 400n 0 0.5n
 let vod = v(op) - v(on)
 let n = length(time) - 1
@@ -67,6 +74,7 @@ meas tran t20 when vod = $&l20 cross=1
 meas tran t80 when vod = $&l80 cross=1
 let slew = abs(0.6*step/(t80 - t20))/1e6
 echo "slew_vus = $&slew"
+alter lcm 1g
 op
 let idd = i(vmo)*1e6
 * DM loop: voltage then current injection
