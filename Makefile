@@ -74,7 +74,7 @@ conv: setup rtl
 
 # The crossings of the specification's ranges that the locked corners do not cover, outside CI: each block's
 # shortest bench once at each crossing of crossings/tempbridge-crossings.toml, and conv at the common-mode extremes
-# (review R12). At most two simulations at once; the nine conversions take 20 to 35 minutes each on one core.
+# (review R12). At most two simulations at once; the nine conversions take 23 to 28 minutes each on one core.
 # Results: build/crossings/results.json and results.md; exit 1 if any run fails to run.
 crossings: setup rtl
 	$(PY) -m pytest -q crossings
