@@ -30,8 +30,10 @@
 .include $ROOT/cells/int1.spice
 .param t0=1.5u
 vdda vdda 0 pwl(0 0 1u {vdd})
-ibh vdda ibnh pwl(0 0 1u 10u)
-ibl vdda ibnl pwl(0 0 1u 10u)
+* bias currents, one a copy: parameter ib, 10 uA unless signoff sets it (the ibias crossings)
+.param ib=10u
+ibh vdda ibnh pwl(0 0 1u {ib})
+ibl vdda ibnl pwl(0 0 1u {ib})
 xbh ibnh vbp1h vbp2h vbcph vbcnh vbn1h vbn2h vcmih vcmoh vcmch vdda 0 bias
 xbl ibnl vbp1l vbp2l vbcpl vbcnl vbn1l vbn2l vcmil vcmol vcmcl vdda 0 bias
 * clock phases, 2 MHz, 2 ns edges, from T0: p1 2..240 ns, p1e falls 5 ns earlier, p2 252..493 ns, p2e falls
