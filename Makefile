@@ -83,7 +83,7 @@ conv: setup rtl layout
 # (review R12). At most two simulations at once; the nine conversions take 23 to 28 minutes each on one core.
 # Results: build/crossings/results.json and results.md; exit 1 if any run fails to run.
 crossings: setup rtl
-	$(PY) -m pytest -q crossings
+	$(PY) -m pytest -q tests/test_crossings.py
 	$(PY) tools/crossings.py
 
 clean:

@@ -118,6 +118,6 @@ def test_plan_runs_every_bench_at_every_case():
 
 def test_corners_are_in_the_configuration():
     import tomllib
-    config = tomllib.loads((Path(__file__).parent / "tempbridge-crossings.toml").read_text())
+    config = tomllib.loads((Path(__file__).resolve().parents[1] / "crossings/tempbridge-crossings.toml").read_text())
     names = {c["name"] for c in config["corner"]}
     assert set(crossings.CORNERS + crossings.IBIAS + crossings.COMMON_MODES) == names

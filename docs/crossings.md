@@ -25,7 +25,7 @@ slow_bcs (below).
   signoff's verdict on each row of that bench, and the commits. A row that a figure misses is a result; a run that
   does not run ends `make crossings` with exit 1 after the other runs, and is named. It refuses to start while
   cells/, benches/, crossings/, python/, rtl/, signoff/, tools/ or the Makefile have uncommitted changes, so that
-  the record names what ran. crossings/test_crossings.py (run first by the target) checks its reading of
+  the record names what ran. tests/test_crossings.py (run first by the target, and by make test) checks its reading of
   signoff's output and of the logs.
 - The rows judged are each bench's rows in signoff/tempbridge.toml and the locked limits, at the crossing corner
   (`--corner` stands in for each row's own corners): int1_sign_d0, _d1, _dd and _nn; ota1_start_hi and _lo and

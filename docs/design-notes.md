@@ -296,3 +296,13 @@ Each design failure met while building tempbridge: what failed, its cause, its f
   sigma 0.23 uV (-0.52 to +0.58, sigma 0.28), uncancelled sigma 2.3 mV (2.5); the new devices shift every
   mismatch draw, so the samples are not the same draws. conv at tt, +0.32 V: code 1292, err_mv 0.4365 as
   before, power_uw 428.3 (401.1 in the last whole run), vcm_wake_mv 6.57.
+
+## ota_ac bench (benches/ota_ac.sp)
+
+- Failed: at the crossing slow_bcs (ss, 3.0 V, 125 C, best-case passives) the deck's slew transient stopped at its
+  first time steps. Cause: the bench's 1 GH inductor lcm, which holds cmsense for the operating point and the AC
+  run, also carried cmsense's junction leakage (97 fA at 125 C, 1.3 fA at 27 C) into the transient; on copies of
+  the deck 11 of 81 process, supply, temperature and passives combinations stopped, all at 125 C (10 MH: 2 of 27
+  at 125 C; 1 MH and 100 kH: none; itl4, trap, gmin, abstol and vntol did not help). Fix: lcm is 100 kH for the
+  transient and 1 GH for op and ac (`alter`); all 81 ran, the AC figures are unchanged where the old deck ran, slew
+  moves by at most 9e-6 of itself, and tt prints what it printed (make crossings at 642c243, docs/crossings.md).

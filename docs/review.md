@@ -19,7 +19,7 @@ signoff/tempbridge.toml or of the locked limits; "test" a pytest test under test
 | R9 model parameters from a bench of another corner | open: comes with the model (model/loop_model.sv and its command bench) |
 | R10 SC CMFB charge never set | rows ota1_start_hi/lo and ota2_start_hi/lo (benches ota1_start, ota2_start: two copies on their own bias cells, outputs and CMFB plates started at opposite rails; the wake line cmrst recharges the CMFB capacitors in the non-overlap gaps of the wake); the conv bench starts from a supply ramp and runs the sequencer's 4-clock wake |
 | R11 mode changes corrupt the code | the sequencer (rtl/sequencer.sv): long latched at start, start ignored while busy, pol only inside resets; bench seq_cosim shows a start during wake and one during half A ignored. Open: the logic bench of each case, with the RTL filter |
-| R12 input CM undefined | open: conv at the CM extremes (input CM vdda/2 ± 150 mV, reference CM ± 50 mV) is a crossing outside CI, not run yet |
+| R12 input CM undefined | conv at the CM extremes, outside CI (docs/crossings.md: make crossings at 642c243, cells of 6fd989c, schematic): input CM vdda/2 ± 150 mV, reference CM ± 50 mV and both combined shifts (virtual ground ±200 mV) at tt, the combined shifts at cold: code 1292 at +0.32 V in all, tt's code; open: OTA1's input CM at the shifts is not printed, so the pair's margin there is not measured, and the crossings have not run on today's cells (signoff/pending, crossings) |
 
 ## Second review (cases found by reading the plan)
 
