@@ -14,7 +14,9 @@ int1_sign: sign known answer of integrator 1 (review R3) and its reference decod
 .param t0=1.5u
 
 vdda vdda 0 pwl(0 0 1u {vdd})
-ibias vdda ib pwl(0 0 1u 10u)
+* bias current: parameter ib, 10 uA unless signoff sets it (the ibias crossings)
+.param ib=10u
+ibias vdda ib pwl(0 0 1u {ib})
 xbias ib vbp1 vbp2 vbcp vbcn vbn1 vbn2 vcmi vcmo vcmc vdda 0 bias
 
 * bridge +0.2 V about vdda/2 and reference 1.0 V about vdda/2, scaled with the supply during the ramp

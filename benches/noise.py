@@ -106,13 +106,15 @@ def circuit(env, phase: str) -> str:
     if phase == "p2":
         probe += "\ne3 n3 0 x1p xi.vgp 1\ne4 n4 n3 x1n xi.vgn -1"
     return f"""* noise of integrator 1 in {phase}, corner {env['corner']}
+* bias current: parameter ib, 10 uA unless the corner sets it (the header's .param, after this one, wins)
+.param ib=10u
 .include "{env['header']}"
 .include "{env['netlist']}"
 .include "{INT1}"
 * KLU breaks .noise
 .options sparse
 vdda vdda 0 {{vdd}}
-ibias vdda ib 10u
+ibias vdda ib {{ib}}
 xbias ib vbp1 vbp2 vbcp vbcn vbn1 vbn2 vcmi vcmo vcmc vdda 0 bias
 * shorted bridge, 2.5 kOhm a leg at vdda/2 (these resistors make noise); the CM source is the .noise input
 vcm bcm 0 dc {{vdd/2}} ac 1
@@ -156,10 +158,12 @@ xcln x1n 0 cap_cmim w=17u l=17u
 def bias_levels(env) -> dict:
     """vcmo, vcmi, vbn1 of the bias cell at this corner."""
     deck = f"""* bias levels, corner {env['corner']}
+* bias current: parameter ib, 10 uA unless the corner sets it (the header's .param, after this one, wins)
+.param ib=10u
 .include "{env['header']}"
 .include "{env['netlist']}"
 vdda vdda 0 {{vdd}}
-ibias vdda ib 10u
+ibias vdda ib {{ib}}
 xbias ib vbp1 vbp2 vbcp vbcn vbn1 vbn2 vcmi vcmo vcmc vdda 0 bias
 .control
 op

@@ -25,7 +25,9 @@ offset: input offset of the front end (bias, ota, int1_sc), input shorted, both 
 .options reltol=1e-5 vntol=1e-8 klu
 
 vdda vdda 0 pwl(0 0 1u {vdd})
-ibias vdda ib pwl(0 0 1u 10u)
+* bias current: parameter ib, 10 uA unless signoff sets it (the ibias crossings)
+.param ib=10u
+ibias vdda ib pwl(0 0 1u {ib})
 xbias ib vbp1 vbp2 vbcp vbcn vbn1 vbn2 vcmi vcmo vcmc vdda 0 bias
 
 * shorted bridge, 2.5 kOhm a leg, on vdda
