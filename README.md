@@ -22,57 +22,55 @@ Coefficients c1 = 0.4, c2 = 0.625, a1 = 5, a2 = 4 come from the coefficient scal
 
 ## Results
 
-The last whole sign-off run is that of commit 2cf9ddf (`bash .ci/run` on a clean clone with an empty HOME, on this
-project's 8-core machine, beside two other simulations): 85 minutes (5093 s). Its configurations signoff/ota.toml and
-signoff/int1_sc.toml ended SIGNOFF PASS; signoff/tempbridge.toml ended SIGNOFF FAIL on two items that were not on
-signoff/pending: 3 of the offset bench's 64 mismatch samples stopped with 'timestep too small' (tt sample 9, slow
-sample 4, fast sample 5, each 1 ns after a phase edge), and ota1_start_hi read 100.43 mV at fast against 100. Both
-came with a change made just before it, the ota's finger counts set to the drawing's (ng 2 on the sinks, 6 on the
-PMOS sources), which moves every mismatch draw and the CMFB's offset; that change is taken back (docs/design-notes.md,
-section Reset), and with the ota as before `signoff sim ... ota1_start --corner fast` reads 98.93 mV and the offset
-bench's 64 samples (`signoff sim -j 8 ... offset`, all corners) ran but one: slow sample 4 stopped the
-same way, so the row offset is on signoff/pending; the other 63 read the cancelled offset within -0.75 to +0.73 uV
-(sigma 0.28 to 0.36 uV a corner) and the uncancelled within -4.2 to +5.8 mV. The previous whole run, of commit 28cc462, passed CI in 113 minutes (6776 s),
-SIGNOFF OPEN. Only SIGNOFF PASS is signed off.
+The last whole sign-off run is that of commit 9dd52ef (`bash .ci/run` on a clean clone with an empty HOME, on this
+project's 8-core machine, with other simulations beside it for its first 45 minutes): 103 minutes (6174 s).
+signoff/ota.toml and signoff/int1_sc.toml ended SIGNOFF PASS. signoff/tempbridge.toml ended SIGNOFF FAIL on one
+item: its planted fault int1_nside_refp was not caught, because that patch changed cells/int1_sc.spice while the
+run simulates int1_sc's extracted layout. The fault is now drawn in layout/int1_sc.py and the cell is drawn again in
+the copy (4cfb233); that copy was run alone (`signoff run ... --only faults`, stopped once the faulted rows had
+run) and read int1_sign_d1 = +0.081 V at every corner against -0.34 to -0.30 V, so the fault is caught; no whole run
+has been made of it. Every other failing row is on signoff/pending. Only SIGNOFF PASS is signed off.
 
-Figures of the whole run of 2cf9ddf, all on the schematic (ota and int1_sc are drawn, and the main configuration still
-simulates them as schematics: signoff/pending, extracted_frontend). Corners: tt, slow (ss, 3.0 V, 125 C), cold (ss,
-3.0 V, -40 C), fast (ff, 3.6 V, -40 C).
+Figures of that run. ota and int1_sc are simulated from their extracted layouts (capacitance; the ota's fingers
+joined by layout/reduce.py); bias, int2_sc, summer, comparator, level shifters and clkgen from their schematics.
+signoff writes "on the schematic" for any run with a schematic cell in it. Corners: tt, slow (ss, 3.0 V, 125 C),
+cold (ss, 3.0 V, -40 C), fast (ff, 3.6 V, -40 C).
 
 | row (limit) | worst figure | where | source |
 |---|---|---|---|
-| conv_typ (3 mV at tt), conv_all (4 mV) | 0.4365 mV at ±0.32 V, 0.0000 mV at 0 V (code ±1292 and 0) | every corner | schematic |
-| power (600 uW at tt) | 401.1 uW (342.5 slow, 360.4 cold, 472.2 fast) | tt | schematic |
-| first10 (own, R2: at least 9 of 10 at +0.32 V) | 10 | tt | schematic |
-| pm_ota1 / pm_ota2 (55 deg) | 85.2 / 80.0 deg | fast | schematic |
-| pm_cm1 / pm_cm2 (55 deg) | 93.4 / 88.7 deg | fast | schematic |
-| settle (0.05 %, slow and cold) | 0.00020 % | slow | schematic |
-| noise, stretch (30 uVrms, an estimate from .noise) | 10.45 uVrms (7.57 at best) | slow | schematic |
-| offset, offset_stretch, offset_uncancelled | not measured in that run (three samples stopped, above) | | |
-| int1_sign_d0 / _d1 (own, R3: +0.48 / -0.32 V) | +0.4793 / -0.3197 V | slow | schematic |
-| int1_sign_dd / _nn (own, R4: ±10 mV) | -0.82 / -0.83 mV | fast | schematic |
-| ota1_start_hi / _lo (own, R10: ±100 mV) | 100.43 (missed) / 30.5 mV | fast | schematic |
-| ota2_start_hi / _lo (own, R10) | 68.6 / -15.3 mV | fast / slow | schematic |
-| ota1_vicm_rst (own, R15: 0 to 1.9 V at cold) | 1.463 V | cold | schematic |
+| conv_typ (3 mV at tt), conv_all (4 mV) | 0.0595 mV at ±0.32 V, 0 at 0 V (code ±1290 and 0) | every corner | extracted front end |
+| power (600 uW at tt) | 449.6 uW (383.7 slow, 403.2 cold, 529.0 fast) | tt | extracted front end |
+| offset (±100 uV, mean + 3 sigma of 16 samples) | -21.8 uV (cancelled mean -18.5 uV, sigma 1.1) | cold | extracted front end |
+| offset_stretch (±50 uV) / offset_uncancelled | -21.8 uV / -7868 uV | cold / tt | extracted front end |
+| pm_ota1 / pm_ota2 (55 deg) | 84.4 / 81.0 deg | fast | extracted front end |
+| pm_cm1 / pm_cm2 (55 deg) | 90.9 / 87.9 deg | fast | extracted front end |
+| settle (0.05 %, slow and cold) | 0.0076 % | slow | extracted front end |
+| noise, stretch (30 uVrms, an estimate from .noise) | not measured: cold gave no figure (signoff/pending, noise_cold); 9.89 at slow | | extracted front end |
+| first10 (own, R2: 9 of 10) | 10 | tt | extracted front end |
+| cm_wake (own, R15 and R17: 20 mV) | 8.0 mV | slow | extracted front end |
+| int1_sign_d0 / _d1 (own, R3) | +0.4776 / -0.3178 V | slow / fast | extracted front end |
+| int1_sign_dd / _nn (own, R4: ±10 mV) | -0.51 / -0.54 mV | fast | extracted front end |
+| ota1_start_hi / _lo (own, R10: ±100 mV) | 68.5 / 34.9 mV | fast | extracted front end |
+| ota2_start_hi / _lo (own, R10) | 23.4 / -43.9 mV | fast / slow | extracted front end |
+| ota1_vicm_rst (own, R15: 0 to 1.9 V at cold) | 1.331 V | cold | extracted front end |
 | ota_ugf (signoff/ota.toml, 9 MHz) | 15.9 MHz | slow | extracted layout |
 | c1p / c1n (signoff/int1_sc.toml, 0.39 to 0.41) | 0.398 / 0.398 | every corner | extracted layout |
 | inl, agree, logic_bench, logic_reset, flow rows | not built yet | | |
 
-Conversion points of that run: first10_equal 10 at ±0.32 V at every corner; at 0 V 0 at tt, slow and cold and 10
-at fast (the first decision is a tie, y = 0, which the ideal loop takes as d = 1 and the transistors as its
-complement, while the code is exact); dl_mismatch 0 everywhere; irefp_peak_ua 29 to 59 uA and qrefp_max_pc at most
-0.373 pC (R4: both reference switches closed would draw about 0.4 mA through a whole p2); |x1| at most 0.770 V and
-|x2| at most 0.573 V.
+Conversion points: first10_equal 10 at ±0.32 V at every corner, 4 at 0 V (the first decisions there are ties);
+dl_mismatch 0 everywhere; irefp_peak_ua 44 to 95 uA and qrefp_max_pc at most 0.507 pC; |x1| at most 0.751 V,
+|x2| at most 0.565 V; vcm_wake_mv 4.5 to 8.0. The cancelled offset's mean over the samples moves from -0.6 uV
+(fast) to -18.5 uV (cold) on the extracted front end with the buffered CM levels, against ±0.8 uV on the schematic
+before; its cause is not found yet. The crossings (outside CI, docs/crossings.md) ran on the schematic with the
+cells of 6fd989c.
 
-Run times in that run (8 cores, `signoff run -j 12`, two other simulations on the machine): each conversion point
-50 to 58 minutes with the twelve side by side; offset samples 0.3 to 4 minutes; settle 3.7 (slow) and 11.9 (cold)
-minutes; first10 3.8 minutes; stability, noise, int1_sign and the start-up decks under a minute a run;
-signoff/ota.toml and signoff/int1_sc.toml 12 and 14 s. One conversion point alone on one core took 22 minutes at tt
-(docs/attempts/ci_time.md). `make check` now runs one simulation a core (`SIGNOFF_JOBS` 8, Makefile).
+Run times in that run (8 cores, `signoff run -j 8`): each conversion point 28 to 35 minutes with eight side by
+side; the 64 offset samples about 35 minutes together; settle about 12 minutes at cold; first10, stability, noise,
+int1_sign and the start-up decks a few minutes or less a run; signoff/ota.toml and signoff/int1_sc.toml under a
+minute each.
 
-Still open (signoff/pending): the offset row (one sample of 64 stops), the model and agree, inl, the logic bench, the flow, the datasheet, their planted
-faults, the front end simulated extracted in the main configuration, the bias divider's CM after power-up, the
-crossings, and the CI time (review R17).
+Still open (signoff/pending): the model and agree, inl, the logic bench, the flow, the datasheet, their planted
+faults, the noise estimate at cold, the crossings on today's cells, and the CI time (review R17).
 
 ## Set-up and use
 
@@ -84,7 +82,7 @@ compiled for d_cosim):
                        # with status 1 while the row agree (the model, not built yet) has no figure
     make check         # the tests: pytest, then signoff run on each configuration in signoff/, then signoff/pending
 
-`make help` lists the design targets (`gmid`, `scaling`, `rtl`, `test`).
+`make help` lists the design targets (`gmid`, `scaling`, `rtl`, `test`, `layout`, `layout-png`, `crossings`).
 
 The project needs `signoff`, the sign-off command installed on this machine (`signoff help`), as well as ngspice 45
 with d_cosim, Icarus Verilog and the IHP SG13G2 kit under PDK_ROOT. The last line of `signoff run` is its verdict:
@@ -101,4 +99,7 @@ only SIGNOFF PASS is signed off. SIGNOFF OPEN means every failing item is on sig
   the offset fit, the d_cosim glue, running ngspice.
 - signoff/: the configuration, the copy of the locked limits, and pending.
 - docs/review.md: the review table; docs/design-notes.md: design failures, causes and fixes.
+- layout/: the drawing scripts of ota and int1_sc (gdstk with the kit's PCells), reduce.py (the ota's extracted
+  fingers as one instance each), png.py (the pictures in docs/).
+- crossings/, tools/crossings.py: `make crossings`, outside CI; docs/crossings.md its results.
 - tests/: pytest tests, tests/cases (inputs the project writes), tests/faults (planted bugs).

@@ -13,7 +13,7 @@ signoff/tempbridge.toml or of the locked limits; "test" a pytest test under test
 | R3 no sign convention | rows int1_sign_d0 and int1_sign_d1 (bench int1_sign: u = +0.2 V, one clock with d = 0 and one with d = 1; with the scaled c1 = 0.4 the known answers are +0.48 V and -0.32 V); sign table in architecture, section Signs, and in the comments of cells/int1_sc.spice and cells/int1.spice |
 | R4 both reference switches closed | rows int1_sign_dd and int1_sign_nn (a clock with d = db = 1 and one with d = db = 0 leave x1 still); the conv bench prints `irefp_peak_ua` and `qrefp_max_pc` (largest charge from refp in one clock) at every vin, including 0: in the whole run of 28cc462, 29 to 59 uA and at most 0.43 pC over the twelve points, against about 0.4 mA through a whole p2 with both switches closed |
 | R5 settling budget | row settle (bench settle: integrator 1 on clkgen's own phases, largest step, settled value from a copy with a stretched p2) at slow and cold; it prints `window_ns`, the reference-switch edge to p2e; clkgen's SR-latch clock from two level shifters (cells/clkgen.spice) |
-| R6 CM phase margin after extraction | rows pm_ota1, pm_ota2, pm_cm1, pm_cm2 (bench stability: ota and its SC network instanced apart, the differential loop opened at the OTA output port and the CM loop between cmsense and cmctl; p1, p2 and reset in both phases) |
+| R6 CM phase margin after extraction | rows pm_ota1, pm_ota2, pm_cm1, pm_cm2 (bench stability: ota and its SC network instanced apart, the differential loop opened at the OTA output port and the CM loop between cmsense and cmctl; p1, p2 and reset in both phases); since 745b28d on the extracted ota and int1_sc: 84.4, 81.0, 90.9 and 87.9 deg at worst (fast) in the whole run of 9dd52ef |
 | R7 CI time | the README's bench times, measured on the last whole run; see R17 below for what is still over budget |
 | R8 finite-gain term in the offset drift | bench offset with d = 1,0,0,1 repeated; test `tests/test_slopefit.py` (+100 uV reads 100 ± 5 uV, 200 uV twice that, a leak at A0 = 1000 reads under 5 uV); a run of the offset deck with +100 uV planted (`--at vdiff=1e-4`, 16 mismatch samples at tt) read 99.05 to 100.18 uV cancelled |
 | R9 model parameters from a bench of another corner | open: comes with the model (model/loop_model.sv and its command bench) |
@@ -35,7 +35,7 @@ signoff/tempbridge.toml or of the locked limits; "test" a pytest test under test
 |---|---|---|
 | R13 settle window measured at 0 V | repaired | bench settle: thresholds at {vdd}/2 (`.csparam vhalf`), the decision from each copy's own comparator strobed by its clkgen's pc, the largest step taken in the second clock (d = 0 with u = +400 mV); a window outside 150 to 245 ns, a wrong decision or a step more than 10 % off 0.56 V ends the run with an error; row settle at slow and cold |
 | R14 noise estimate | repaired | test `tests/test_coinoise.py` (white, RC, correlated RC and 1/f spectra against closed forms and a brute-force sum, chopping, garbled spectra; the bench's sign cases and leakage bound); row noise (bench noise, every corner, schematic): single-corner runs read 8.94 uVrms at tt and 10.45 at slow, the worst; an estimate from .noise |
-| R15 OTA output CM in reset | repaired | the CMFB recharge is on its own line, the sequencer's cmrst gated into the non-overlap gaps (cells/clkgen.spice), not on rst; row ota1_vicm_rst (ota1_start at cold: 1.46 V against the pair's 1.9 V top); rows ota1_start_hi/_lo and ota2_start_hi/_lo on two copies with their own bias cells, started at opposite rails (the deck stops unless the starts differ): within 72 mV at the first p2 after reset at tt; bench stability counts the CM loops in reset; open: the divider's taps after power-up (signoff/pending, divider_cm) |
+| R15 OTA output CM in reset | repaired | the CMFB recharge is on its own line, the sequencer's cmrst gated into the non-overlap gaps (cells/clkgen.spice), not on rst; row ota1_vicm_rst (ota1_start at cold: 1.46 V against the pair's 1.9 V top); rows ota1_start_hi/_lo and ota2_start_hi/_lo on two copies with their own bias cells, started at opposite rails (the deck stops unless the starts differ): within 72 mV at the first p2 after reset at tt; bench stability counts the CM loops in reset; the CM levels after power-up: each buffered from its string tap (cells/bias.spice), row cm_wake 4.5 to 8.0 mV over the corners in the whole run of 9dd52ef (194 mV at tt before) |
 | R16 figures never produced | repaired | every figure this table names was printed by the run it names; conv finished at every corner in the whole run of 28cc462 and printed first10_equal, irefp_peak_ua, qrefp_max_pc and dl_mismatch at each point (R1, R2, R4 above); the short R2 deck is bench first10 (row first10 at tt) |
-| R17 whole chip in CI time | not met after three attempts | docs/attempts/ci_time.md: a conv point takes 22 minutes on one core at tt against 15, the whole run 113 minutes in CI against 45; signoff/pending, ci_time |
-| R18 lesser points | repaired | conv decodes dl and prints dl_mismatch (0 at every point of the whole run of 28cc462); clkgen's comments say which shifter edge sets the latch; single-stage line drivers; the swing scaling at the measured 5.2 mV (same coefficients, python/tempbridge/scaling.py); offset, int1_sign, ota1_start and ota2_start start from a supply ramp and their tt logs show no transient fallback |
+| R17 whole chip in CI time | not met after three attempts | docs/attempts/ci_time.md; the whole run of 9dd52ef (front end extracted) took 103 minutes on 8 cores against 45, a conv point 28 to 35 minutes with eight side by side; signoff/pending, ci_time |
+| R18 lesser points | repaired | conv decodes dl and prints dl_mismatch (0 at every point of the whole run of 28cc462); clkgen's comments say which shifter edge sets the latch; single-stage line drivers; the swing scaling at the measured 5.2 mV (same coefficients, python/tempbridge/scaling.py); offset, int1_sign, ota1_start and ota2_start start from a supply ramp and their tt logs show no transient fallback; in the whole run of 9dd52ef signoff noted the transient fallback again for offset (with the buffered bias levels): not yet looked into |
