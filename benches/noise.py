@@ -33,7 +33,9 @@ their rest charge (vcmo - vbn1) and the virtual grounds at vcmi. Those nodes hol
 DC analysis can set them, and no bench element stands in for them: the charges are set by initial conditions.
   1. The bias cell alone gives vcmo, vcmi and vbn1 at this corner (.op).
   2. A .tran whose operating point holds x1p, x1n at vcmo, the CMFB node cm1 at vbn1 and the virtual grounds at
-     vcmi (.ic without uic) gives every other node consistently with them (its first point).
+     vcmi (.ic without uic) gives every other node consistently with them (its first point). Its Newton
+     iteration starts, through .nodeset, from the bench's free operating point (the same .tran without .ic); the
+     run fails if ngspice falls back to a transient operating point, which would not hold the .ic.
   3. .noise runs from ngspice's transient operating point (optran; no DC iteration): a 60 us transient from those
      node voltages as .ic, with the switches held and nothing else held; its end is the operating point. The
      kit's MOS model has internal nodes that no .ic reaches, so at the start their charge is drawn from the
@@ -210,14 +212,31 @@ def read_ascii_raw(path: Path) -> dict:
     return {name.lower(): data[:, k] for k, (_, name) in enumerate(names)}
 
 
-def held_state(env, phase: str, levels: dict) -> dict:
-    """Every node voltage of the operating point with x1p, x1n at vcmo, cm1 at vbn1 and the virtual grounds at vcmi
-    held (the operating point of a .tran with .ic and no uic)."""
-    ic = (f".ic v(x1p)={levels['vcmo']:.9g} v(x1n)={levels['vcmo']:.9g} v(xi.cm1)={levels['vbn1']:.9g}"
-          f" v(xi.vgp)={levels['vcmi']:.9g} v(xi.vgn)={levels['vcmi']:.9g}")
-    path = env["dir"] / f"noise_{phase}_held.sp"
-    raw = env["dir"] / f"noise_{phase}_held.raw"
-    path.write_text(circuit(env, phase) + f"""{ic}
+HELD = ("x1p", "x1n", "xi.cm1", "xi.vgp", "xi.vgn")
+
+
+def nodeset_text(nodes: dict) -> str:
+    """.nodeset lines that start the held operating point's Newton iteration at a free solution's node voltages:
+    every node but the held ones, the noiseless probes (n1, n2 and their branches) and the bias cell's (its own .op
+    converges at every corner, and ngspice finds some of its internal nodes by no .nodeset name)."""
+    lines = []
+    for node, value in sorted(nodes.items()):
+        if node in HELD or node in ("n1", "n2", "n3", "n4") or node.startswith("xbias."):
+            continue
+        if not math.isfinite(value):
+            raise ValueError(f"the free operating point gives v({node}) = {value}")
+        lines.append(f".nodeset v({node})={value:.9g}")
+    if not lines:
+        raise ValueError("the free operating point gives no node to start from")
+    return "\n".join(lines)
+
+
+def op_nodes(env, phase: str, name: str, extra: str) -> tuple[dict, str]:
+    """Every node voltage at the first point of a 1 ns .tran of the bench with `extra` cards (its operating point),
+    and the ngspice log."""
+    path = env["dir"] / f"noise_{phase}_{name}.sp"
+    raw = env["dir"] / f"noise_{phase}_{name}.raw"
+    path.write_text(circuit(env, phase) + f"""{extra}
 .control
 set filetype=ascii
 tran 1n 1n
@@ -225,11 +244,26 @@ write {raw.name}
 .endc
 .end
 """)
-    spicerun.run(path)
+    text = spicerun.run(path)
     vectors = read_ascii_raw(raw)
     nodes = {name[2:-1]: float(vals[0]) for name, vals in vectors.items()
              if name.startswith("v(") and name.endswith(")") and "#" not in name}
-    for need in ("x1p", "x1n", "xi.cm1", "xi.vgp", "xi.vgn"):
+    return nodes, text
+
+
+def held_state(env, phase: str, levels: dict) -> dict:
+    """Every node voltage of the operating point with x1p, x1n at vcmo, cm1 at vbn1 and the virtual grounds at vcmi
+    held (the operating point of a .tran with .ic and no uic). Newton starts from the bench's free operating point
+    (no .ic; a transient one where the DC iteration fails), through .nodeset: at cold, from ngspice's own start, the
+    DC iteration with the nodes held failed, and its fall-back, a transient operating point, does not hold an .ic."""
+    free, _ = op_nodes(env, phase, "free", "")
+    ic = (f".ic v(x1p)={levels['vcmo']:.9g} v(x1n)={levels['vcmo']:.9g} v(xi.cm1)={levels['vbn1']:.9g}"
+          f" v(xi.vgp)={levels['vcmi']:.9g} v(xi.vgn)={levels['vcmi']:.9g}")
+    nodes, text = op_nodes(env, phase, "held", nodeset_text(free) + "\n" + ic)
+    if re.search(r"(?im)^\s*Note: Transient op started", text):
+        raise SystemExit(f"noise: the held operating point of {phase} fell back to a transient one, which does not "
+                         f"hold the .ic")
+    for need in HELD:
         if need not in nodes:
             raise SystemExit(f"noise: node {need} missing from the held operating point of {phase}")
     if abs(nodes["xi.cm1"] - levels["vbn1"]) > 1e-3 or abs(nodes["x1p"] - levels["vcmo"]) > 1e-3:

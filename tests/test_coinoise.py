@@ -249,6 +249,20 @@ def test_bench_raw_reader_fails_on_a_truncated_file(bench, tmp_path):
         bench.read_ascii_raw(CASES / "record_garbled.txt")
 
 
+def test_bench_nodesets_start_from_the_free_point_but_the_held_nodes(bench):
+    free = {"x1p": 1.11, "x1n": 1.12, "xi.cm1": 0.93, "xi.vgp": 1.06, "xi.vgn": 1.07, "xi.xota.tail": 1.915,
+            "vcmo": 1.274, "n2": 0.0, "xbias.nc": 0.89}
+    lines = bench.nodeset_text(free).splitlines()
+    assert lines == [".nodeset v(vcmo)=1.274", ".nodeset v(xi.xota.tail)=1.915"]
+
+
+def test_bench_nodesets_fail_on_an_empty_or_broken_point(bench):
+    with pytest.raises(ValueError, match="no node"):
+        bench.nodeset_text({"x1p": 1.1, "xbias.nc": 0.9})
+    with pytest.raises(ValueError, match="v\\(vcmo\\) = nan"):
+        bench.nodeset_text({"vcmo": float("nan"), "vcmi": 1.2})
+
+
 def test_bench_sum_weighs_each_part_in_its_own_sign_case(bench):
     m, s0 = 512, 1e-16
     f = np.geomspace(0.1, 1e10, 20 * 11 + 1)
