@@ -80,11 +80,13 @@ conv: setup rtl layout
 
 # The crossings of the specification's ranges that the locked corners do not cover, outside CI: each block's
 # shortest bench once at each crossing of crossings/tempbridge-crossings.toml, and conv at the common-mode extremes
-# (review R12). At most two simulations at once; the nine conversions take 23 to 28 minutes each on one core.
+# (review R12) and at ibias +-20 %. CROSSINGS_JOBS simulations at once (2 by default, up to 8); the fifteen
+# conversions take 25 to 40 minutes each on one core.
 # Results: build/crossings/results.json and results.md; exit 1 if any run fails to run.
-crossings: setup rtl
+CROSSINGS_JOBS ?= 2
+crossings: setup rtl layout
 	$(PY) -m pytest -q tests/test_crossings.py
-	$(PY) tools/crossings.py
+	$(PY) tools/crossings.py -j $(CROSSINGS_JOBS)
 
 clean:
 	rm -rf $(BUILD)

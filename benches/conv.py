@@ -24,6 +24,9 @@ extracted:
                   vcmo and vcmi against their string ratio times vdda, each averaged over the last clock of
                   reset A (python/tempbridge/cmwake.py); vcmc_wake_mv, vcmo_wake_mv and vcmi_wake_mv are each
                   level's signed error
+  vicm1_low_v     OTA1's input common mode ((vgp + vgn)/2), settled at the end of each phase of each whole clock from
+  vicm1_high_v    the start of reset A to the end of half B (python/tempbridge/phaseends.py): its lowest and
+                  highest (review R12: inside the input pair's range at the common-mode extremes)
 
 With --first N (bench first10, review R2 and R16) the run stops after half A's first N clocks and prints only
 first10_equal over those N decisions, and vcm_wake_mv with each level's error: the short deck that shows which
@@ -43,7 +46,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "python"))
-from tempbridge import cmwake, cosim, records, refloop, spicerun  # noqa: E402
+from tempbridge import cmwake, cosim, phaseends, records, refloop, spicerun  # noqa: E402
 
 STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 M = 64
@@ -78,7 +81,7 @@ def parameter(name, default, low, high):
 
 # the bias cell's CM levels are the top's nets vcmc, vcmo and vcmi (instance xdut)
 LEVELS = ["vcmc", "vcmo", "vcmi"]
-WAVES = ["pc", "d", "dl", "rsth", "polh", "ivdda", "ivddd", "irefp", "x1", "x2", "vdda"] + LEVELS
+WAVES = ["pc", "d", "dl", "rsth", "polh", "ivdda", "ivddd", "irefp", "x1", "x2", "vdda"] + LEVELS + ["vicm1"]
 
 
 def deck(env, vin, folder, stop=STOP):
@@ -145,13 +148,14 @@ xdut inp inn refp refn ib clk pol rst cmrst dl vdda vddd 0 tempbridge
 
 .tran 1n {stop} 0 1n
 .save v(xdut.pc) v(xdut.d) v(dl) v(xdut.rsth) v(xdut.polh) i(vdda) i(vddd) i(vrefp) v(xdut.x1p) v(xdut.x1n)
-+ v(xdut.x2p) v(xdut.x2n) v(vdda) v(xdut.vcmc) v(xdut.vcmo) v(xdut.vcmi)
++ v(xdut.x2p) v(xdut.x2n) v(vdda) v(xdut.vcmc) v(xdut.vcmo) v(xdut.vcmi) v(xdut.xi1.vgp) v(xdut.xi1.vgn)
 .control
 set xtrtol=7
 run
 let x1 = v(xdut.x1p) - v(xdut.x1n)
 let x2 = v(xdut.x2p) - v(xdut.x2n)
-wrdata waves.txt v(xdut.pc) v(xdut.d) v(dl) v(xdut.rsth) v(xdut.polh) i(vdda) i(vddd) i(vrefp) x1 x2 v(vdda) v(xdut.vcmc) v(xdut.vcmo) v(xdut.vcmi)
+let vicm1 = (v(xdut.xi1.vgp) + v(xdut.xi1.vgn)) / 2
+wrdata waves.txt v(xdut.pc) v(xdut.d) v(dl) v(xdut.rsth) v(xdut.polh) i(vdda) i(vddd) i(vrefp) x1 x2 v(vdda) v(xdut.vcmc) v(xdut.vcmo) v(xdut.vcmi) vicm1
 .endc
 .end
 """
@@ -259,10 +263,16 @@ def main():
     print(f"x1_peak_v = {x1max:.4f}")
     print(f"x2_peak_v = {x2max:.4f}")
     print_levels(w, half_a)
+    rises = CLK0 + T * np.arange(int(np.ceil((begin - CLK0) / T - 1e-6)), int(np.floor((end - CLK0) / T + 1e-6)))
+    vicm = phaseends.extremes(t, w["vicm1"], rises[rises + T <= end + 1e-12])
+    for side in ("low", "high"):
+        level, phase, rise = vicm[side]
+        print(f"vicm1_{side}_v = {level:.4f}")
+        print(f"OTA1's input CM at its {side}est: end of {phase} of the clock from {rise * 1e6:.3f} us")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (spicerun.SpiceError, records.RecordError, cmwake.CmWakeError) as error:
+    except (spicerun.SpiceError, records.RecordError, cmwake.CmWakeError, phaseends.PhaseEndError) as error:
         raise SystemExit(f"conv: {error}") from None

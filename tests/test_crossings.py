@@ -110,8 +110,9 @@ def test_plan_runs_every_bench_at_every_case():
         assert {r.bench for r in runs if r.case == case and not r.skip} - {"conv"} == benches
     for case in crossings.IBIAS:
         ran = {r.bench for r in runs if r.case == case and not r.skip}
-        assert ran == benches - set(crossings.NO_IBIAS) and "bias_op" in ran
-    assert [r.case for r in runs if r.bench == "conv"] == [crossings.REFERENCE] + crossings.COMMON_MODES
+        assert ran == benches - set(crossings.NO_IBIAS) | {"conv"} and "bias_op" in ran
+    conv_cases = [crossings.REFERENCE] + crossings.COMMON_MODES + crossings.IBIAS
+    assert [r.case for r in runs if r.bench == "conv"] == conv_cases
     assert all(r.at == "vin=0.32" for r in runs if r.bench == "conv")
     assert len({r.label for r in runs}) == len(runs)
 

@@ -1,8 +1,8 @@
 """make crossings: each block's shortest bench once at each crossing of crossings/tempbridge-crossings.toml.
 
 Outside CI; the same benches run at tt beside them, to show what each crossing moves. Every run is
-`signoff sim CONFIG BENCH --corner CASE` (one bench at one corner; the conversion at vin = +0.32 V), at most two at
-once, the conversions first. Each run's output goes to build/crossings/logs/ and its
+`signoff sim CONFIG BENCH --corner CASE` (one bench at one corner; the conversion at vin = +0.32 V), two at once
+unless -j says more (up to one a core of this 8-core machine), the conversions first. Each run's output goes to build/crossings/logs/ and its
 folder to build/crossings/runs/; the figures each bench printed and signoff's verdict on each row it has go to
 build/crossings/results.json and results.md, with the commit the cells came from. --only reruns some cases or
 benches and keeps the others' earlier records.
@@ -26,7 +26,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = "crossings/tempbridge-crossings.toml"
 OUT = Path("build/crossings")
-MAX_JOBS = 2  # the machine is shared: at most two simulations at once
+JOBS = 2      # simulations at once by default: the machine is shared
+MAX_JOBS = 8  # one a core
 
 # Each block's shortest bench, with the block it stands for.
 BENCHES = [
@@ -49,7 +50,8 @@ REFERENCE = "tt"  # the locked typical corner, run beside the crossings to show 
 CORNERS = ["fast_hot_low", "slow_bcs", "fast_wcs"]
 IBIAS = ["ib_hi", "ib_lo"]
 COMMON_MODES = ["cm_in_hi", "cm_in_lo", "cm_ref_hi", "cm_ref_lo", "cm_shift_hi", "cm_shift_lo",
-                "cm_shift_hi_cold", "cm_shift_lo_cold"]
+                "cm_shift_hi_cold", "cm_shift_lo_cold", "cm_shift_hi_slow", "cm_shift_lo_slow",
+                "cm_shift_hi_fast", "cm_shift_lo_fast"]
 CONV_AT = "vin=0.32"
 # Files whose state the figures depend on: they must be committed.
 TRACKED = ["cells", "benches", "crossings", "python", "rtl", "signoff", "tools", "Makefile"]
@@ -76,7 +78,7 @@ def plan() -> list[Run]:
     runs = [Run(case, bench) for case in [REFERENCE] + CORNERS for _, bench in BENCHES]
     runs += [Run(case, bench, skip=NO_IBIAS.get(bench, ""), status="not run" if bench in NO_IBIAS else "")
              for case in IBIAS for _, bench in BENCHES]
-    runs += [Run(case, "conv", at=CONV_AT) for case in [REFERENCE] + COMMON_MODES]
+    runs += [Run(case, "conv", at=CONV_AT) for case in [REFERENCE] + COMMON_MODES + IBIAS]
     return runs
 
 
@@ -202,8 +204,9 @@ def write(runs: list[Run], source: dict, ran: set) -> None:
     record.write_text(json.dumps(entries, indent=1) + "\n")
     commits = sorted({(e["head"], e["cells"]) for e in entries if e["head"]})
     lines = [f"# Crossings of tempbridge ({CONFIG})", "",
-             "Schematic: every block as transistors with its estimated wire loads (this configuration names no "
-             "layout). Each run: `signoff sim " + CONFIG + " BENCH --corner CASE`; conv with `--at vin=0.32`.",
+             "Netlists: those signoff/tempbridge.toml names (ota and int1_sc extracted from their drawn layouts, "
+             "capacitance only; the other blocks schematic, with their estimated wire loads). Each run: "
+             "`signoff sim " + CONFIG + " BENCH --corner CASE`; conv with `--at vin=0.32`.",
              "Commits: " + "; ".join(f"{h} (cells from {c})" for h, c in commits) + ".", "",
              "| case | bench | status | rows | figures | commit |", "|---|---|---|---|---|---|"]
     for e in entries:
@@ -218,12 +221,12 @@ def write(runs: list[Run], source: dict, ran: set) -> None:
 
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("-j", "--jobs", type=int, default=MAX_JOBS, help=f"simulations at once (1 or {MAX_JOBS})")
+    ap.add_argument("-j", "--jobs", type=int, default=JOBS, help=f"simulations at once (1 to {MAX_JOBS})")
     ap.add_argument("--only", default="", help="cases or benches to run, with commas (all by default); the others "
                     "keep their earlier records")
     args = ap.parse_args(argv)
     if not 1 <= args.jobs <= MAX_JOBS:
-        raise SystemExit(f"crossings: --jobs {args.jobs}: the machine is shared, at most {MAX_JOBS}")
+        raise SystemExit(f"crossings: --jobs {args.jobs}: 1 to {MAX_JOBS}, one simulation a core")
     source = provenance()
     everything = plan()
     runs = everything
