@@ -122,3 +122,34 @@ def test_corners_are_in_the_configuration():
     config = tomllib.loads((Path(__file__).resolve().parents[1] / "crossings/tempbridge-crossings.toml").read_text())
     names = {c["name"] for c in config["corner"]}
     assert set(crossings.CORNERS + crossings.IBIAS + crossings.COMMON_MODES) == names
+
+
+def _entry(case, bench, figures, rows=(), status="ran", message=""):
+    return {"case": case, "bench": bench, "at": "", "status": status, "message": message, "rows": list(rows),
+            "figures": figures, "head": "77ff169", "cells": "9edfff6"}
+
+
+def test_table_shows_verdicts_main_figures_and_the_schematic_cells(tmp_path):
+    (tmp_path / "tt-int1_sign.txt").write_text("signoff sim ...\n" + MET.replace("fast_hot_low", "tt"))
+    rows = [["int1_sign_d0", "met", "met on the schematic: 0.479516 V (at least 0.45, at most 0.51) at tt"],
+            ["int1_sign_d1", "missed", "missed on the schematic: -0.2 V (at least -0.34, at most -0.3) at tt"]]
+    entries = [_entry("tt", "int1_sign", {"step_d0_v": "0.479516", "x1_3": "1.5", "step_d1_v": "-0.2"}, rows),
+               _entry("ib_hi", "clkgen_t", {}, status="not run", message="no bias input")]
+    lines = crossings.table(entries, tmp_path).splitlines()
+    assert lines[2] == ("| tt | int1_sign | int1_sign_d0 met (0.479516 V); int1_sign_d1 missed (-0.2 V) | "
+                        "step_d0_v 0.4795, step_d1_v -0.2 | bias, int1_sc, ota; 9edfff6 |")
+    assert lines[3] == "| ib_hi | clkgen_t |  | **not run**: no bias input |  |"
+
+
+def test_table_fails_without_a_runs_output_or_its_figures(tmp_path):
+    entry = _entry("tt", "int1_sign", {"step_d0_v": "0.48"})
+    with pytest.raises(SystemExit, match="missing"):
+        crossings.table([entry], tmp_path)
+    (tmp_path / "tt-int1_sign.txt").write_text("no verdict line\n")
+    with pytest.raises(SystemExit, match="0 lines naming the schematic cells"):
+        crossings.table([entry], tmp_path)
+    (tmp_path / "tt-int1_sign.txt").write_text(MET)
+    with pytest.raises(SystemExit, match="none of its main figures"):
+        crossings.table([_entry("tt", "int1_sign", {"x1_3": "1.5"})], tmp_path)
+    with pytest.raises(SystemExit, match="no status"):
+        crossings.table([_entry("tt", "int1_sign", {}, status="")], tmp_path)

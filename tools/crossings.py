@@ -219,12 +219,90 @@ def write(runs: list[Run], source: dict, ran: set) -> None:
     (out / "results.md").write_text("\n".join(lines) + "\n")
 
 
+# The figures docs/crossings.md shows for each bench (every figure is in results.md)
+MAIN_FIGURES = {
+    "bias_op": ["idd_bias_ua", "idd_ota1_ua", "idd_ota2_ua", "vcmi_v", "vcmo_v", "vcmc_v", "ocm1_err_mv",
+                "ocm2_err_mv"],
+    "ota_ac": ["a0_db", "ugf_mhz", "pm_deg", "pmcm_deg", "slew_vus", "idd_ua"],
+    "lvlshift_t": ["tpd_rise_ns", "tpd_fall_ns", "duty_err_ns", "swing_frac", "idd_ua"],
+    "clkgen_t": ["nonoverlap12_ns", "nonoverlap21_ns", "p1e_lead_ns", "pc_rise_ns", "p2e_width_ns", "cmr_gap1_ns",
+                 "cmr_gap2_ns", "cmr_off_frac", "idd_ua"],
+    "comparator_t": ["vos_mv", "tdec_ns", "tdl_ns", "kick_mv", "idd_ua"],
+    "int1_sign": ["step_d0_v", "step_d1_v", "step_dd_v", "step_nn_v", "qrefp_dd_pc"],
+    "ota1_start": ["cm_err_hi_mv", "cm_err_lo_mv", "cmrst_hi_mv", "cmrst_lo_mv", "vicm_rst_v", "settle_hi_clk",
+                   "settle_lo_clk", "cm_end_hi_mv", "cm_end_lo_mv"],
+    "stability": ["pm1_deg", "pm2_deg", "pmcm1_deg", "pmcm2_deg"],
+    "settle": ["err_pct", "window_ns", "latch_lead_ns"],
+    "conv": ["code", "err_mv", "power_uw", "first10_equal", "irefp_peak_ua", "qrefp_max_pc", "x1_peak_v",
+             "x2_peak_v", "dl_mismatch", "vcm_wake_mv", "vicm1_low_v", "vicm1_high_v"],
+}
+MAIN_FIGURES["ota2_start"] = MAIN_FIGURES["ota1_start"]
+
+
+def four_digits(text: str) -> str:
+    """A figure as printed, to four significant digits (a range 'a..b' each end)."""
+    return "..".join(f"{float(part):.4g}" for part in str(text).split(".."))
+
+
+_SCHEMATIC = re.compile(r"^Not a sign-off\. Schematic of (.*); runs in ", re.M)
+
+
+def schematic_cells(log_text: str) -> str:
+    """The cells signoff says a run simulated from their schematics ('Schematic of A, B and 1 more; runs in ...')."""
+    found = _SCHEMATIC.findall(log_text)
+    if len(found) != 1:
+        raise SystemExit(f"crossings: {len(found)} lines naming the schematic cells in a run's output, expected one")
+    return found[0]
+
+
+def table(entries: list, logs: Path) -> str:
+    """The results table of docs/crossings.md from the entries of results.json: each run's rows with signoff's
+    verdict and figure, its main figures (MAIN_FIGURES) to four digits, and the cells signoff names as schematic in
+    the run's output (logs/CASE-BENCH.txt; every other cell of the run is extracted). A bench that printed none of
+    its main figures, an entry with no status or a run without its output raises SystemExit."""
+    lines = ["| case | bench | rows: signoff's verdict (figure) | figures printed (the main ones) | schematic cells "
+             "(signoff's words; the rest extracted), cells of |",
+             "|---|---|---|---|---|"]
+    for e in entries:
+        if not e.get("status"):
+            raise SystemExit(f"crossings: {e.get('case')}/{e.get('bench')} has no status")
+        if e["status"] == "not run":
+            lines.append(f"| {e['case']} | {e['bench']} |  | **not run**: {e['message']} |  |")
+            continue
+        if e["status"] != "ran":
+            lines.append(f"| {e['case']} | {e['bench']} |  | **{e['status']}**: {e['message']} |  |")
+            continue
+        rows = []
+        for row, verdict, words in e["rows"]:
+            figure = re.match(r"\w+(?: on the \w+(?: \w+)?)?: (\S+ \S+)", words)
+            rows.append(f"{row} {verdict}" + (f" ({figure.group(1)})" if figure and verdict != "not judged" else
+                                              " (no figure)" if verdict == "not judged" else ""))
+        wanted = MAIN_FIGURES.get(e["bench"], list(e["figures"]))
+        shown = [f"{name} {four_digits(e['figures'][name])}" for name in wanted if name in e["figures"]]
+        if not shown:
+            raise SystemExit(f"crossings: {e['case']}/{e['bench']} printed none of its main figures")
+        log = Path(logs) / f"{e['case']}-{e['bench']}.txt"
+        if not log.is_file():
+            raise SystemExit(f"crossings: {log} is missing")
+        lines.append(f"| {e['case']} | {e['bench']} | {'; '.join(rows) or 'no row'} | {', '.join(shown)} | "
+                     f"{schematic_cells(log.read_text())}; {e['cells']} |")
+    return "\n".join(lines) + "\n"
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("-j", "--jobs", type=int, default=JOBS, help=f"simulations at once (1 to {MAX_JOBS})")
     ap.add_argument("--only", default="", help="cases or benches to run, with commas (all by default); the others "
                     "keep their earlier records")
+    ap.add_argument("--table", action="store_true", help="print the results table of docs/crossings.md from "
+                    "results.json and the runs' outputs, and run nothing")
     args = ap.parse_args(argv)
+    if args.table:
+        record = ROOT / OUT / "results.json"
+        if not record.is_file():
+            raise SystemExit(f"crossings: {record} is missing")
+        print(table(json.loads(record.read_text()), ROOT / OUT / "logs"), end="")
+        return 0
     if not 1 <= args.jobs <= MAX_JOBS:
         raise SystemExit(f"crossings: --jobs {args.jobs}: 1 to {MAX_JOBS}, one simulation a core")
     source = provenance()

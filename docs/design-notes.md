@@ -155,6 +155,15 @@ Each design failure met while building tempbridge: what failed, its cause, its f
   holds it (128.4 uV a clock against 2kT/Cs1 = 128.8 uV at tt).
 - Result (`signoff sim ... noise --corner C`, schematic, 1024-clock conversion): 8.94 uVrms at tt, 10.45 at slow,
   7.55 at cold, 7.83 at fast; an estimate from .noise.
+- Failed (whole run of 9dd52ef, front end extracted, CM levels buffered): at cold the bench printed no figure; the
+  held operating point (`.ic` of x1, cm1 and the virtual grounds, no uic) came back with cm1 at 0.93 V and x1p at
+  1.12 V against 0.90 and 1.27 V. Cause: from ngspice's own start the DC iteration with those nodes held failed
+  (dynamic and true gmin stepping and source stepping all failed), and ngspice then fell back to a transient
+  operating point, which takes an `.ic` as a start and does not hold it. Fix: the held run's Newton iteration
+  starts from the bench's free operating point (the same deck without `.ic`) through `.nodeset` on every node
+  but the held ones; the bench fails if the held run falls back to a transient operating point. Rerun
+  (`signoff sim signoff/tempbridge.toml noise --corner C`, front end extracted, at 48c2d32): 7.12 uVrms at cold;
+  tt 8.37, slow 9.89 and fast 7.24, each what the whole run of 9dd52ef printed there.
 
 ## Layout of ota and int1_sc (layout/ota.py, layout/int1_sc.py)
 

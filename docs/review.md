@@ -19,7 +19,7 @@ signoff/tempbridge.toml or of the locked limits; "test" a pytest test under test
 | R9 model parameters from a bench of another corner | open: comes with the model (model/loop_model.sv and its command bench) |
 | R10 SC CMFB charge never set | rows ota1_start_hi/lo and ota2_start_hi/lo (benches ota1_start, ota2_start: two copies on their own bias cells, outputs and CMFB plates started at opposite rails; the wake line cmrst recharges the CMFB capacitors in the non-overlap gaps of the wake); the conv bench starts from a supply ramp and runs the sequencer's 4-clock wake |
 | R11 mode changes corrupt the code | the sequencer (rtl/sequencer.sv): long latched at start, start ignored while busy, pol only inside resets; bench seq_cosim shows a start during wake and one during half A ignored. Open: the logic bench of each case, with the RTL filter |
-| R12 input CM undefined | conv at the CM extremes, outside CI (docs/crossings.md: make crossings at 642c243, cells of 6fd989c, schematic): input CM vdda/2 ± 150 mV, reference CM ± 50 mV and both combined shifts (virtual ground ±200 mV) at tt, the combined shifts at cold: code 1292 at +0.32 V in all, tt's code; open: OTA1's input CM at the shifts is not printed, so the pair's margin there is not measured, and the crossings have not run on today's cells (signoff/pending, crossings) |
+| R12 input CM undefined | conv at the CM extremes, outside CI (docs/crossings.md: `make crossings` at 77ff169, cells of 9edfff6, ota and int1_sc extracted): input CM vdda/2 ± 150 mV, reference CM ± 50 mV and both combined shifts (virtual ground ±200 mV) at tt, the combined shifts at cold, slow and fast, and ibias ±20 %: the code nearest +0.32 V (1290) in 14 of 15 conversions and 1292 (0.44 mV) in one; conv prints OTA1's input CM settled at the end of each phase (vicm1_low_v, vicm1_high_v; test `tests/test_phaseends.py`): 1.034 to 1.352 V at 3.0 V, inside the pair's 0 to 1.9 V range at cold, and 1.034 to 1.588 V over all fifteen |
 
 ## Second review (cases found by reading the plan)
 
@@ -34,7 +34,7 @@ signoff/tempbridge.toml or of the locked limits; "test" a pytest test under test
 | finding | state | what covers it |
 |---|---|---|
 | R13 settle window measured at 0 V | repaired | bench settle: thresholds at {vdd}/2 (`.csparam vhalf`), the decision from each copy's own comparator strobed by its clkgen's pc, the largest step taken in the second clock (d = 0 with u = +400 mV); a window outside 150 to 245 ns, a wrong decision or a step more than 10 % off 0.56 V ends the run with an error; row settle at slow and cold |
-| R14 noise estimate | repaired | test `tests/test_coinoise.py` (white, RC, correlated RC and 1/f spectra against closed forms and a brute-force sum, chopping, garbled spectra; the bench's sign cases and leakage bound); row noise (bench noise, every corner, schematic): single-corner runs read 8.94 uVrms at tt and 10.45 at slow, the worst; an estimate from .noise |
+| R14 noise estimate | repaired | test `tests/test_coinoise.py` (white, RC, correlated RC and 1/f spectra against closed forms and a brute-force sum, chopping, garbled spectra; the bench's sign cases and leakage bound); row noise (bench noise, every corner; its held operating point starts from the free one, so it runs at cold too, test `tests/test_coinoise.py`): single-corner runs on the extracted front end at 48c2d32 read 8.37 uVrms at tt, 9.89 at slow (the worst), 7.12 at cold and 7.24 at fast; an estimate from .noise |
 | R15 OTA output CM in reset | repaired | the CMFB recharge is on its own line, the sequencer's cmrst gated into the non-overlap gaps (cells/clkgen.spice), not on rst; row ota1_vicm_rst (ota1_start at cold: 1.46 V against the pair's 1.9 V top); rows ota1_start_hi/_lo and ota2_start_hi/_lo on two copies with their own bias cells, started at opposite rails (the deck stops unless the starts differ): within 72 mV at the first p2 after reset at tt; bench stability counts the CM loops in reset; the CM levels after power-up: each buffered from its string tap (cells/bias.spice), row cm_wake 4.5 to 8.0 mV over the corners in the whole run of 9dd52ef (194 mV at tt before) |
 | R16 figures never produced | repaired | every figure this table names was printed by the run it names; conv finished at every corner in the whole run of 28cc462 and printed first10_equal, irefp_peak_ua, qrefp_max_pc and dl_mismatch at each point (R1, R2, R4 above); the short R2 deck is bench first10 (row first10 at tt) |
 | R17 whole chip in CI time | not met after three attempts | docs/attempts/ci_time.md; the whole run of 9dd52ef (front end extracted) took 103 minutes on 8 cores against 45, a conv point 28 to 35 minutes with eight side by side; signoff/pending, ci_time |
