@@ -81,7 +81,7 @@ conv: setup rtl layout
 # The crossings of the specification's ranges that the locked corners do not cover, outside CI: each block's
 # shortest bench once at each crossing of crossings/tempbridge-crossings.toml, and conv at the common-mode extremes
 # (review R12) and at ibias +-20 %. CROSSINGS_JOBS simulations at once (2 by default, up to 8); the fifteen
-# conversions take 25 to 40 minutes each on one core.
+# conversions took 29 to 31 minutes each with eight side by side, the whole target 69 minutes at CROSSINGS_JOBS=8.
 # Results: build/crossings/results.json and results.md; exit 1 if any run fails to run.
 CROSSINGS_JOBS ?= 2
 crossings: setup rtl layout

@@ -22,14 +22,11 @@ Coefficients c1 = 0.4, c2 = 0.625, a1 = 5, a2 = 4 come from the coefficient scal
 
 ## Results
 
-The last whole sign-off run is that of commit 9dd52ef (`bash .ci/run` on a clean clone with an empty HOME, on this
-project's 8-core machine, with other simulations beside it for its first 45 minutes): 103 minutes (6174 s).
-signoff/ota.toml and signoff/int1_sc.toml ended SIGNOFF PASS. signoff/tempbridge.toml ended SIGNOFF FAIL on one
-item: its planted fault int1_nside_refp was not caught, because that patch changed cells/int1_sc.spice while the
-run simulates int1_sc's extracted layout. The fault is now drawn in layout/int1_sc.py and the cell is drawn again in
-the copy (4cfb233); that copy was run alone (`signoff run ... --only faults`, stopped once the faulted rows had
-run) and read int1_sign_d1 = +0.081 V at every corner against -0.34 to -0.30 V, so the fault is caught; no whole run
-has been made of it. Every other failing row is on signoff/pending. Only SIGNOFF PASS is signed off.
+The last whole sign-off run is that of commit 3640d0e (`bash .ci/run` on a clean clone with an empty HOME, on this
+project's 8-core machine with nothing else running): 92 minutes (5501 s), exit 0. signoff/int1_sc.toml and
+signoff/ota.toml ended SIGNOFF PASS (each with its drawn planted fault caught where it has one), and
+signoff/tempbridge.toml SIGNOFF OPEN: every failing item is on signoff/pending, and its planted fault
+int1_nside_refp (drawn in layout/int1_sc.py) was caught. Only SIGNOFF PASS is signed off.
 
 Figures of that run. ota and int1_sc are simulated from their extracted layouts (capacitance; the ota's fingers
 joined by layout/reduce.py); bias, int2_sc, summer, comparator, level shifters and clkgen from their schematics.
@@ -45,7 +42,7 @@ cold (ss, 3.0 V, -40 C), fast (ff, 3.6 V, -40 C).
 | pm_ota1 / pm_ota2 (55 deg) | 84.4 / 81.0 deg | fast | extracted front end |
 | pm_cm1 / pm_cm2 (55 deg) | 90.9 / 87.9 deg | fast | extracted front end |
 | settle (0.05 %, slow and cold) | 0.0076 % | slow | extracted front end |
-| noise, stretch (30 uVrms, an estimate from .noise) | not measured: cold gave no figure (signoff/pending, noise_cold); 9.89 at slow | | extracted front end |
+| noise, stretch (30 uVrms, an estimate from .noise) | 9.89 uVrms (8.37 tt, 7.12 cold, 7.24 fast) | slow | extracted front end |
 | first10 (own, R2: 9 of 10) | 10 | tt | extracted front end |
 | cm_wake (own, R15 and R17: 20 mV) | 8.0 mV | slow | extracted front end |
 | int1_sign_d0 / _d1 (own, R3) | +0.4776 / -0.3178 V | slow / fast | extracted front end |
@@ -59,18 +56,24 @@ cold (ss, 3.0 V, -40 C), fast (ff, 3.6 V, -40 C).
 
 Conversion points: first10_equal 10 at ±0.32 V at every corner, 4 at 0 V (the first decisions there are ties);
 dl_mismatch 0 everywhere; irefp_peak_ua 44 to 95 uA and qrefp_max_pc at most 0.507 pC; |x1| at most 0.751 V,
-|x2| at most 0.565 V; vcm_wake_mv 4.5 to 8.0. The cancelled offset's mean over the samples moves from -0.6 uV
-(fast) to -18.5 uV (cold) on the extracted front end with the buffered CM levels, against ±0.8 uV on the schematic
-before; its cause is not found yet. The crossings (outside CI, docs/crossings.md) ran on the schematic with the
-cells of 6fd989c.
+|x2| at most 0.565 V; vcm_wake_mv 4.5 to 8.0; OTA1's input CM settled at the end of each phase (vicm1_low_v,
+vicm1_high_v) 1.176 to 1.314 V at slow and cold, 1.287 to 1.439 V at tt, 1.396 to 1.585 V at fast. The cancelled
+offset's mean over the samples moves from -0.6 uV (fast) to -18.5 uV (cold) on the extracted front end with the
+buffered CM levels, against ±0.8 uV on the schematic before; its cause is not found yet. The crossings (outside CI,
+`make crossings`, docs/crossings.md) ran on today's cells at 77ff169 with the front end extracted: 69 runs, every
+row met but agree (no model yet); fifteen conversions at the common-mode extremes (also at slow, cold and fast) and
+at ibias ±20 % gave the code nearest +0.32 V in fourteen and one code off in one, with OTA1's input CM inside its
+pair's range.
 
-Run times in that run (8 cores, `signoff run -j 8`): each conversion point 28 to 35 minutes with eight side by
-side; the 64 offset samples about 35 minutes together; settle about 12 minutes at cold; first10, stability, noise,
-int1_sign and the start-up decks a few minutes or less a run; signoff/ota.toml and signoff/int1_sc.toml under a
-minute each.
+Run times in that run (8 cores, `signoff run -j 8`): each conversion point 23.5 to 27.2 minutes with eight side by
+side (two waves: 07:52 to 08:19 and 08:15 to 08:44 of the run); the 64 offset samples 2.1 to 18.2 minutes each,
+about 300 CPU-minutes together, ending 75 minutes into the run; settle 2.5 minutes at slow and 14.5 at cold, which
+started last and ran alone for most of its time; first10 2.9 to 3.4 minutes; noise, stability, int1_sign and the
+start-up decks under a minute each; signoff/ota.toml and signoff/int1_sc.toml under a minute each; pytest, the
+layouts and the extraction under a minute.
 
 Still open (signoff/pending): the model and agree, inl, the logic bench, the flow, the datasheet, their planted
-faults, the noise estimate at cold, the crossings on today's cells, and the CI time (review R17).
+faults, and the CI time (review R17: 92 minutes against the 45 it aims at).
 
 ## Set-up and use
 

@@ -37,5 +37,5 @@ signoff/tempbridge.toml or of the locked limits; "test" a pytest test under test
 | R14 noise estimate | repaired | test `tests/test_coinoise.py` (white, RC, correlated RC and 1/f spectra against closed forms and a brute-force sum, chopping, garbled spectra; the bench's sign cases and leakage bound); row noise (bench noise, every corner; its held operating point starts from the free one, so it runs at cold too, test `tests/test_coinoise.py`): single-corner runs on the extracted front end at 48c2d32 read 8.37 uVrms at tt, 9.89 at slow (the worst), 7.12 at cold and 7.24 at fast; an estimate from .noise |
 | R15 OTA output CM in reset | repaired | the CMFB recharge is on its own line, the sequencer's cmrst gated into the non-overlap gaps (cells/clkgen.spice), not on rst; row ota1_vicm_rst (ota1_start at cold: 1.46 V against the pair's 1.9 V top); rows ota1_start_hi/_lo and ota2_start_hi/_lo on two copies with their own bias cells, started at opposite rails (the deck stops unless the starts differ): within 72 mV at the first p2 after reset at tt; bench stability counts the CM loops in reset; the CM levels after power-up: each buffered from its string tap (cells/bias.spice), row cm_wake 4.5 to 8.0 mV over the corners in the whole run of 9dd52ef (194 mV at tt before) |
 | R16 figures never produced | repaired | every figure this table names was printed by the run it names; conv finished at every corner in the whole run of 28cc462 and printed first10_equal, irefp_peak_ua, qrefp_max_pc and dl_mismatch at each point (R1, R2, R4 above); the short R2 deck is bench first10 (row first10 at tt) |
-| R17 whole chip in CI time | not met after three attempts | docs/attempts/ci_time.md; the whole run of 9dd52ef (front end extracted) took 103 minutes on 8 cores against 45, a conv point 28 to 35 minutes with eight side by side; signoff/pending, ci_time |
-| R18 lesser points | repaired | conv decodes dl and prints dl_mismatch (0 at every point of the whole run of 28cc462); clkgen's comments say which shifter edge sets the latch; single-stage line drivers; the swing scaling at the measured 5.2 mV (same coefficients, python/tempbridge/scaling.py); offset, int1_sign, ota1_start and ota2_start start from a supply ramp and their tt logs show no transient fallback; in the whole run of 9dd52ef signoff noted the transient fallback again for offset (with the buffered bias levels): not yet looked into |
+| R17 whole chip in CI time | not met after three attempts | docs/attempts/ci_time.md; the whole run of 3640d0e (front end extracted, nothing else on the machine) took 92 minutes on 8 cores against 45, a conv point 23.5 to 27.2 minutes with eight side by side; signoff/pending, ci_time |
+| R18 lesser points | repaired | conv decodes dl and prints dl_mismatch (0 at every point of the whole run of 28cc462); clkgen's comments say which shifter edge sets the latch; single-stage line drivers; the swing scaling at the measured 5.2 mV (same coefficients, python/tempbridge/scaling.py); offset, int1_sign, ota1_start and ota2_start start from a supply ramp and their tt logs show no transient fallback; in the whole runs of 9dd52ef and 3640d0e signoff noted the transient fallback again for offset (with the buffered bias levels): not yet looked into (review R22) |
