@@ -217,7 +217,7 @@ HELD = ("x1p", "x1n", "xi.cm1", "xi.vgp", "xi.vgn")
 
 def nodeset_text(nodes: dict) -> str:
     """.nodeset lines that start the held operating point's Newton iteration at a free solution's node voltages:
-    every node but the held ones, the noiseless probes (n1, n2 and their branches) and the bias cell's (its own .op
+    every node but the held ones, the noiseless probes' outputs (n1 to n4) and the bias cell's (its own .op
     converges at every corner, and ngspice finds some of its internal nodes by no .nodeset name)."""
     lines = []
     for node, value in sorted(nodes.items()):

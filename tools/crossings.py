@@ -1,11 +1,11 @@
 """make crossings: each block's shortest bench once at each crossing of crossings/tempbridge-crossings.toml.
 
-Outside CI; the same benches run at tt beside them, to show what each crossing moves. Every run is
-`signoff sim CONFIG BENCH --corner CASE` (one bench at one corner; the conversion at vin = +0.32 V), two at once
-unless -j says more (up to one a core of this 8-core machine), the conversions first. Each run's output goes to build/crossings/logs/ and its
-folder to build/crossings/runs/; the figures each bench printed and signoff's verdict on each row it has go to
-build/crossings/results.json and results.md, with the commit the cells came from. --only reruns some cases or
-benches and keeps the others' earlier records.
+Outside CI; the same benches run at tt beside them, to show what each crossing moves. Every run is `signoff sim
+CONFIG BENCH --corner CASE` (one bench at one corner; the conversion at vin = +0.32 V), two at once unless -j says
+more (up to one a core of this 8-core machine), the conversions first. Each run's output goes to
+build/crossings/logs/ and its folder to build/crossings/runs/; the figures each bench printed and signoff's verdict
+on each row it has go to build/crossings/results.json and results.md, with the commit the cells came from. --only
+reruns some cases or benches and keeps the others' earlier records.
 
 A row that a figure misses is a result. A run that does not run (signoff prints no figures for it, or exits for
 any reason other than a missed row) is a failure: the others still run, then the target exits 1 and names it.
