@@ -81,7 +81,7 @@ Two commands do all set-up on a fresh machine (Debian packages, a Python environ
 compiled for d_cosim):
 
     make conv          # one two-half 128-clock transistor conversion at typical, vin = 0.32 V (VIN=... to change);
-                       # 26 minutes on a clean clone with an empty HOME, set-up included (run of 1502cc3); it prints
+                       # 26 minutes on a clean clone with an empty HOME, set-up included (run of 3640d0e); it prints
                        # the code, err_mv and power_uw, then make fails while the row agree (the model, not built
                        # yet) has no figure
     make check         # the tests: pytest, then signoff run on each configuration in signoff/, then signoff/pending
