@@ -7,13 +7,15 @@ PYPATH  := PYTHONPATH=$(CURDIR)/python
 export PATH := $(VENV)/bin:$(PATH)
 export TMPDIR ?= /tmp
 export PDK_ROOT ?= /opt/pdk
+# the kit's OpenROAD flow scripts (ORFS), for the flow bench
+export FLOW_HOME ?= /opt/orfs/flow
 # Runs side by side in `make check`, one per core: every ngspice run stays on one thread. With more runs than cores
 # each run slows by more than its share (twelve short copies of the conversion beside two other runs on 8 cores
 # took 417 s each, 11 % above their share of the 215 s that eight alone took), so the twelve conversion points run
 # in two waves and the offset samples fill the cores that the second wave leaves.
 SIGNOFF_JOBS ?= 8
 
-.PHONY: help setup gmid scaling rtl test check conv clean layout layout-png crossings
+.PHONY: help setup gmid scaling rtl test check conv clean layout layout-png crossings flow datasheet-plots
 
 help:
 	@echo "make setup    Debian packages and the Python environment (build/venv); the other targets call it"
@@ -26,6 +28,8 @@ help:
 	@echo "make check    pytest, then signoff run on each configuration in signoff/, then the pending list"
 	@echo "make conv     one two-half 128-clock transistor conversion at typical (VIN=0.32 by default)"
 	@echo "make crossings  each block's shortest bench at the crossings of the ranges, outside CI (build/crossings)"
+	@echo "make flow     the logic (rtl/) through the kit's OpenROAD flow on one thread; slack at slow and fast, 5 % derate (build/flow)"
+	@echo "make datasheet-plots  the datasheet's curves in docs/ from the last whole run in build/signoff/tempbridge (LABEL=...)"
 
 setup: $(VENV)/.done
 
@@ -87,6 +91,15 @@ CROSSINGS_JOBS ?= 2
 crossings: setup rtl layout
 	$(PY) -m pytest -q tests/test_crossings.py
 	$(PY) tools/crossings.py -j $(CROSSINGS_JOBS)
+
+# The logic through the kit's stock OpenROAD flow (flow/run.sh, the same script as bench flow), into build/flow.
+flow:
+	bash flow/run.sh
+
+# The datasheet's PNGs from a whole run's folder (make check leaves it in build/signoff/tempbridge).
+LABEL ?= whole run in build/signoff/tempbridge
+datasheet-plots: setup
+	$(PY) tools/datasheet_plots.py $(BUILD)/signoff/tempbridge --label "$(LABEL)"
 
 clean:
 	rm -rf $(BUILD)

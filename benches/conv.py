@@ -24,6 +24,10 @@ extracted:
                   vcmo and vcmi against their string ratio times vdda, each averaged over the last clock of
                   reset A (python/tempbridge/cmwake.py); vcmc_wake_mv, vcmo_wake_mv and vcmi_wake_mv are each
                   level's signed error
+  agree_mv        the loop model (model/loop_model.sv with the sequencer and filter in Icarus), its parameters from
+                  this corner's block runs (python/tempbridge/blockruns.py, review R9), against this conversion at
+                  the same vin: |model code - transistor code| * Vref/(M(M-1)) in mV; model_code its code and
+                  model_decisions_differing how many of the 128 decisions differ
   vicm1_low_v     OTA1's input common mode ((vgp + vgn)/2), settled at the end of each phase of each whole clock from
   vicm1_high_v    the start of reset A to the end of half B (python/tempbridge/phaseends.py): its lowest and
                   highest (review R12: inside the input pair's range at the common-mode extremes)
@@ -46,7 +50,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "python"))
-from tempbridge import cmwake, cosim, phaseends, records, refloop, spicerun  # noqa: E402
+from tempbridge import blockruns, cmwake, cosim, modelrun, phaseends, records, refloop, spicerun  # noqa: E402
 
 STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 M = 64
@@ -225,6 +229,10 @@ def main():
     if args.first:
         first(env, vin, folder, args.first)
         return
+    # the model's parameters from this corner's block runs (review R9), before the long run: a failed block run
+    # fails the bench at once
+    params = blockruns.measure(env, folder / "blocks")
+    print(blockruns.report(params))
     path = folder / "conv.sp"
     path.write_text(deck(env, vin, folder))
     spicerun.run(path)
@@ -252,9 +260,15 @@ def main():
     dl_bad = sum(int(a != b) for h in (half_a, half_b) for a, b in zip(h["bits"], h["d"]))
     x1max = float(np.max(np.abs(w["x1"][window])))
     x2max = float(np.max(np.abs(w["x2"][window])))
+    (model,) = modelrun.convert(folder / "model", [vin], M, blockruns.plusargs(params))
+    if model.code != model.python_code():
+        raise SystemExit(f"conv: the model's RTL filter gives {model.code}, the reference filter {model.python_code()}")
     print(f"code = {code}")
     print(f"vin_est_mv = {estimate * 1e3:.4f}")
     print(f"err_mv = {abs(estimate - vin) * 1e3:.4f}")
+    print(f"model_code = {model.code}")
+    print(f"agree_mv = {abs(model.code - code) * VREF / (M * (M - 1)) * 1e3:.4f}")
+    print(f"model_decisions_differing = {sum(int(a != b) for a, b in zip(model.bits_a + model.bits_b, bits_a + bits_b))}")
     print(f"power_uw = {power * 1e6:.3f}")
     print(f"first10_equal = {first10}")
     print(f"irefp_peak_ua = {peak * 1e6:.3f}")
@@ -274,5 +288,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (spicerun.SpiceError, records.RecordError, cmwake.CmWakeError, phaseends.PhaseEndError) as error:
+    except (spicerun.SpiceError, records.RecordError, cmwake.CmWakeError, phaseends.PhaseEndError,
+            modelrun.ModelRunError, blockruns.BlockRunError) as error:
         raise SystemExit(f"conv: {error}") from None

@@ -86,21 +86,29 @@ compiled for d_cosim):
                        # yet) has no figure
     make check         # the tests: pytest, then signoff run on each configuration in signoff/, then signoff/pending
 
-`make help` lists the design targets (`gmid`, `scaling`, `rtl`, `test`, `layout`, `layout-png`, `crossings`).
+`make help` lists the design targets (`gmid`, `scaling`, `rtl`, `test`, `layout`, `layout-png`, `crossings`, `flow`,
+`datasheet-plots`).
 
 The project needs `signoff`, the sign-off command installed on this machine (`signoff help`), as well as ngspice 45
-with d_cosim, Icarus Verilog and the IHP SG13G2 kit under PDK_ROOT. The last line of `signoff run` is its verdict:
+with d_cosim, Icarus Verilog, the kit's OpenROAD flow scripts under FLOW_HOME (OpenROAD, Yosys with read_slang) and
+the IHP SG13G2 kit under PDK_ROOT. The last line of `signoff run` is its verdict:
 only SIGNOFF PASS is signed off. SIGNOFF OPEN means every failing item is on signoff/pending.
 
 ## Files
 
 - cells/: one block a file (ota, int1_sc, int2_sc, summer, comparator, lvlshift, clkgen, bias) and the levels
   above (int1, int2, tempbridge), hand-written SPICE with the reason for each size beside it.
-- benches/: ngspice decks and command benches (conv, offset, stability, settle, noise, int1_sign, start-up decks,
-  block benches).
-- rtl/sequencer.sv: the sequencer (wake, reset A, half A, reset B, half B, done).
+- benches/: ngspice decks and command benches (conv, offset, stability, settle, noise, model, logic, int1_sign,
+  start-up decks, block benches) and the SystemVerilog benches of the model and the logic.
+- rtl/: the logic in synthesisable SystemVerilog: sequencer.sv (wake, reset A, half A, reset B, half B, done),
+  coi_filter.sv (the CoI filter, code and over-range), tempbridge_logic.sv (the two together, the flow's top).
+- model/loop_model.sv: the real-number loop model; its parameters come from block runs at the same corner
+  (python/tempbridge/blockruns.py, decks in benches/blocks/).
+- flow/: run.sh and its inputs, the logic through the kit's stock OpenROAD flow (bench flow, `make flow`).
+- docs/datasheet.md: the datasheet, with its curves (`make datasheet-plots`, tools/datasheet_plots.py).
 - python/tempbridge/: gm/ID tables and sizing, coefficient scaling, reference loop and filter, decision records,
-  the offset fit, the d_cosim glue, running ngspice.
+  the offset fit, the d_cosim glue, running ngspice, the model's block runs and its Icarus runs, the INL fit, the
+  logic bench's checks.
 - signoff/: the configuration, the copy of the locked limits, and pending.
 - docs/review.md: the review table; docs/design-notes.md: design failures, causes and fixes.
 - layout/: the drawing scripts of ota and int1_sc (gdstk with the kit's PCells), reduce.py (the ota's extracted

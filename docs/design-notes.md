@@ -315,3 +315,26 @@ Each design failure met while building tempbridge: what failed, its cause, its f
   at 125 C; 1 MH and 100 kH: none; itl4, trap, gmin, abstol and vntol did not help). Fix: lcm is 100 kH for the
   transient and 1 GH for op and ac (`alter`); all 81 ran, the AC figures are unchanged where the old deck ran, slew
   moves by at most 9e-6 of itself, and tt prints what it printed (make crossings at 642c243, docs/crossings.md).
+
+## Loop model, filter and flow (model/loop_model.sv, rtl/coi_filter.sv, flow/; review R9, R11)
+
+- Failed: the model at its ideal defaults (no offset, OTA gain 1e12) took ten of half A's 64 decisions at +0.32 V
+  differently from the reference loop (python/tempbridge/refloop.py), though both gave code 1292. Cause: the loop
+  passes near y = 0 at that input, and the leak of a 1e12 gain, 1 - 4e-13 a clock, is enough to flip a near-tie.
+  Fix: the ideal default gain is 1e30, whose leak rounds to exactly 1 in double precision; the model at its defaults
+  then takes every decision of the reference loop (test `tests/test_modelrun.py`), and the logic bench compares the
+  two decision by decision.
+- Failed: the first filter routed at 1068 cells (flow at tt, by the flow bench), over three times the plan's "about
+  300". Cause: the over-range flag was computed as 5*|code| > 2*M(M-1) with two multipliers on the 20-bit code.
+  Fix: |code| is compared with the two constants floor(0.4*M(M-1)) = 1612 and 104652; the routed logic is 835 cells
+  (flow bench at tt, `signoff sim signoff/tempbridge.toml flow`), slack unchanged. Still over the plan's figure:
+  the rest is the 18-bit acc2 adder, the 19-bit sum of the halves, the 20-bit code and its magnitude, about 560
+  cells for the filter alone in a plain Yosys mapping. Not a row; sharing one adder over the reset clocks would
+  shrink it, at the cost of a less direct RTL.
+- Found while building the block runs: an OTA's own DC offset is not the offset the integrator adds a clock. At tt
+  (block runs of python/tempbridge/blockruns.py, a hand run with 1 mV in series with OTA1's input) the OTA's offset
+  read -1.000 mV, while integrator 1's offset a clock moved by 1.39 mV and integrator 2's by 1.03 mV; with no
+  mismatch the OTAs read about 0 and the integrators +256 uV and -112 uV, from the switches' charge. Cause: the
+  about 118 fF of extracted parasitic capacitance on Cs1's top plate scales the OTA's offset by about 1.24, and the
+  switches add their charge. Fix: the model's vos1 and vos2 are the integrators' offsets a clock, measured by
+  charge transfer with d held 0 and 1; the OTAs' own offsets are printed beside them as checks.

@@ -16,16 +16,16 @@ signoff/tempbridge.toml or of the locked limits; "test" a pytest test under test
 | R6 CM phase margin after extraction | rows pm_ota1, pm_ota2, pm_cm1, pm_cm2 (bench stability: ota and its SC network instanced apart, the differential loop opened at the OTA output port and the CM loop between cmsense and cmctl; p1, p2 and reset in both phases); since 745b28d on the extracted ota and int1_sc: 84.4, 81.0, 90.9 and 87.9 deg at worst (fast) in the whole run of 9dd52ef |
 | R7 CI time | the README's bench times, measured on the last whole run; see R17 below for what is still over budget |
 | R8 finite-gain term in the offset drift | bench offset with d = 1,0,0,1 repeated; test `tests/test_slopefit.py` (+100 uV reads 100 ± 5 uV, 200 uV twice that, a leak at A0 = 1000 reads under 5 uV); a run of the offset deck with +100 uV planted (`--at vdiff=1e-4`, 16 mismatch samples at tt) read 99.05 to 100.18 uV cancelled |
-| R9 model parameters from a bench of another corner | open: comes with the model (model/loop_model.sv and its command bench) |
+| R9 model parameters from a bench of another corner | the model and conv benches each run the block decks of python/tempbridge/blockruns.py (benches/blocks/: both OTAs' DC sweep, the integrators' charge transfer with d held 0 and 1, the summer's weights and the comparator's trip point) in their own run folder at their own corner through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, and pass the parameters to the model as plusargs; nothing is shared or cached. Rows inl (bench model, every corner) and agree (bench conv, every corner and input); tests `tests/test_blockruns.py` (the arithmetic from deck output to parameters) and `tests/test_modelrun.py` (the model at its defaults takes the reference loop's decisions); planted fault summer_x2_eight_units (the summer's x2 branch doubled: the block run reads a2 = 7.99 and row inl reads 7.18 LSB at tt, `signoff sim` on a patched copy) |
 | R10 SC CMFB charge never set | rows ota1_start_hi/lo and ota2_start_hi/lo (benches ota1_start, ota2_start: two copies on their own bias cells, outputs and CMFB plates started at opposite rails; the wake line cmrst recharges the CMFB capacitors in the non-overlap gaps of the wake); the conv bench starts from a supply ramp and runs the sequencer's 4-clock wake |
-| R11 mode changes corrupt the code | the sequencer (rtl/sequencer.sv): long latched at start, start ignored while busy, pol only inside resets; bench seq_cosim shows a start during wake and one during half A ignored. Open: the logic bench of each case, with the RTL filter |
+| R11 mode changes corrupt the code | the sequencer (rtl/sequencer.sv): long latched at start, start ignored while busy, pol only inside resets; bench seq_cosim shows a start during wake and one during half A ignored; the filter (rtl/coi_filter.sv) clears its accumulators after each half and freezes them in reset clocks. Rows logic_bench and logic_reset (bench logic: benches/logic_tb.sv checks every clock against the documented sequence and each conversion against a fresh one and the Python reference filter, with long toggled while busy, starts during a half, held starts, a start during the wake, restarts back to back and a reset inside half A; benches/logic_reset_tb.sv counts unknown output bits); tests `tests/test_logic.py`; planted fault filter_long_in_reset (long latched in reset clocks: the toggle cases fail) |
 | R12 input CM undefined | conv at the CM extremes, outside CI (docs/crossings.md: `make crossings` at 77ff169, cells of 9edfff6, ota and int1_sc extracted): input CM vdda/2 ± 150 mV, reference CM ± 50 mV and both combined shifts (virtual ground ±200 mV) at tt, the combined shifts at cold, slow and fast, and ibias ±20 %: the code nearest +0.32 V (1290) in 14 of 15 conversions and 1292 (0.44 mV) in one; conv prints OTA1's input CM settled at the end of each phase (vicm1_low_v, vicm1_high_v; test `tests/test_phaseends.py`): 1.034 to 1.352 V at 3.0 V, inside the pair's 0 to 1.9 V range at cold, and 1.034 to 1.588 V over all fifteen |
 
 ## Second review (cases found by reading the plan)
 
 | case | held? | what covers it |
 |---|---|---|
-| 1 a start during wake lost, busy undefined there | held | rtl/sequencer.sv states that busy is 1 from reset until wake ends and accepts any start sampled with busy = 0; bench seq_cosim sends a start during wake (ignored, busy = 1). Open: the logic bench's start-during-wake case comes with the logic bench |
+| 1 a start during wake lost, busy undefined there | held | rtl/sequencer.sv states that busy is 1 from reset until wake ends and accepts any start sampled with busy = 0; bench seq_cosim sends a start during wake (ignored, busy = 1); the logic bench's parts wake and wake_held start during the wake, row logic_bench |
 | 2 settle bench with no settled value | held | bench settle takes the settled value from a second copy of the same circuit whose p2 is stretched to 1.25 us, and err_pct is the difference at 200 ns divided by that copy's step |
 | 3 phase margin not checked in reset | held | bench stability adds reset with the real reset switches in p1 and in p2; each figure is the worst over all configurations |
 

@@ -1,0 +1,118 @@
+# tempbridge datasheet
+
+Incremental second-order delta-sigma ADC for bridge sensors, IHP SG13G2. Each figure below names the run that made
+it and whether it comes from the model, the schematic or the extracted layout. ota and int1_sc (the first
+integrator's OTA, its capacitor array and its cross-over switches) are drawn; "extracted front end" means those two
+cells from their extracted layouts (capacitance only) with every other block from its schematic and estimated wire
+loads. The IP is signed off only where `signoff run` ends SIGNOFF PASS; what is not met is in signoff/pending.
+
+## What it is
+
+A differential bridge voltage of ±400 mV is converted to a 20-bit signed code in two halves of M clocks at 2 MHz.
+The loop is the reset-per-conversion CIFF modulator of Márkus, Silva and Temes ("Theory and Applications of
+Incremental Delta-Sigma Converters", section III) with two delaying switched-capacitor integrators, a passive
+feedforward summer and a StrongARM comparator; the filter is a second-order cascade of integrators. Half B crosses
+the input over ahead of the loop and complements the decisions, so every offset after the cross-over cancels in the
+sum of the halves.
+
+    Vin = Vref * code / (M*(M-1))          Vref = 1.0 V differential
+    code = 2*(acc2(A) + acc2(B)) - M*(M-1)  over = |code| > 0.4*M*(M-1)
+
+| mode | long | M a half | clocks, wake excluded | conversion time | step of one code | ideal max error |
+|---|---|---|---|---|---|---|
+| short | 0 | 64 | 133 (2 + 64 + 2 + 64 + 1) | 66.5 us | 248 uV | 0.94 mV |
+| full (13 bits) | 1 | 512 | 1029 (2 + 512 + 2 + 512 + 1) | 514.5 us (1.94 kS/s) | 3.8 uV | 11 uV |
+
+## Pins
+
+Analog macro (cells/tempbridge.spice, sg13_hv devices):
+
+| pin | dir | level | function |
+|---|---|---|---|
+| inp, inn | in | ±400 mV differential, CM vdda/2 ± 150 mV | bridge input; tested through 2.5 kOhm a leg |
+| refp, refn | in | 1.0 V differential about vdda/2 ± 50 mV | reference; tested through 100 Ohm with 20 pF at the pins |
+| ibias | in | 10 uA ± 20 % into the pin | bias current, drawn from vdda |
+| clk | in | 2 MHz, 1.2 V, duty 45 to 55 % | converter clock |
+| pol, rst, cmrst | in | 1.2 V | from the logic |
+| dl | out | 1.2 V | the comparator's decision, to the logic's b |
+| vdda, vss | supply | 3.0 to 3.6 V | analog supply |
+| vddd | supply | 1.08 to 1.32 V | logic supply (level shifters, down-shifter) |
+
+Logic (rtl/tempbridge_logic.sv: rtl/sequencer.sv and rtl/coi_filter.sv, sg13g2 standard cells on vddd):
+
+| pin | dir | function |
+|---|---|---|
+| clk | in | the same 2 MHz clock |
+| rst_n | in | asynchronous reset, synchronous release; starts a 4-clock wake (busy = 1) |
+| start | in | sampled on a rising clk edge while busy = 0 starts a conversion; ignored while busy = 1 |
+| long | in | 0: M = 64, 1: M = 512; latched with the start, so a change while busy has no effect |
+| b | in | dl of the analog macro |
+| rst, pol, cmrst | out | to the analog macro |
+| busy | out | 1 in the wake and through a conversion |
+| done | out | 1 for the clock after half B's last clock |
+| code[19:0], over, valid | out | the result; valid rises one clock after done and falls when the next conversion's half A has run one clock; code and over hold until then |
+
+## Results
+
+Two sources. Transistors: the whole sign-off run of 3640d0e (`bash .ci/run` on a clean clone, 92 minutes on 8
+cores; the cells are unchanged since). Model, logic and flow: RUN_MODEL. Corners: tt (3.3 V, 27 C), slow (ss,
+3.0 V, 125 C), cold (ss, 3.0 V, -40 C), fast (ff, 3.6 V, -40 C); worst over the corners unless named.
+
+| figure | limit | value | source |
+|---|---|---|---|
+| conversion error, 128 clocks, -0.32, 0, +0.32 V | 3 mV tt, 4 mV every corner | 0.0595 mV (codes ±1290 and 0 at every corner) | transistors, extracted front end |
+| supply power during conversion, bias included | 600 uW at tt | 449.6 uW at tt (383.7 slow, 403.2 cold, 529.0 fast) | transistors, extracted front end |
+| cancelled input offset, mean + 3 sigma of 16 mismatch draws | ±100 uV (stretch ±50) | -21.8 uV at cold (mean -18.5, sigma 1.1) | transistors, extracted front end |
+| offset of one polarity state, mean + 3 sigma | printed | -7.87 mV at tt | transistors, extracted front end |
+| phase margin, OTA1 / OTA2 differential | 55 deg | 84.4 / 81.0 deg (fast) | transistors, extracted front end |
+| phase margin, OTA1 / OTA2 common mode | 55 deg | 90.9 / 87.9 deg (fast) | transistors, extracted front end |
+| first integrator's error 200 ns into phase 2, largest step | 0.05 % at slow and cold | 0.0076 % (slow) | transistors, extracted front end |
+| input-referred noise, 1024-clock conversion | 30 uVrms (stretch) | 9.89 uVrms at slow (8.37 tt, 7.12 cold, 7.24 fast): an estimate from .noise, since ngspice has no periodic noise analysis and its devices are silent in transient | transistors, extracted front end |
+| INL, 1024 clocks, 401 inputs over ±400 mV, fit line, 13-bit LSB (97.7 uV) | ±2 LSB | INL_FIG | model, parameters from block runs of the extracted front end |
+| model against transistors, 128-clock conversion | 3 mV | AGREE_FIG | model and transistors |
+| logic bench failures / unknown outputs after reset | 0 / 0 | LOGIC_FIG | RTL in Icarus |
+| routed logic: worst setup / hold slack, slow and fast, 5 % derate; violations | ≥ 0 / ≥ 0; 0 | FLOW_FIG | OpenROAD flow |
+
+The model's parameters at each corner (block runs of python/tempbridge/blockruns.py, same corner, RUN_MODEL):
+
+PARAM_TABLE
+
+## Curves
+
+![INL of the model](inl.png)
+
+![Conversion error at each corner](conv-error.png)
+
+![Offset of each mismatch draw](offset-spread.png)
+
+![Layout of the first integrator](layout-int1_sc.png)
+
+The first three are made by `make datasheet-plots` (tools/datasheet_plots.py) from a whole run's folder; the layout
+picture by `make layout-png` from the GDS that layout/int1_sc.py draws.
+
+## What changed from the paper, and why
+
+- Offset: the paper (section V-B) suggests correlated double sampling in the first stage, or two conversion cycles
+  with the input polarity inverted and the comparator's output complemented, the two output sequences added. This
+  design takes the second and resets the loop between the halves: each half is filtered on its own (accumulators
+  cleared, two reset clocks), and the halves' second accumulators are added. The reset makes each half an
+  independent incremental conversion, so the sum needs no delay line and its error bound is the paper's one-half
+  bound. The decision drives the reference switches uncomplemented in both halves and only the input is crossed
+  over, ahead of every tap of the loop, so the reference path, both OTAs, the summer and the comparator all sit
+  after the cross-over and their offsets cancel. No correlated double sampling: the cancelled offset is tens of
+  microvolts without it, and it would add a phase to the first integrator's settling budget.
+- Coefficients: the paper's scaling procedure (section III, steps 1 to 5) is run for the 3.3 V swing budget of
+  this OTA (about ±0.5 V a side), then rounded to whole 50 fF summer units: c1 = 0.4, c2 = 0.625, a1 = 5, a2 = 4
+  (a1*c1 = 2, a2*c1*c2 = 1, NTF = (1 - z^-1)^2). The plan's first cut, c1 = c2 = 0.5 and a1 = a2 = 4, let x1 reach
+  0.92 V near 0.4 Vref, over the swing limit (docs/design-notes.md, section Coefficient scaling).
+- Filter: the paper (section IV) shows that filters of higher order than the loop, or optimal ones, reach a given
+  resolution in fewer clocks. This design keeps the cascade of two integrators, the loop's own order, for its
+  one-line decoding and its small logic; 13 bits take 1024 clocks. A fourth-order sinc filter with a third-order
+  loop is later work.
+- Quantizer: single bit (the paper's section V-D weighs multibit feedback against DAC mismatch); the single-bit
+  DAC is the two reference switches, inherently linear.
+- Charge injection: the paper (section V-B) asks that floating switches act late so that their charge does not
+  depend on the signal; clkgen makes early phases p1e and p2e that open the capacitors' top plates 3 to 7 ns ahead of their bottom plates.
+- What the paper does not cover and the design adds: the OTAs' switched-capacitor common-mode feedback recharged
+  during a 4-clock wake after reset; common-mode levels from the bias cell through buffers; a sequencer that
+  latches the mode and ignores starts while busy.
