@@ -22,7 +22,7 @@ export SLOW_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
 export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
 export HOLD_SLACK_MARGIN = 0.1
 
-# About 300 cells: a small core at modest density leaves the router room.
+# A few hundred cells (835 routed, flow bench at a82b33b): a small core at modest density leaves the router room.
 export CORE_UTILIZATION = 35
 export PLACE_DENSITY    = 0.60
 

@@ -56,3 +56,17 @@ def test_inl_needs_400_points(tmp_path):
         (d / "inl.txt").write_text("# header\n" + "".join(f"{k / 1000:.3f} {k} 0.1\n" for k in range(10)))
     with pytest.raises(dp.PlotError, match="fewer than 400"):
         dp.read_inl(tmp_path)
+
+
+def test_params_table_and_a_missing_figure(tmp_path):
+    for k, corner in enumerate(dp.CORNERS):
+        d = tmp_path / "spec" / "model" / corner
+        d.mkdir(parents=True)
+        (d / "command.log").write_text("".join(f"{name} = {k + 1}.5\n" for name in dp.PARAMS))
+    table = dp.params_table(tmp_path).splitlines()
+    assert table[0] == "| parameter | tt | slow | cold | fast |"
+    assert table[2] == "| c1 | 1.5 | 2.5 | 3.5 | 4.5 |"
+    assert len(table) == 2 + len(dp.PARAMS)
+    (tmp_path / "spec" / "model" / "cold" / "command.log").write_text("c1 = 0.4\n")
+    with pytest.raises(dp.PlotError, match="c2"):
+        dp.params_table(tmp_path)

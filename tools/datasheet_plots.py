@@ -1,6 +1,6 @@
 """The datasheet's curves (docs/datasheet.md) from a whole sign-off run's folder: small PNGs in docs/.
 
-    python tools/datasheet_plots.py [RUN] --label "whole run of abc1234"
+    python tools/datasheet_plots.py [RUN] --label "whole run of abc1234" [--params]
 
 RUN is the folder signoff fills for the main configuration (build/signoff/tempbridge by default). It reads, and
 stops with a message if any is missing or garbled:
@@ -9,7 +9,8 @@ stops with a message if any is missing or garbled:
                                                                                                    -> docs/conv-error.png
   spec/offset/CORNER_sample_N/post.log      vos_cancelled_uv and vos_uncancelled_uv of each mismatch draw
                                             (benches/offset_post.py)                             -> docs/offset-spread.png
-Each picture's title says where its figures come from (model, or transistors with the front end extracted) and the
+With --params it prints instead the table of the model's parameters at each corner (spec/model/CORNER/command.log)
+that docs/datasheet.md holds. Each picture's title says where its figures come from (model, or transistors with the front end extracted) and the
 label of the run.
 """
 
@@ -44,12 +45,18 @@ def figure(text: str, name: str, where: Path) -> float:
         raise PlotError(f"{where}: {name} = {m.group(1)!r} is not a number") from None
 
 
+def model_file(run: Path, corner: str, name: str) -> Path:
+    """The model bench's file NAME at corner, which must be there."""
+    path = run / "spec" / "model" / corner / name
+    if not path.is_file():
+        raise PlotError(f"no model bench file at {path}")
+    return path
+
+
 def read_inl(run: Path) -> dict:
     out = {}
     for corner in CORNERS:
-        path = run / "spec" / "model" / corner / "inl.txt"
-        if not path.is_file():
-            raise PlotError(f"no model INL record at {path}")
+        path = model_file(run, corner, "inl.txt")
         rows = []
         for k, line in enumerate(path.read_text().splitlines(), 1):
             if line.startswith("#") or not line.strip():
@@ -111,6 +118,22 @@ def line_plot(series: dict, limit: float, limit_name: str, xlabel: str, ylabel: 
     plt.close(fig)
 
 
+PARAMS = ["c1", "c2", "a1", "a2", "ksum", "a_ota1", "a_ota2", "xsw1", "xsw2", "vos1_uv", "vos2_uv", "vos_cmp_uv",
+          "inl_lsb"]
+
+
+def params_table(run: Path) -> str:
+    """A markdown table of the model's parameters (and its INL) at each corner, from the model bench's logs."""
+    cols = {}
+    for corner in CORNERS:
+        path = model_file(run, corner, "command.log")
+        cols[corner] = [figure(path.read_text(), name, path) for name in PARAMS]
+    lines = ["| parameter | " + " | ".join(CORNERS) + " |", "|---|" + "---|" * len(CORNERS)]
+    for k, name in enumerate(PARAMS):
+        lines.append(f"| {name} | " + " | ".join(f"{cols[c][k]:.5g}" for c in CORNERS) + " |")
+    return "\n".join(lines)
+
+
 def plot_inl(data: dict, label: str, out: Path):
     series = {c: ([r[0] * 1e3 for r in rows], [r[1] for r in rows]) for c, rows in data.items()}
     line_plot(series, 2, "limit", "input (mV)", "INL (LSB of 13 bits over ±400 mV)",
@@ -150,10 +173,14 @@ def main(argv=None):
     ap.add_argument("--label", required=True, help="the run the figures come from, printed in each title")
     ap.add_argument("--out", default=str(ROOT / "docs"))
     ap.add_argument("--only", choices=["inl", "conv", "offset"], action="append")
+    ap.add_argument("--params", action="store_true", help="print the model's parameter table instead of plotting")
     args = ap.parse_args(argv)
     run, out = Path(args.run), Path(args.out)
     if not (run / "spec").is_dir():
         raise PlotError(f"{run} holds no signoff run (no spec/ folder)")
+    if args.params:
+        print(params_table(run))
+        return
     todo = args.only or ["inl", "conv", "offset"]
     if "inl" in todo:
         plot_inl(read_inl(run), args.label, out / "inl.png")

@@ -22,16 +22,18 @@ Coefficients c1 = 0.4, c2 = 0.625, a1 = 5, a2 = 4 come from the coefficient scal
 
 ## Results
 
-The last whole sign-off run is that of commit 3640d0e (`bash .ci/run` on a clean clone with an empty HOME, on this
-project's 8-core machine with nothing else running): 92 minutes (5501 s), exit 0. signoff/int1_sc.toml and
-signoff/ota.toml ended SIGNOFF PASS (each with its drawn planted fault caught where it has one), and
-signoff/tempbridge.toml SIGNOFF OPEN: every failing item is on signoff/pending, and its planted fault
-int1_nside_refp (drawn in layout/int1_sc.py) was caught. Only SIGNOFF PASS is signed off.
+The last whole sign-off run is that of commit a82b33b (`bash .ci/run` on a clean clone with an empty HOME, on this
+project's 8-core machine with nothing else running): 91 minutes (5473 s), exit 0. All three configurations ended
+SIGNOFF PASS: signoff/int1_sc.toml (its drawn planted fault caught), signoff/ota.toml, and signoff/tempbridge.toml
+with its three planted faults caught (int1_nside_refp by row int1_sign_d1, summer_x2_eight_units by row inl,
+filter_long_in_reset by row logic_bench). Only SIGNOFF PASS is signed off. signoff/pending still lists the CI time
+(review R17), a project row that signoff does not judge.
 
 Figures of that run. ota and int1_sc are simulated from their extracted layouts (capacitance; the ota's fingers
 joined by layout/reduce.py); bias, int2_sc, summer, comparator, level shifters and clkgen from their schematics.
 signoff writes "on the schematic" for any run with a schematic cell in it. Corners: tt, slow (ss, 3.0 V, 125 C),
-cold (ss, 3.0 V, -40 C), fast (ff, 3.6 V, -40 C).
+cold (ss, 3.0 V, -40 C), fast (ff, 3.6 V, -40 C). The datasheet (docs/datasheet.md) has the model's parameters at
+each corner and the curves.
 
 | row (limit) | worst figure | where | source |
 |---|---|---|---|
@@ -43,6 +45,10 @@ cold (ss, 3.0 V, -40 C), fast (ff, 3.6 V, -40 C).
 | pm_cm1 / pm_cm2 (55 deg) | 90.9 / 87.9 deg | fast | extracted front end |
 | settle (0.05 %, slow and cold) | 0.0076 % | slow | extracted front end |
 | noise, stretch (30 uVrms, an estimate from .noise) | 9.89 uVrms (8.37 tt, 7.12 cold, 7.24 fast) | slow | extracted front end |
+| inl (2 LSB of 13 bits over ±400 mV, 1024 clocks) | 0.107 LSB (0.106 slow, 0.098 cold, 0.093 fast) | tt | model, parameters from block runs of the extracted front end |
+| agree (3 mV, model against transistors) | 0.496 mV (model ±1292, transistors ±1290); 0 elsewhere | slow, ±0.32 V | model and extracted front end |
+| logic_bench / logic_reset (0 / 0) | 0 / 0 | one run | RTL in Icarus |
+| flow_setup / flow_hold (0 ns), flow_route (0) | 198.9 ns (slow) / 0.108 ns (fast), 0 violations, 835 cells | slow and fast, 5 % derate | routed logic (OpenROAD flow) |
 | first10 (own, R2: 9 of 10) | 10 | tt | extracted front end |
 | cm_wake (own, R15 and R17: 20 mV) | 8.0 mV | slow | extracted front end |
 | int1_sign_d0 / _d1 (own, R3) | +0.4776 / -0.3178 V | slow / fast | extracted front end |
@@ -52,38 +58,36 @@ cold (ss, 3.0 V, -40 C), fast (ff, 3.6 V, -40 C).
 | ota1_vicm_rst (own, R15: 0 to 1.9 V at cold) | 1.331 V | cold | extracted front end |
 | ota_ugf (signoff/ota.toml, 9 MHz) | 15.9 MHz | slow | extracted layout |
 | c1p / c1n (signoff/int1_sc.toml, 0.39 to 0.41) | 0.398 / 0.398 | every corner | extracted layout |
-| inl, agree, logic_bench, logic_reset, flow rows | not built yet | | |
 
 Conversion points: first10_equal 10 at ±0.32 V at every corner, 4 at 0 V (the first decisions there are ties);
-dl_mismatch 0 everywhere; irefp_peak_ua 44 to 95 uA and qrefp_max_pc at most 0.507 pC; |x1| at most 0.751 V,
-|x2| at most 0.565 V; vcm_wake_mv 4.5 to 8.0; OTA1's input CM settled at the end of each phase (vicm1_low_v,
-vicm1_high_v) 1.176 to 1.314 V at slow and cold, 1.287 to 1.439 V at tt, 1.396 to 1.585 V at fast. The cancelled
-offset's mean over the samples moves from -0.6 uV (fast) to -18.5 uV (cold) on the extracted front end with the
-buffered CM levels, against ±0.8 uV on the schematic before; its cause is not found yet. The crossings (outside CI,
-`make crossings`, docs/crossings.md) ran on today's cells at 77ff169 with the front end extracted: 69 runs, every
-row met but agree (no model yet); fifteen conversions at the common-mode extremes (also at slow, cold and fast) and
-at ibias ±20 % gave the code nearest +0.32 V in fourteen and one code off in one, with OTA1's input CM inside its
-pair's range.
+dl_mismatch 0 everywhere; the model's code equals the transistors' at tt, cold and fast and at 0 V, though up to a
+third of the 128 decisions differ after near-ties (model_decisions_differing 40 at tt, +0.32 V); vcm_wake_mv 4.5 to
+8.0. The cancelled offset's mean over the samples moves from -0.6 uV (fast) to -18.5 uV (cold) on the extracted
+front end with the buffered CM levels, against ±0.8 uV on the schematic before; its cause is not found yet. The
+crossings (outside CI, `make crossings`, docs/crossings.md) ran on today's cells at 77ff169 with the front end
+extracted, before the model existed: 69 runs, every row met but agree (no model then).
 
-Run times in that run (8 cores, `signoff run -j 8`): each conversion point 23.5 to 27.2 minutes with eight side by
-side (two waves: 07:52 to 08:19 and 08:15 to 08:44 of the run); the 64 offset samples 2.1 to 18.2 minutes each,
-about 300 CPU-minutes together, ending 75 minutes into the run; settle 2.5 minutes at slow and 14.5 at cold, which
-started last and ran alone for most of its time; first10 2.9 to 3.4 minutes; noise, stability, int1_sign and the
-start-up decks under a minute each; signoff/ota.toml and signoff/int1_sc.toml under a minute each; pytest, the
-layouts and the extraction under a minute.
+Run times in that run (8 cores, `signoff run -j 8`), from the start of `.ci/run` (13:27): set-up and pytest under
+a minute; signoff/int1_sc.toml and signoff/ota.toml under a minute each; each conversion point 24.2 to 28.0 minutes
+with eight side by side (each runs the model's block runs first, 33 to 41 s in the model bench), in a wave of eight
+that ended 24 to 28 minutes in and one of four that ended 52; the 64 offset samples from the end of the first wave
+on, ending 79 minutes in; stability, model, logic, noise, int1_sign, the
+start-up decks and first10 in the minutes after: model 38 to 46 s a corner (block runs 33 to 41 s, the Icarus
+conversions 5 s), logic 1 s, flow 1.7 minutes, noise and stability about 30 s a corner, first10 2.9 to 3.4 minutes;
+settle 2.3 minutes at slow and 14.3 at cold, started last and ending 89 minutes in; the three planted faults 86 s.
 
-Still open (signoff/pending): the model and agree, inl, the logic bench, the flow, the datasheet, their planted
-faults, and the CI time (review R17: 92 minutes against the 45 it aims at).
+Still open (signoff/pending): the CI time (review R17: 91 minutes against the 45 it aims at; the specification aims
+at 30).
 
 ## Set-up and use
 
 Two commands do all set-up on a fresh machine (Debian packages, a Python environment in build/venv, the sequencer
 compiled for d_cosim):
 
-    make conv          # one two-half 128-clock transistor conversion at typical, vin = 0.32 V (VIN=... to change);
-                       # 26 minutes on a clean clone with an empty HOME, set-up included (run of 3640d0e); it prints
-                       # the code, err_mv and power_uw, then make fails while the row agree (the model, not built
-                       # yet) has no figure
+    make conv          # one two-half 128-clock transistor conversion at typical, vin = 0.32 V (VIN=... to change),
+                       # with the model's block runs and its conversion at the same vin: code, err_mv, power_uw,
+                       # agree_mv; about half an hour (`signoff sim ... conv --corner tt` of this code took 32 minutes
+                       # beside other runs; 26 minutes with set-up on a clean clone of 3640d0e, before the model)
     make check         # the tests: pytest, then signoff run on each configuration in signoff/, then signoff/pending
 
 `make help` lists the design targets (`gmid`, `scaling`, `rtl`, `test`, `layout`, `layout-png`, `crossings`, `flow`,

@@ -54,9 +54,10 @@ Logic (rtl/tempbridge_logic.sv: rtl/sequencer.sv and rtl/coi_filter.sv, sg13g2 s
 
 ## Results
 
-Two sources. Transistors: the whole sign-off run of 3640d0e (`bash .ci/run` on a clean clone, 92 minutes on 8
-cores; the cells are unchanged since). Model, logic and flow: RUN_MODEL. Corners: tt (3.3 V, 27 C), slow (ss,
-3.0 V, 125 C), cold (ss, 3.0 V, -40 C), fast (ff, 3.6 V, -40 C); worst over the corners unless named.
+All from the whole sign-off run of a82b33b (`bash .ci/run` on a clean clone with an empty HOME, 91 minutes on 8
+cores, SIGNOFF PASS for each configuration). Corners: tt (3.3 V, 27 C), slow (ss, 3.0 V, 125 C), cold (ss, 3.0 V,
+-40 C), fast (ff, 3.6 V, -40 C); worst over the corners unless named. signoff writes "on the schematic" for every
+run with a schematic cell in it, which is every transistor run here.
 
 | figure | limit | value | source |
 |---|---|---|---|
@@ -68,14 +69,32 @@ cores; the cells are unchanged since). Model, logic and flow: RUN_MODEL. Corners
 | phase margin, OTA1 / OTA2 common mode | 55 deg | 90.9 / 87.9 deg (fast) | transistors, extracted front end |
 | first integrator's error 200 ns into phase 2, largest step | 0.05 % at slow and cold | 0.0076 % (slow) | transistors, extracted front end |
 | input-referred noise, 1024-clock conversion | 30 uVrms (stretch) | 9.89 uVrms at slow (8.37 tt, 7.12 cold, 7.24 fast): an estimate from .noise, since ngspice has no periodic noise analysis and its devices are silent in transient | transistors, extracted front end |
-| INL, 1024 clocks, 401 inputs over ±400 mV, fit line, 13-bit LSB (97.7 uV) | ±2 LSB | INL_FIG | model, parameters from block runs of the extracted front end |
-| model against transistors, 128-clock conversion | 3 mV | AGREE_FIG | model and transistors |
-| logic bench failures / unknown outputs after reset | 0 / 0 | LOGIC_FIG | RTL in Icarus |
-| routed logic: worst setup / hold slack, slow and fast, 5 % derate; violations | ≥ 0 / ≥ 0; 0 | FLOW_FIG | OpenROAD flow |
+| INL, 1024 clocks, 401 inputs over ±400 mV, fit line, 13-bit LSB (97.7 uV) | ±2 LSB | 0.107 LSB at tt (0.106 slow, 0.098 cold, 0.093 fast); the model at its ideal defaults over the same inputs reads 0.113 (a run of model_tb by hand), so the figure is the conversions' own quantization |  model, parameters from block runs of the extracted front end |
+| model against transistors, 128-clock conversion | 3 mV | 0.496 mV at slow, ±0.32 V (model 2 codes from the transistors' ±1290); 0 at tt, cold and fast and at 0 V |  model and transistors |
+| logic bench failures / unknown outputs after reset | 0 / 0 | 0 / 0 (59 conversions in 31,650 clocks; 27 output bits sampled 1,940 times around resets) |  RTL in Icarus |
+| routed logic: worst setup / hold slack, slow and fast, 5 % derate; violations | ≥ 0 / ≥ 0; 0 | 198.9 ns (slow) / 0.108 ns (fast); 0 violations; 835 cells |  OpenROAD flow |
 
-The model's parameters at each corner (block runs of python/tempbridge/blockruns.py, same corner, RUN_MODEL):
+The model's parameters at each corner, from the block runs of python/tempbridge/blockruns.py at that corner on the
+extracted front end (bench model of the same run; `tools/datasheet_plots.py --params` prints this table from its
+logs). c1 and c2 are charge transfers a clock, a1, a2 and ksum the summer's weights and gain, a_ota the OTAs' DC
+gains in their integrators, xsw the differential swing where each OTA's gain has halved (V), vos1 and vos2 each
+integrator's offset a clock referred to its input, vos_cmp the comparator's (at nominal, without mismatch):
 
-PARAM_TABLE
+| parameter | tt | slow | cold | fast |
+|---|---|---|---|---|
+| c1 | 0.39781 | 0.3977 | 0.39798 | 0.39778 |
+| c2 | 0.62442 | 0.62435 | 0.62429 | 0.6245 |
+| a1 | 4.9937 | 4.9962 | 4.9912 | 4.9897 |
+| a2 | 3.9956 | 3.9973 | 3.9932 | 3.9925 |
+| ksum | 0.19166 | 0.19217 | 0.1924 | 0.19103 |
+| a_ota1 | 1808.5 | 1199.5 | 1756.2 | 2429 |
+| a_ota2 | 3237.4 | 2848.1 | 3058.8 | 3531.8 |
+| xsw1 | 1.9443 | 1.5787 | 1.8002 | 2.2264 |
+| xsw2 | 1.9034 | 1.5391 | 1.7639 | 2.1849 |
+| vos1_uv | 255.59 | 33.491 | 330.79 | 388.49 |
+| vos2_uv | -111.6 | -166.9 | -93.791 | -142.43 |
+| vos_cmp_uv | -2.9244 | 2.9322 | -2.9357 | 2.9149 |
+| inl_lsb | 0.1066 | 0.1064 | 0.0983 | 0.0925 |
 
 ## Curves
 

@@ -327,7 +327,7 @@ Each design failure met while building tempbridge: what failed, its cause, its f
 - Failed: the first filter routed at 1068 cells (flow at tt, by the flow bench), over three times the plan's "about
   300". Cause: the over-range flag was computed as 5*|code| > 2*M(M-1) with two multipliers on the 20-bit code.
   Fix: |code| is compared with the two constants floor(0.4*M(M-1)) = 1612 and 104652; the routed logic is 835 cells
-  (flow bench at tt, `signoff sim signoff/tempbridge.toml flow`), slack unchanged. Still over the plan's figure:
+  (flow bench at tt, `signoff sim signoff/tempbridge.toml flow`, and the whole run of a82b33b), slack unchanged. Still over the plan's figure:
   the rest is the 18-bit acc2 adder, the 19-bit sum of the halves, the 20-bit code and its magnitude, about 560
   cells for the filter alone in a plain Yosys mapping. Not a row; sharing one adder over the reset clocks would
   shrink it, at the cost of a less direct RTL.

@@ -16,9 +16,9 @@ signoff/tempbridge.toml or of the locked limits; "test" a pytest test under test
 | R6 CM phase margin after extraction | rows pm_ota1, pm_ota2, pm_cm1, pm_cm2 (bench stability: ota and its SC network instanced apart, the differential loop opened at the OTA output port and the CM loop between cmsense and cmctl; p1, p2 and reset in both phases); since 745b28d on the extracted ota and int1_sc: 84.4, 81.0, 90.9 and 87.9 deg at worst (fast) in the whole run of 9dd52ef |
 | R7 CI time | the README's bench times, measured on the last whole run; see R17 below for what is still over budget |
 | R8 finite-gain term in the offset drift | bench offset with d = 1,0,0,1 repeated; test `tests/test_slopefit.py` (+100 uV reads 100 ± 5 uV, 200 uV twice that, a leak at A0 = 1000 reads under 5 uV); a run of the offset deck with +100 uV planted (`--at vdiff=1e-4`, 16 mismatch samples at tt) read 99.05 to 100.18 uV cancelled |
-| R9 model parameters from a bench of another corner | the model and conv benches each run the block decks of python/tempbridge/blockruns.py (benches/blocks/: both OTAs' DC sweep, the integrators' charge transfer with d held 0 and 1, the summer's weights and the comparator's trip point) in their own run folder at their own corner through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, and pass the parameters to the model as plusargs; nothing is shared or cached. Rows inl (bench model, every corner) and agree (bench conv, every corner and input); tests `tests/test_blockruns.py` (the arithmetic from deck output to parameters) and `tests/test_modelrun.py` (the model at its defaults takes the reference loop's decisions); planted fault summer_x2_eight_units (the summer's x2 branch doubled: the block run reads a2 = 7.99 and row inl reads 7.18 LSB at tt, `signoff sim` on a patched copy) |
+| R9 model parameters from a bench of another corner | the model and conv benches each run the block decks of python/tempbridge/blockruns.py (benches/blocks/: both OTAs' DC sweep, the integrators' charge transfer with d held 0 and 1, the summer's weights and the comparator's trip point) in their own run folder at their own corner through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, and pass the parameters to the model as plusargs; nothing is shared or cached. Rows inl (bench model, every corner) and agree (bench conv, every corner and input); tests `tests/test_blockruns.py` (the arithmetic from deck output to parameters) and `tests/test_modelrun.py` (the model at its defaults takes the reference loop's decisions); planted fault summer_x2_eight_units (the summer's x2 branch doubled: the block run reads a2 = 7.99 and row inl reads 7.18 LSB at tt, `signoff sim` on a patched copy; caught at every corner in the whole run of a82b33b); the whole run of a82b33b: inl 0.093 to 0.107 LSB and agree 0 to 0.496 mV at every corner |
 | R10 SC CMFB charge never set | rows ota1_start_hi/lo and ota2_start_hi/lo (benches ota1_start, ota2_start: two copies on their own bias cells, outputs and CMFB plates started at opposite rails; the wake line cmrst recharges the CMFB capacitors in the non-overlap gaps of the wake); the conv bench starts from a supply ramp and runs the sequencer's 4-clock wake |
-| R11 mode changes corrupt the code | the sequencer (rtl/sequencer.sv): long latched at start, start ignored while busy, pol only inside resets; bench seq_cosim shows a start during wake and one during half A ignored; the filter (rtl/coi_filter.sv) clears its accumulators after each half and freezes them in reset clocks. Rows logic_bench and logic_reset (bench logic: benches/logic_tb.sv checks every clock against the documented sequence and each conversion against a fresh one and the Python reference filter, with long toggled while busy, starts during a half, held starts, a start during the wake, restarts back to back and a reset inside half A; benches/logic_reset_tb.sv counts unknown output bits); tests `tests/test_logic.py`; planted fault filter_long_in_reset (long latched in reset clocks: the toggle cases fail) |
+| R11 mode changes corrupt the code | the sequencer (rtl/sequencer.sv): long latched at start, start ignored while busy, pol only inside resets; bench seq_cosim shows a start during wake and one during half A ignored; the filter (rtl/coi_filter.sv) clears its accumulators after each half and freezes them in reset clocks. Rows logic_bench and logic_reset (bench logic: benches/logic_tb.sv checks every clock against the documented sequence and each conversion against a fresh one and the Python reference filter, with long toggled while busy, starts during a half, held starts, a start during the wake, restarts back to back and a reset inside half A; benches/logic_reset_tb.sv counts unknown output bits); tests `tests/test_logic.py`; planted fault filter_long_in_reset (long latched in reset clocks: the toggle cases fail; caught in the whole run of a82b33b); in that run logic_bench 0 failures over 59 conversions and logic_reset 0 unknown output bits |
 | R12 input CM undefined | conv at the CM extremes, outside CI (docs/crossings.md: `make crossings` at 77ff169, cells of 9edfff6, ota and int1_sc extracted): input CM vdda/2 ± 150 mV, reference CM ± 50 mV and both combined shifts (virtual ground ±200 mV) at tt, the combined shifts at cold, slow and fast, and ibias ±20 %: the code nearest +0.32 V (1290) in 14 of 15 conversions and 1292 (0.44 mV) in one; conv prints OTA1's input CM settled at the end of each phase (vicm1_low_v, vicm1_high_v; test `tests/test_phaseends.py`): 1.034 to 1.352 V at 3.0 V, inside the pair's 0 to 1.9 V range at cold, and 1.034 to 1.588 V over all fifteen |
 
 ## Second review (cases found by reading the plan)
@@ -37,5 +37,5 @@ signoff/tempbridge.toml or of the locked limits; "test" a pytest test under test
 | R14 noise estimate | repaired | test `tests/test_coinoise.py` (white, RC, correlated RC and 1/f spectra against closed forms and a brute-force sum, chopping, garbled spectra; the bench's sign cases and leakage bound); row noise (bench noise, every corner; its held operating point starts from the free one, so it runs at cold too, test `tests/test_coinoise.py`): single-corner runs on the extracted front end at 48c2d32 read 8.37 uVrms at tt, 9.89 at slow (the worst), 7.12 at cold and 7.24 at fast; an estimate from .noise |
 | R15 OTA output CM in reset | repaired | the CMFB recharge is on its own line, the sequencer's cmrst gated into the non-overlap gaps (cells/clkgen.spice), not on rst; row ota1_vicm_rst (ota1_start at cold: 1.46 V against the pair's 1.9 V top); rows ota1_start_hi/_lo and ota2_start_hi/_lo on two copies with their own bias cells, started at opposite rails (the deck stops unless the starts differ): within 72 mV at the first p2 after reset at tt; bench stability counts the CM loops in reset; the CM levels after power-up: each buffered from its string tap (cells/bias.spice), row cm_wake 4.5 to 8.0 mV over the corners in the whole run of 9dd52ef (194 mV at tt before) |
 | R16 figures never produced | repaired | every figure this table names was printed by the run it names; conv finished at every corner in the whole run of 28cc462 and printed first10_equal, irefp_peak_ua, qrefp_max_pc and dl_mismatch at each point (R1, R2, R4 above); the short R2 deck is bench first10 (row first10 at tt) |
-| R17 whole chip in CI time | not met after three attempts | docs/attempts/ci_time.md; the whole run of 3640d0e (front end extracted, nothing else on the machine) took 92 minutes on 8 cores against 45, a conv point 23.5 to 27.2 minutes with eight side by side; signoff/pending, ci_time |
+| R17 whole chip in CI time | not met after three attempts | docs/attempts/ci_time.md; the whole run of a82b33b (front end extracted, with the model, logic and flow benches, nothing else on the machine) took 91 minutes on 8 cores against 45, a conv point 24.2 to 28.0 minutes with eight side by side; signoff/pending, ci_time |
 | R18 lesser points | repaired | conv decodes dl and prints dl_mismatch (0 at every point of the whole run of 28cc462); clkgen's comments say which shifter edge sets the latch; single-stage line drivers; the swing scaling at the measured 5.2 mV (same coefficients, python/tempbridge/scaling.py); offset, int1_sign, ota1_start and ota2_start start from a supply ramp and their tt logs show no transient fallback; in the whole runs of 9dd52ef and 3640d0e signoff noted the transient fallback again for offset (with the buffered bias levels): not yet looked into (review R22) |

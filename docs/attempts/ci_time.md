@@ -4,9 +4,13 @@ The aim (review R17, "The whole chip does not simulate in a time CI can give"): 
 bench in at most 15 minutes on one core at the slowest corner, and the whole `.ci/run` in at most 45 minutes on
 8 cores (the hard limit of a landing is 120 minutes). It stays on signoff/pending as `ci_time`.
 
-Best figures: the whole run of commit 3640d0e (front end extracted, a clean clone with an empty HOME and nothing
-else on the machine) took 92 minutes (5501 s, SIGNOFF OPEN), its twelve conv points 23.5 to 27.2 minutes each with
-eight side by side; one conv point at tt took 22 minutes on one core (1323 s, 207671 time points, run `tt_full_1n`
+Best figures: the whole run of commit a82b33b (front end extracted, with the model, logic and flow benches and
+their planted faults; a clean clone with an empty HOME and nothing else on the machine) took 91 minutes (5473 s,
+SIGNOFF PASS), its twelve conv points 24.2 to 28.0 minutes each with eight side by side (each with the model's block
+runs, about 35 s, ahead of its transient); the model at four corners, the logic bench, the flow (1.7 minutes) and
+the two new faults ran in the gaps after the conversions, while the offset samples and settle at cold (14.3
+minutes, started last) still made the tail. The run before, of 3640d0e without them, took 92 minutes (5501 s),
+its conv points 23.5 to 27.2 minutes; one conv point at tt took 22 minutes on one core (1323 s, 207671 time points, run `tt_full_1n`
 below, with other runs sharing the machine). Earlier whole runs: 28cc462 113 minutes in CI (6776 s), 9dd52ef 103
 minutes, and the landing of 6e97cc0 96 minutes (5761 s).
 
