@@ -267,7 +267,7 @@ def main():
     print(f"vin_est_mv = {estimate * 1e3:.4f}")
     print(f"err_mv = {abs(estimate - vin) * 1e3:.4f}")
     print(f"model_code = {model.code}")
-    print(f"agree_mv = {abs(model.code - code) * VREF / (M * (M - 1)) * 1e3:.4f}")
+    print(f"agree_mv = {modelrun.agree_mv(model.code, code, M, VREF):.4f}")
     print(f"model_decisions_differing = {sum(int(a != b) for a, b in zip(model.bits_a + model.bits_b, bits_a + bits_b))}")
     print(f"power_uw = {power * 1e6:.3f}")
     print(f"first10_equal = {first10}")

@@ -60,3 +60,15 @@ def test_model_at_ideal_parameters_is_the_reference_loop(tmp_path):
     # a swapped reference sign (c1 < 0 makes the loop run away) no longer converts
     bad = modelrun.convert(tmp_path / "bad", [0.32], 64, ["+c1=-0.4"])
     assert abs(bad[0].code - 1292) > 100
+
+
+def test_agree_in_millivolts_either_way():
+    # two codes at M = 64 are 2/4032 of Vref: 0.496 mV, whichever side is higher; at M = 512, 7.6 uV
+    assert modelrun.agree_mv(1292, 1290, 64) == pytest.approx(0.49603, abs=1e-5)
+    assert modelrun.agree_mv(-1290, -1292, 64) == pytest.approx(0.49603, abs=1e-5)
+    assert modelrun.agree_mv(1290, 1290, 64) == 0.0
+    assert modelrun.agree_mv(2, 0, 512) == pytest.approx(2 / (512 * 511) * 1e3)
+    with pytest.raises(modelrun.ModelRunError):
+        modelrun.agree_mv(1290.5, 1290, 64)
+    with pytest.raises(ValueError):
+        modelrun.agree_mv(1, 0, 1)

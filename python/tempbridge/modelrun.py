@@ -99,6 +99,14 @@ def read_record(path, m: int, n: int | None = None) -> list[Conversion]:
     return out
 
 
+def agree_mv(model_code: int, code: int, m: int, vref: float = 1.0) -> float:
+    """How far the model's result is from the transistors', |model_code - code| * Vref/(M(M-1)), in mV."""
+    for name, value in (("model code", model_code), ("code", code)):
+        if isinstance(value, bool) or not isinstance(value, int):
+            raise ModelRunError(f"{name} {value!r} is not an integer code")
+    return abs(refloop.code_to_vin(model_code - code, m, vref)) * 1e3
+
+
 def convert(folder, vins: Sequence[float], m: int, plusargs: Sequence[str] = ()) -> list[Conversion]:
     """Run one conversion of M clocks a half at each input (volts); the model's parameters as plusargs."""
     if m not in (64, 512):
