@@ -32,7 +32,7 @@ Analog macro (cells/tempbridge.spice, sg13_hv devices):
 | inp, inn | in | ±400 mV differential, CM vdda/2 ± 150 mV | bridge input; tested through 2.5 kOhm a leg |
 | refp, refn | in | 1.0 V differential about vdda/2 ± 50 mV | reference; tested through 100 Ohm with 20 pF at the pins |
 | ibias | in | 10 uA ± 20 % into the pin | bias current, drawn from vdda |
-| clk | in | 2 MHz, 1.2 V, duty 45 to 55 % | converter clock |
+| clk | in | 2 MHz, 1.2 V; duty 45 to 55 % in the plan (every bench here runs 50 %) | converter clock |
 | pol, rst, cmrst | in | 1.2 V | from the logic |
 | dl | out | 1.2 V | the comparator's decision, to the logic's b |
 | vdda, vss | supply | 3.0 to 3.6 V | analog supply |
