@@ -86,8 +86,8 @@ compiled for d_cosim):
 
     make conv          # one two-half 128-clock transistor conversion at typical, vin = 0.32 V (VIN=... to change),
                        # with the model's block runs and its conversion at the same vin: code, err_mv, power_uw,
-                       # agree_mv; about half an hour (`signoff sim ... conv --corner tt` of this code took 32 minutes
-                       # beside other runs; 26 minutes with set-up on a clean clone of 3640d0e, before the model)
+                       # agree_mv; 29 minutes on a clean clone with an empty HOME, set-up included (run of 1548280:
+                       # code 1290, err_mv 0.0595, agree_mv 0, every row it feeds met; exit 0)
     make check         # the tests: pytest, then signoff run on each configuration in signoff/, then signoff/pending
 
 `make help` lists the design targets (`gmid`, `scaling`, `rtl`, `test`, `layout`, `layout-png`, `crossings`, `flow`,
