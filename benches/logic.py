@@ -27,11 +27,11 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "python"))
+from tempbridge import modelrun  # noqa: E402
 from tempbridge.logiccheck import (LogicRecordError, check_record, read_bench_tail,  # noqa: E402
                                    read_record, read_reset_tail)
 
 RTL = [ROOT / "rtl" / "sequencer.sv", ROOT / "rtl" / "coi_filter.sv", ROOT / "rtl" / "tempbridge_logic.sv"]
-MODEL = ROOT / "model" / "loop_model.sv"
 BENCH = ROOT / "benches" / "logic_tb.sv"
 RESET_BENCH = ROOT / "benches" / "logic_reset_tb.sv"
 TIMEOUT_S = 600
@@ -55,11 +55,10 @@ def run(cmd: list[str], what: str, log: Path) -> str:
 
 
 def compile_bench(tb: Path, out: Path) -> None:
-    for f in [tb, MODEL, *RTL]:
-        if not f.is_file():
-            raise BenchError(f"missing source {f}")
-    run(["iverilog", "-g2012", "-o", str(out), str(tb), str(MODEL), *map(str, RTL)],
-        f"iverilog {tb.name}", out.with_suffix(".compile.log"))
+    try:
+        modelrun.compile_bench(tb, out, RTL)
+    except modelrun.ModelRunError as e:
+        raise BenchError(str(e)) from e
 
 
 def main(argv: list[str]) -> int:

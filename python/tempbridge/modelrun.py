@@ -1,6 +1,7 @@
 """Conversions of the loop model (model/loop_model.sv) with the sequencer and filter (rtl/), run in Icarus.
 
-compile_model(folder) builds benches/model_tb.sv with the model and the RTL into folder/model_tb.vvp;
+compile_model(folder) builds benches/model_tb.sv with the model and the RTL into folder/model_tb.vvp (compile_bench,
+which the logic bench uses too, compiles any bench with the model and the RTL);
 convert(folder, vins, m, plusargs) writes the inputs, runs vvp and returns one Conversion a line of its record:
 
     vin code over bitsA bitsB x1_peak x2_peak        (then a last line "end N")
@@ -22,9 +23,9 @@ from typing import Sequence
 from . import refloop
 
 ROOT = Path(__file__).resolve().parents[2]
-SOURCES = [ROOT / "benches" / "model_tb.sv", ROOT / "model" / "loop_model.sv",
-           ROOT / "rtl" / "sequencer.sv", ROOT / "rtl" / "coi_filter.sv"]
-
+MODEL = ROOT / "model" / "loop_model.sv"
+MODEL_TB = ROOT / "benches" / "model_tb.sv"
+RTL = [ROOT / "rtl" / "sequencer.sv", ROOT / "rtl" / "coi_filter.sv"]
 
 class ModelRunError(RuntimeError):
     """The model could not be compiled or run, or its record is missing or garbled."""
@@ -45,20 +46,28 @@ class Conversion:
         return refloop.filter(self.bits_a, self.bits_b)
 
 
-def compile_model(folder) -> Path:
-    folder = Path(folder)
+def compile_bench(bench: Path, out: Path, rtl: Sequence[Path] = tuple(RTL)) -> Path:
+    """Compile a SystemVerilog bench with the loop model and the RTL files rtl into out (iverilog -g2012; its
+    messages in out's .compile.log); a missing tool or source, or a failed compile, raises ModelRunError."""
     if shutil.which("iverilog") is None:
         raise ModelRunError("iverilog is not on PATH")
-    missing = [str(p) for p in SOURCES if not p.is_file()]
+    sources = [Path(bench), MODEL, *map(Path, rtl)]
+    missing = [str(p) for p in sources if not p.is_file()]
     if missing:
         raise ModelRunError(f"missing sources: {', '.join(missing)}")
-    folder.mkdir(parents=True, exist_ok=True)
-    out = folder / "model_tb.vvp"
-    r = subprocess.run(["iverilog", "-g2012", "-o", str(out)] + [str(p) for p in SOURCES],
+    out = Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    r = subprocess.run(["iverilog", "-g2012", "-o", str(out)] + [str(p) for p in sources],
                        capture_output=True, text=True)
+    out.with_suffix(".compile.log").write_text(r.stdout + r.stderr)
     if r.returncode != 0 or not out.is_file():
-        raise ModelRunError(f"iverilog failed ({r.returncode}): {r.stderr.strip()}")
+        raise ModelRunError(f"iverilog failed ({r.returncode}) on {Path(bench).name}: {r.stderr.strip()[-600:]}")
     return out
+
+
+def compile_model(folder) -> Path:
+    """benches/model_tb.sv with the model, the sequencer and the filter, into folder/model_tb.vvp."""
+    return compile_bench(MODEL_TB, Path(folder) / "model_tb.vvp")
 
 
 def _bits(text: str, m: int, where: str) -> list[int]:
