@@ -238,26 +238,25 @@ def check_record(rec: Record, require_cases=CASES) -> dict[str, tuple[int, list[
     return result
 
 
+def _tail(text: str, bench: str, pattern: re.Pattern, names: tuple[str, ...]) -> dict[str, int]:
+    """The integers of a bench's last line that starts with 'bench:', read by pattern."""
+    lines = [ln for ln in text.splitlines() if ln.startswith(f"{bench}:")]
+    if not lines:
+        raise LogicRecordError(f"{bench} printed no final line")
+    m = pattern.match(lines[-1].strip())
+    if not m:
+        raise LogicRecordError(f"{bench}'s final line is garbled: {lines[-1]!r}")
+    return dict(zip(names, (int(g) for g in m.groups())))
+
+
 def read_bench_tail(text: str) -> dict[str, int]:
     """The last stdout line of logic_tb: clocks, conversions, failures, ideal."""
-    lines = [ln for ln in text.splitlines() if ln.startswith("logic_tb:")]
-    if not lines:
-        raise LogicRecordError("logic_tb printed no final line")
-    m = _BENCH_TAIL.match(lines[-1].strip())
-    if not m:
-        raise LogicRecordError(f"logic_tb's final line is garbled: {lines[-1]!r}")
-    return dict(zip(("clocks", "conversions", "failures", "ideal"), (int(g) for g in m.groups())))
+    return _tail(text, "logic_tb", _BENCH_TAIL, ("clocks", "conversions", "failures", "ideal"))
 
 
 def read_reset_tail(text: str) -> dict[str, int]:
     """The last stdout line of logic_reset_tb: samples, unknown_bits, unknown_samples, wrong_values."""
-    lines = [ln for ln in text.splitlines() if ln.startswith("logic_reset_tb:")]
-    if not lines:
-        raise LogicRecordError("logic_reset_tb printed no final line")
-    m = _RESET_TAIL.match(lines[-1].strip())
-    if not m:
-        raise LogicRecordError(f"logic_reset_tb's final line is garbled: {lines[-1]!r}")
-    vals = dict(zip(("samples", "unknown_bits", "unknown_samples", "wrong_values"), (int(g) for g in m.groups())))
+    vals = _tail(text, "logic_reset_tb", _RESET_TAIL, ("samples", "unknown_bits", "unknown_samples", "wrong_values"))
     if vals["samples"] == 0:
         raise LogicRecordError("logic_reset_tb took no sample")
     return vals
