@@ -14,13 +14,36 @@ clkgen_t: non-overlapping clock generator, phase timing and supply current at 2 
 * Times are read in the fourth clock period (clk rising at 1520 ns): each edge is the first one
 * after 1510 ns (2010 ns for the fifth period's, 1000 ns for pol and rst). The supply currents are
 * averaged over the sixth period (2520 to 3020 ns): cmrst low as in a conversion, no pol or rst edge.
+* The clock's duty (architecture, Timing: 45 to 55 %) is the parameter duty, clk's high time over its period at
+* vddd/2; the source's edges stay 1 ns, so its flat top is duty*500 ns - 1 ns. The default, 0.5, is the duty of
+* every figure above; the own row strobe_margin sets 0.45 (review R20).
+* The strobe's margin (review R20): pc rises a fixed RC delay after p1e rises, while p1e falls with clk's fall,
+* so a short high time of clk takes the whole loss out of the time between pc's rise and p1e's fall. p1e's
+* fall bounds the decision in the chip: it opens the sampling switches (the kickback must be over) and ends
+* the strobe itself (pc is reset by p1eb, about 1.5 ns later), and p2, where d and db close the reference
+* switches, starts 10 ns or more after it. Printed: pc_to_p1e_ns (pc's rise to p1e's fall in the fourth
+* period), cmp_tdec_ns (the comparator's decision time, as comparator_t reads it: from pc's rise at vdda/2 to
+* the later of d and db crossing vdda/2, at least 100 uV past its trip point each way, the worse of the two
+* signs), strobe_margin_ns = pc_to_p1e_ns - cmp_tdec_ns, and cmp_trip_mv (the trip point found).
+* The comparator's input finds its own trip point in this run, so that no other bench's result is needed:
+* strobes 0 to 9 are a successive approximation (input 0 at strobe 0, then steps of 16 mV, 8 mV, ... 31 uV,
+* down after d = 1, up after d = 0; range +-32 mV, the comparator_t ramp's +-25 mV inside it), each step
+* added as charge on an ideal 1 pF memory while d is held in p2 (a 90 ns window from a pulse source, so
+* that the step is integrated whole); the found point is within 31 uV of the trip point. Strobes 10, 11 and
+* 12 then see that point -150, +150 and -150 uV (119 to 181 uV past the trip point each way, as
+* comparator_t's 100 to 200 uV): strobe 11 (d rises) and strobe 12 (d falls) are read, each after the
+* opposite decision. If the trip point lies outside +-32 mV, d does not toggle there and the measure fails.
+* The run goes on to 6.3 us for these strobes (pol and rst switch again at 5.1 and 6.1 us: no figure is
+* read near those edges, and the comparator has supplies of its own). The search and the decision run at
+* the deck's own step control, so the trip point found is the one that the measured strobes see.
 * supplies ramp up from 0 in 10 ns (a defined power-up: the operating point is taken with
 * everything at 0, and every latch then settles from the inputs' state)
+.param duty=0.5 ksar=10 ssar=16m vstep=150u
 vdda vdda 0 pwl(0 0 10n {vdd})
 vddd vddd 0 pwl(0 0 10n {vddd})
 vhd hd 0 {vddd/2}
 vha ha 0 {vdd/2}
-vclk clks 0 pulse(0 {vddd} 20n 1n 1n 249n 500n)
+vclk clks 0 pulse(0 {vddd} 20n 1n 1n {duty*500n-1n} 500n)
 vpol pols 0 pulse(0 {vddd} 1100n 1n 1n 1000n 4000n)
 vrst rsts 0 pulse({vddd} 0 1100n 1n 1n 1000n 4000n)
 vcmr cmrsts 0 pwl(0 {vddd} 1900n {vddd} 1901n 0)
@@ -44,22 +67,37 @@ clr rsth 0 0.2p
 clrb rstbh 0 0.2p
 clcr cmrsth 0 70f
 clcrb cmrstbh 0 60f
-* comparator as the strobe's load, inputs from the summer's ~0.45 pF through 5 kOhm
+* comparator as the strobe's load, inputs from the summer's ~0.45 pF through 5 kOhm (as in comparator_t)
 vcm cm 0 {vdd/2}
-rsp cm sp 5k
-rsn cm sn 5k
+* successive approximation of its trip point: memory vs (1 pF), a step of ssar/2^k in strobe k's p2 window
+* (300 to 400 ns after clk's rise, 90 ns of full height in all: d is held from the decision to the next strobe),
+* k < ksar
+vwin win 0 pulse(0 1 320n 10n 10n 80n 500n)
+csar vs 0 1p
+* 1 TOhm gives the memory a DC path for the operating point (1 s time constant: 0.2 uV lost from 32 mV in 6 us)
+rsar vs 0 1e12
+bsar 0 vs i = {1p/90n} * v(win) * (floor(time/500n) < {ksar} ? 1 : 0) * {ssar} * pow(2, -floor(time/500n))
++ * (v(d) > {vdd/2} ? -1 : 1)
+* differential input: the memory, then from strobe ksar on the memory -+vstep alternating (comparator_t's run 3)
+bin vin 0 v = floor(time/500n) < {ksar} ? v(vs) : v(vs) + {vstep}*(2*(floor(time/500n) - 2*floor(time/1000n)) - 1)
+ep vp cm vin 0 0.5
+en vn cm vin 0 -0.5
+rsp vp sp 5k
+rsn vn sn 5k
 csp sp 0 0.45p
 csn sn 0 0.45p
-* the comparator has its own supply source, so that idd_ua is clkgen's alone
+* the comparator has its own supply sources (vdda and its down-shifter's vddd), so that idd_ua is clkgen's alone
+* and iddd_ua is clkgen's and the bench's kit buffers'
 vddac vddac 0 pwl(0 0 10n {vdd})
-xcmp sp sn pc pcb d db dl vddac vddd 0 comparator
+vdddc vdddc 0 pwl(0 0 10n {vddd})
+xcmp sp sn pc pcb d db dl vddac vdddc 0 comparator
 cd d 0 20f
 cdb db 0 20f
 cdl dl 0 10f
 * PSP (OSDI) has no voltage limiting: chgtol 1e-17 makes the step control resolve the onset of every small
 * node's edge, without which a Newton iterate can run away to NaN (docs/design-notes.md, section Whole chip)
 .options reltol=1e-3 chgtol=1e-17
-.tran 0.1n 3.1u 0 1n
+.tran 0.1n 6.3u 0 1n
 .control
 set num_threads=1
 run
@@ -147,6 +185,23 @@ let cmrb1_ns = 1e9*(cmrb1r - cmrb1f)
 let cmr1_tr = 1e9*cmr1tr
 let cmr1_high = cmr1hi/va/2
 let cmr_off = cmroff/va/2
+* the comparator: strobe 11 (clk rising at 5520 ns, input above the trip point: d to 1) and strobe 12 (at 6020 ns,
+* below: d to 0), read as comparator_t reads its decision time
+meas tran vsar find v(vs) at=5000n
+meas tran tpcu when v(pc)=$&va rise=1 td=5510n
+meas tran tdu when v(d)=$&va rise=1 td=5510n
+meas tran tdbu when v(db)=$&va fall=1 td=5510n
+meas tran tpcd when v(pc)=$&va rise=1 td=6010n
+meas tran tdd when v(d)=$&va fall=1 td=6010n
+meas tran tdbd when v(db)=$&va rise=1 td=6010n
+let tu = (tdu gt tdbu) ? tdu : tdbu
+let tdn = (tdd gt tdbd) ? tdd : tdbd
+let tdec_u = 1e9*(tu - tpcu)
+let tdec_d = 1e9*(tdn - tpcd)
+let tdec = (tdec_u gt tdec_d) ? tdec_u : tdec_d
+let pc_p1e = 1e9*(p1ef - pcr)
+let margin = pc_p1e - tdec
+let trip = 1000*vsar
 let idd = -1e6*iavg
 let iddd = -1e6*idavg
 echo "nonoverlap12_ns = $&nov12"
@@ -185,6 +240,12 @@ echo "cmrb_gap1_ns = $&cmrb1_ns"
 echo "cmr_edge_ns = $&cmr1_tr"
 echo "cmr_peak_frac = $&cmr1_high"
 echo "cmr_off_frac = $&cmr_off"
+echo "pc_to_p1e_ns = $&pc_p1e"
+echo "cmp_tdec_ns = $&tdec"
+echo "cmp_tdec_rise_ns = $&tdec_u"
+echo "cmp_tdec_fall_ns = $&tdec_d"
+echo "cmp_trip_mv = $&trip"
+echo "strobe_margin_ns = $&margin"
 echo "idd_ua = $&idd"
 echo "iddd_ua = $&iddd"
 .endc

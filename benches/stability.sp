@@ -10,15 +10,34 @@
 * in reset too (review R15). d = 1, db = 0 (refp on Cs1p in p2), pol = 0.
 * Bench-only DC paths, open at the analysed frequencies: 1 GOhm across each Ci (virtual grounds),
 * 1 GOhm from each summer top plate to vcmc, and each OTA's cmsense held at its switched-capacitor
-* steady state (Vocm - vcmo + vbn) through a 1 GH inductor (review R6).
-* Prints pm1_deg, pmcm1_deg, pm2_deg, pmcm2_deg: the worst phase margin over the configurations
-* in which that loop crosses unity (a loop whose gain stays below 1 has no margin to lose and is noted,
-* not counted), and per configuration pm*_<cfg>_deg and the crossover frequencies ugf*_<cfg>_mhz.
+* steady state (Vocm - vcmo + vbn) through a 1 GH inductor (review R6). In that expression vcmo is read at its
+* string tap vcmot (the vcmo buffer's input; vcmo sits about 2 mV below it at tt): with the buffer's output
+* there, the operating point in reset found no solution (gmin and source stepping failed, at tt and at fast)
+* and ngspice fell back to a transient one, which with the 1 GH inductors is no DC solution (OTA1's outputs at
+* 0.6 V in place of 1.43 V).
+* The CM-level buffers' loops (vcmi, vcmo, vcmc; review R21) are opened at each buffer's inverting gate, on
+* bias_lp, the bias cell with those gates on ports (below), with the loads of each configuration: the
+* integrators' and the summer's switches as the phase levels set them (in reset the virtual grounds shorted to
+* the outputs; in p1 Cs1's and Cs2's top plates on vcmi, in p2 Cs2's bottom plates). Reset's switched load on
+* vcmi (a net charge a clock) has no small-signal part; its capacitors are those of the reset configurations.
+* These loops are swept from 1 kHz to 100 MHz (crossovers 1.5 to 4.2 MHz over the corners).
+* Prints pm1_deg, pmcm1_deg, pm2_deg, pmcm2_deg, pm_vcmi_deg, pm_vcmo_deg, pm_vcmc_deg: the worst phase
+* margin over the configurations in which that loop crosses unity (a loop whose gain stays below 1 has no
+* margin to lose and is noted, not counted), and per configuration pm*_<cfg>_deg and the crossover
+* frequencies ugf*_<cfg>_mhz.
 vdda vdda 0 {vdd}
 * bias current: parameter ib, 10 uA unless signoff sets it (the ibias crossings)
 .param ib=10u
 ibias vdda ibn {ib}
-xbias ibn vbp1 vbp2 vbcp vbcn vbn1 vbn2 vcmi vcmo vcmc vdda 0 bias
+xbias ibn vbp1 vbp2 vbcp vbcn vbn1 vbn2 vcmi vcmo vcmc vdda 0 fbi fbo fbc bias_lp
+* the CM-level buffers' loops (review R21), opened at each buffer's inverting gate: fbi (vcmi buffer, xmi1),
+* fbo (vcmo, xmo1), fbc (vcmc, xmc1); the sources carry 0 V, so with no AC on them the cell is the product's
+vzbi fbi vcmi dc 0 ac 0
+izbi 0 fbi dc 0 ac 0
+vzbo fbo vcmo dc 0 ac 0
+izbo 0 fbo dc 0 ac 0
+vzbc fbc vcmc dc 0 ac 0
+izbc 0 fbc dc 0 ac 0
 * references 1.0 V differential about vdda/2, input at vdda/2 (bench sources, 1 kOhm)
 vrp refps 0 {vdd/2 + 0.5}
 vrn refns 0 {vdd/2 - 0.5}
@@ -72,18 +91,87 @@ rd2p x2p vg2p 1g
 rd2n x2n vg2n 1g
 rdsp sp vcmc 1g
 rdsn sn vcmc 1g
-b1cm c1dc 0 v = 0.5*(v(o1p)+v(o1n)) - v(vcmo) + v(vbn1)
+b1cm c1dc 0 v = 0.5*(v(o1p)+v(o1n)) - v(xbias.vcmot) + v(vbn1)
 l1cm c1dc c1s 1g
-b2cm c2dc 0 v = 0.5*(v(o2p)+v(o2n)) - v(vcmo) + v(vbn2)
+b2cm c2dc 0 v = 0.5*(v(o2p)+v(o2n)) - v(xbias.vcmot) + v(vbn2)
 l2cm c2dc c2s 1g
 .nodeset v(ibn)=0.85 v(vbn1)=0.85 v(vbn2)=0.78 v(vbp1)={vdd-0.9} v(vbp2)={vdd-0.82} v(vbcp)={vdd-1.2} v(vbcn)=1.08 v(vcmo)={0.41*vdd} v(vcmi)={0.39*vdd}
 .nodeset v(c1s)=0.85 v(c1c)=0.85 v(c2s)=0.78 v(c2c)=0.78
+* bias_lp: the bias cell of cells/bias.spice, device for device, with the inverting gate of each CM-level buffer on
+* a port of its own (xmi1: fbi, xmo1: fbo, xmc1: fbc) in place of the buffer's output, so that the deck can open
+* those loops; in the product each gate is its output. tests/test_bias_benches.py holds this copy to the cell.
+.subckt bias_lp ibias vbp1 vbp2 vbcp vbcn vbn1 vbn2 vcmi vcmo vcmc vdda vss fbi fbo fbc
+xmn0 ibias ibias vss vss sg13_hv_nmos w=8.18u l=2u
+xmn1 vbp1 ibias vss vss sg13_hv_nmos w=1.64u l=2u
+xmn2 vbp2 ibias vss vss sg13_hv_nmos w=1.64u l=2u
+xmn3 vbcp ibias vss vss sg13_hv_nmos w=1.64u l=2u
+xmp1 vbp1 vbp1 vdda vdda sg13_hv_pmos w=5.5u l=2u
+xmp2 vbp2 vbp2 vdda vdda sg13_hv_pmos w=11u l=2u
+xmp3 vbcp vbcp vdda vdda sg13_hv_pmos w=2.5u l=4u
+xmp4 vbn2 vbp1 vdda vdda sg13_hv_pmos w=5.5u l=2u
+xmp5 vbcn vbp1 vdda vdda sg13_hv_pmos w=5.5u l=2u
+xmn4 vbn2 vbn2 vss vss sg13_hv_nmos w=3.27u l=2u
+xmn5 vbcn vbcn vss vss sg13_hv_nmos w=0.9u l=4u
+xrn1 ibias vbn1 vss rppd w=0.5u l=39u
+xrtop vdda vcmct vss rppd w=0.5u l=79u b=19
+xra vcmct vcmot vss rppd w=0.5u l=79u b=2
+xrb vcmot vcmit vss rppd w=0.5u l=79u b=0
+xrbot vcmit vss vss rppd w=0.5u l=79u b=15
+xcuct vcmct vdda cap_cmim w=18.3u l=18.3u
+xcdct vcmct vss cap_cmim w=18.3u l=18.3u
+xcuot vcmot vdda cap_cmim w=16.8u l=16.8u
+xcdot vcmot vss cap_cmim w=19.5u l=19.5u
+xcuit vcmit vdda cap_cmim w=16.3u l=16.3u
+xcdit vcmit vss cap_cmim w=20.0u l=20.0u
+xcumc vcmc vdda cap_cmim w=36.5u l=36.5u
+xcdmc vcmc vss cap_cmim w=36.5u l=36.5u
+xcumo vcmo vdda cap_cmim w=33.7u l=33.7u
+xcdmo vcmo vss cap_cmim w=39.2u l=39.2u
+xcumi vcmi vdda cap_cmim w=32.7u l=32.7u
+xcdmi vcmi vss cap_cmim w=40.0u l=40.0u
+xmi0 si vbp2 vdda vdda sg13_hv_pmos w=5.5u l=2u
+xmi1 ni1 fbi si si sg13_hv_pmos w=40u l=2u
+xmi2 ni2 vcmit si si sg13_hv_pmos w=40u l=2u
+xmi3 ni1 ni1 vss vss sg13_hv_nmos w=2u l=3u
+xmi4 ni2 ni2 vss vss sg13_hv_nmos w=2u l=3u
+xmi6 vcmi ni2 vss vss sg13_hv_nmos w=16u l=3u
+xmi5 pi ni1 vss vss sg13_hv_nmos w=2u l=3u
+xmi8 pi pi vdda vdda sg13_hv_pmos w=2u l=1u
+xmi7 vcmi pi vdda vdda sg13_hv_pmos w=16u l=1u
+xmo0 so vbp2 vdda vdda sg13_hv_pmos w=5.5u l=2u
+xmc0 sc vbp2 vdda vdda sg13_hv_pmos w=5.5u l=2u
+xmo1 no1 fbo so so sg13_hv_pmos w=20u l=2u
+xmo2 no2 vcmot so so sg13_hv_pmos w=20u l=2u
+xmc1 nc1 fbc sc sc sg13_hv_pmos w=20u l=2u
+xmc2 nc2 vcmct sc sc sg13_hv_pmos w=20u l=2u
+xmo3 no1 no1 vss vss sg13_hv_nmos w=2u l=3u
+xmo4 no2 no2 vss vss sg13_hv_nmos w=2u l=3u
+xmo6 vcmo no2 vss vss sg13_hv_nmos w=16u l=3u
+xmo5 po no1 vss vss sg13_hv_nmos w=2u l=3u
+xmc3 nc1 nc1 vss vss sg13_hv_nmos w=2u l=3u
+xmc4 nc2 nc2 vss vss sg13_hv_nmos w=2u l=3u
+xmc6 vcmc nc2 vss vss sg13_hv_nmos w=16u l=3u
+xmc5 pc nc1 vss vss sg13_hv_nmos w=2u l=3u
+xmo8 po po vdda vdda sg13_hv_pmos w=2u l=1u
+xmo7 vcmo po vdda vdda sg13_hv_pmos w=16u l=1u
+xmc8 pc pc vdda vdda sg13_hv_pmos w=2u l=1u
+xmc7 vcmc pc vdda vdda sg13_hv_pmos w=16u l=1u
+xcdn1 vbn1 vss cap_cmim w=25.8u l=25.8u
+xcdn2 vbn2 vss cap_cmim w=25.8u l=25.8u
+xcdcn vbcn vss cap_cmim w=25.8u l=25.8u
+xcdcp vbcp vdda cap_cmim w=25.8u l=25.8u
+xcdp1 vbp1 vdda cap_cmim w=25.8u l=25.8u
+xcdp2 vbp2 vdda cap_cmim w=25.8u l=25.8u
+.ends bias_lp
 .control
 set num_threads=1
 set pmw0 = 1000
 set pmw1 = 1000
 set pmw2 = 1000
 set pmw3 = 1000
+set pmw4 = 1000
+set pmw5 = 1000
+set pmw6 = 1000
 let vv = @vdda[dc]
 set vddv = $&vv
 * ---- configuration p1 ----
@@ -278,6 +366,132 @@ else
     set pmw3 = $&pm
   end
 end
+* loop vcmi (the vcmi buffer, opened at its inverting gate)
+alter @vzbi[acmag] = 1
+ac dec 20 1k 100meg
+let tvv = -v(vcmi)/v(fbi)
+set curplot_v = $curplot
+alter @vzbi[acmag] = 0
+alter @izbi[acmag] = 1
+ac dec 20 1k 100meg
+alter @izbi[acmag] = 0
+let ia = i(vzbi)
+let ti = ia/(1 - ia)
+let tvv = {$curplot_v}.tvv
+let t = (tvv*ti - 1)/(tvv + ti + 2)
+let mt = mag(t)
+let pt = cph(t)*180/pi
+let fr = real(frequency)
+let np = length(mt)
+let k = 0
+let kc = -1
+while k < np - 1
+  if mt[k] >= 1
+    if mt[k+1] < 1
+      let kc = k
+      break
+    end
+  end
+  let k = k + 1
+end
+if kc < 0
+  let m0 = vecmax(mt)
+  echo "note: loop vcmi in p1: gain below unity (largest $&m0)"
+else
+  let w = log10(mt[kc])/(log10(mt[kc]) - log10(mt[kc+1]))
+  let ugf = 10^(log10(fr[kc]) + w*(log10(fr[kc+1]) - log10(fr[kc])))/1e6
+  let pm = 180 + pt[kc] + w*(pt[kc+1] - pt[kc])
+  let pm = pm - 360*floor((pm + 180)/360)
+  echo "pm_vcmi_p1_deg = $&pm"
+  echo "ugf_vcmi_p1_mhz = $&ugf"
+  if pm < $pmw4
+    set pmw4 = $&pm
+  end
+end
+* loop vcmo (the vcmo buffer, opened at its inverting gate)
+alter @vzbo[acmag] = 1
+ac dec 20 1k 100meg
+let tvv = -v(vcmo)/v(fbo)
+set curplot_v = $curplot
+alter @vzbo[acmag] = 0
+alter @izbo[acmag] = 1
+ac dec 20 1k 100meg
+alter @izbo[acmag] = 0
+let ia = i(vzbo)
+let ti = ia/(1 - ia)
+let tvv = {$curplot_v}.tvv
+let t = (tvv*ti - 1)/(tvv + ti + 2)
+let mt = mag(t)
+let pt = cph(t)*180/pi
+let fr = real(frequency)
+let np = length(mt)
+let k = 0
+let kc = -1
+while k < np - 1
+  if mt[k] >= 1
+    if mt[k+1] < 1
+      let kc = k
+      break
+    end
+  end
+  let k = k + 1
+end
+if kc < 0
+  let m0 = vecmax(mt)
+  echo "note: loop vcmo in p1: gain below unity (largest $&m0)"
+else
+  let w = log10(mt[kc])/(log10(mt[kc]) - log10(mt[kc+1]))
+  let ugf = 10^(log10(fr[kc]) + w*(log10(fr[kc+1]) - log10(fr[kc])))/1e6
+  let pm = 180 + pt[kc] + w*(pt[kc+1] - pt[kc])
+  let pm = pm - 360*floor((pm + 180)/360)
+  echo "pm_vcmo_p1_deg = $&pm"
+  echo "ugf_vcmo_p1_mhz = $&ugf"
+  if pm < $pmw5
+    set pmw5 = $&pm
+  end
+end
+* loop vcmc (the vcmc buffer, opened at its inverting gate)
+alter @vzbc[acmag] = 1
+ac dec 20 1k 100meg
+let tvv = -v(vcmc)/v(fbc)
+set curplot_v = $curplot
+alter @vzbc[acmag] = 0
+alter @izbc[acmag] = 1
+ac dec 20 1k 100meg
+alter @izbc[acmag] = 0
+let ia = i(vzbc)
+let ti = ia/(1 - ia)
+let tvv = {$curplot_v}.tvv
+let t = (tvv*ti - 1)/(tvv + ti + 2)
+let mt = mag(t)
+let pt = cph(t)*180/pi
+let fr = real(frequency)
+let np = length(mt)
+let k = 0
+let kc = -1
+while k < np - 1
+  if mt[k] >= 1
+    if mt[k+1] < 1
+      let kc = k
+      break
+    end
+  end
+  let k = k + 1
+end
+if kc < 0
+  let m0 = vecmax(mt)
+  echo "note: loop vcmc in p1: gain below unity (largest $&m0)"
+else
+  let w = log10(mt[kc])/(log10(mt[kc]) - log10(mt[kc+1]))
+  let ugf = 10^(log10(fr[kc]) + w*(log10(fr[kc+1]) - log10(fr[kc])))/1e6
+  let pm = 180 + pt[kc] + w*(pt[kc+1] - pt[kc])
+  let pm = pm - 360*floor((pm + 180)/360)
+  echo "pm_vcmc_p1_deg = $&pm"
+  echo "ugf_vcmc_p1_mhz = $&ugf"
+  if pm < $pmw6
+    set pmw6 = $&pm
+  end
+end
 * ---- configuration p2 ----
 alter vp1 dc = 0
 alter vp1b dc = $vddv
@@ -468,6 +682,132 @@ else
   echo "ugfcm2_p2_mhz = $&ugf"
   if pm < $pmw3
     set pmw3 = $&pm
+  end
+end
+* loop vcmi (the vcmi buffer, opened at its inverting gate)
+alter @vzbi[acmag] = 1
+ac dec 20 1k 100meg
+let tvv = -v(vcmi)/v(fbi)
+set curplot_v = $curplot
+alter @vzbi[acmag] = 0
+alter @izbi[acmag] = 1
+ac dec 20 1k 100meg
+alter @izbi[acmag] = 0
+let ia = i(vzbi)
+let ti = ia/(1 - ia)
+let tvv = {$curplot_v}.tvv
+let t = (tvv*ti - 1)/(tvv + ti + 2)
+let mt = mag(t)
+let pt = cph(t)*180/pi
+let fr = real(frequency)
+let np = length(mt)
+let k = 0
+let kc = -1
+while k < np - 1
+  if mt[k] >= 1
+    if mt[k+1] < 1
+      let kc = k
+      break
+    end
+  end
+  let k = k + 1
+end
+if kc < 0
+  let m0 = vecmax(mt)
+  echo "note: loop vcmi in p2: gain below unity (largest $&m0)"
+else
+  let w = log10(mt[kc])/(log10(mt[kc]) - log10(mt[kc+1]))
+  let ugf = 10^(log10(fr[kc]) + w*(log10(fr[kc+1]) - log10(fr[kc])))/1e6
+  let pm = 180 + pt[kc] + w*(pt[kc+1] - pt[kc])
+  let pm = pm - 360*floor((pm + 180)/360)
+  echo "pm_vcmi_p2_deg = $&pm"
+  echo "ugf_vcmi_p2_mhz = $&ugf"
+  if pm < $pmw4
+    set pmw4 = $&pm
+  end
+end
+* loop vcmo (the vcmo buffer, opened at its inverting gate)
+alter @vzbo[acmag] = 1
+ac dec 20 1k 100meg
+let tvv = -v(vcmo)/v(fbo)
+set curplot_v = $curplot
+alter @vzbo[acmag] = 0
+alter @izbo[acmag] = 1
+ac dec 20 1k 100meg
+alter @izbo[acmag] = 0
+let ia = i(vzbo)
+let ti = ia/(1 - ia)
+let tvv = {$curplot_v}.tvv
+let t = (tvv*ti - 1)/(tvv + ti + 2)
+let mt = mag(t)
+let pt = cph(t)*180/pi
+let fr = real(frequency)
+let np = length(mt)
+let k = 0
+let kc = -1
+while k < np - 1
+  if mt[k] >= 1
+    if mt[k+1] < 1
+      let kc = k
+      break
+    end
+  end
+  let k = k + 1
+end
+if kc < 0
+  let m0 = vecmax(mt)
+  echo "note: loop vcmo in p2: gain below unity (largest $&m0)"
+else
+  let w = log10(mt[kc])/(log10(mt[kc]) - log10(mt[kc+1]))
+  let ugf = 10^(log10(fr[kc]) + w*(log10(fr[kc+1]) - log10(fr[kc])))/1e6
+  let pm = 180 + pt[kc] + w*(pt[kc+1] - pt[kc])
+  let pm = pm - 360*floor((pm + 180)/360)
+  echo "pm_vcmo_p2_deg = $&pm"
+  echo "ugf_vcmo_p2_mhz = $&ugf"
+  if pm < $pmw5
+    set pmw5 = $&pm
+  end
+end
+* loop vcmc (the vcmc buffer, opened at its inverting gate)
+alter @vzbc[acmag] = 1
+ac dec 20 1k 100meg
+let tvv = -v(vcmc)/v(fbc)
+set curplot_v = $curplot
+alter @vzbc[acmag] = 0
+alter @izbc[acmag] = 1
+ac dec 20 1k 100meg
+alter @izbc[acmag] = 0
+let ia = i(vzbc)
+let ti = ia/(1 - ia)
+let tvv = {$curplot_v}.tvv
+let t = (tvv*ti - 1)/(tvv + ti + 2)
+let mt = mag(t)
+let pt = cph(t)*180/pi
+let fr = real(frequency)
+let np = length(mt)
+let k = 0
+let kc = -1
+while k < np - 1
+  if mt[k] >= 1
+    if mt[k+1] < 1
+      let kc = k
+      break
+    end
+  end
+  let k = k + 1
+end
+if kc < 0
+  let m0 = vecmax(mt)
+  echo "note: loop vcmc in p2: gain below unity (largest $&m0)"
+else
+  let w = log10(mt[kc])/(log10(mt[kc]) - log10(mt[kc+1]))
+  let ugf = 10^(log10(fr[kc]) + w*(log10(fr[kc+1]) - log10(fr[kc])))/1e6
+  let pm = 180 + pt[kc] + w*(pt[kc+1] - pt[kc])
+  let pm = pm - 360*floor((pm + 180)/360)
+  echo "pm_vcmc_p2_deg = $&pm"
+  echo "ugf_vcmc_p2_mhz = $&ugf"
+  if pm < $pmw6
+    set pmw6 = $&pm
   end
 end
 * ---- configuration rstp1 ----
@@ -662,6 +1002,132 @@ else
     set pmw3 = $&pm
   end
 end
+* loop vcmi (the vcmi buffer, opened at its inverting gate)
+alter @vzbi[acmag] = 1
+ac dec 20 1k 100meg
+let tvv = -v(vcmi)/v(fbi)
+set curplot_v = $curplot
+alter @vzbi[acmag] = 0
+alter @izbi[acmag] = 1
+ac dec 20 1k 100meg
+alter @izbi[acmag] = 0
+let ia = i(vzbi)
+let ti = ia/(1 - ia)
+let tvv = {$curplot_v}.tvv
+let t = (tvv*ti - 1)/(tvv + ti + 2)
+let mt = mag(t)
+let pt = cph(t)*180/pi
+let fr = real(frequency)
+let np = length(mt)
+let k = 0
+let kc = -1
+while k < np - 1
+  if mt[k] >= 1
+    if mt[k+1] < 1
+      let kc = k
+      break
+    end
+  end
+  let k = k + 1
+end
+if kc < 0
+  let m0 = vecmax(mt)
+  echo "note: loop vcmi in rstp1: gain below unity (largest $&m0)"
+else
+  let w = log10(mt[kc])/(log10(mt[kc]) - log10(mt[kc+1]))
+  let ugf = 10^(log10(fr[kc]) + w*(log10(fr[kc+1]) - log10(fr[kc])))/1e6
+  let pm = 180 + pt[kc] + w*(pt[kc+1] - pt[kc])
+  let pm = pm - 360*floor((pm + 180)/360)
+  echo "pm_vcmi_rstp1_deg = $&pm"
+  echo "ugf_vcmi_rstp1_mhz = $&ugf"
+  if pm < $pmw4
+    set pmw4 = $&pm
+  end
+end
+* loop vcmo (the vcmo buffer, opened at its inverting gate)
+alter @vzbo[acmag] = 1
+ac dec 20 1k 100meg
+let tvv = -v(vcmo)/v(fbo)
+set curplot_v = $curplot
+alter @vzbo[acmag] = 0
+alter @izbo[acmag] = 1
+ac dec 20 1k 100meg
+alter @izbo[acmag] = 0
+let ia = i(vzbo)
+let ti = ia/(1 - ia)
+let tvv = {$curplot_v}.tvv
+let t = (tvv*ti - 1)/(tvv + ti + 2)
+let mt = mag(t)
+let pt = cph(t)*180/pi
+let fr = real(frequency)
+let np = length(mt)
+let k = 0
+let kc = -1
+while k < np - 1
+  if mt[k] >= 1
+    if mt[k+1] < 1
+      let kc = k
+      break
+    end
+  end
+  let k = k + 1
+end
+if kc < 0
+  let m0 = vecmax(mt)
+  echo "note: loop vcmo in rstp1: gain below unity (largest $&m0)"
+else
+  let w = log10(mt[kc])/(log10(mt[kc]) - log10(mt[kc+1]))
+  let ugf = 10^(log10(fr[kc]) + w*(log10(fr[kc+1]) - log10(fr[kc])))/1e6
+  let pm = 180 + pt[kc] + w*(pt[kc+1] - pt[kc])
+  let pm = pm - 360*floor((pm + 180)/360)
+  echo "pm_vcmo_rstp1_deg = $&pm"
+  echo "ugf_vcmo_rstp1_mhz = $&ugf"
+  if pm < $pmw5
+    set pmw5 = $&pm
+  end
+end
+* loop vcmc (the vcmc buffer, opened at its inverting gate)
+alter @vzbc[acmag] = 1
+ac dec 20 1k 100meg
+let tvv = -v(vcmc)/v(fbc)
+set curplot_v = $curplot
+alter @vzbc[acmag] = 0
+alter @izbc[acmag] = 1
+ac dec 20 1k 100meg
+alter @izbc[acmag] = 0
+let ia = i(vzbc)
+let ti = ia/(1 - ia)
+let tvv = {$curplot_v}.tvv
+let t = (tvv*ti - 1)/(tvv + ti + 2)
+let mt = mag(t)
+let pt = cph(t)*180/pi
+let fr = real(frequency)
+let np = length(mt)
+let k = 0
+let kc = -1
+while k < np - 1
+  if mt[k] >= 1
+    if mt[k+1] < 1
+      let kc = k
+      break
+    end
+  end
+  let k = k + 1
+end
+if kc < 0
+  let m0 = vecmax(mt)
+  echo "note: loop vcmc in rstp1: gain below unity (largest $&m0)"
+else
+  let w = log10(mt[kc])/(log10(mt[kc]) - log10(mt[kc+1]))
+  let ugf = 10^(log10(fr[kc]) + w*(log10(fr[kc+1]) - log10(fr[kc])))/1e6
+  let pm = 180 + pt[kc] + w*(pt[kc+1] - pt[kc])
+  let pm = pm - 360*floor((pm + 180)/360)
+  echo "pm_vcmc_rstp1_deg = $&pm"
+  echo "ugf_vcmc_rstp1_mhz = $&ugf"
+  if pm < $pmw6
+    set pmw6 = $&pm
+  end
+end
 * ---- configuration rstp2 ----
 alter vp1 dc = 0
 alter vp1b dc = $vddv
@@ -854,6 +1320,132 @@ else
     set pmw3 = $&pm
   end
 end
+* loop vcmi (the vcmi buffer, opened at its inverting gate)
+alter @vzbi[acmag] = 1
+ac dec 20 1k 100meg
+let tvv = -v(vcmi)/v(fbi)
+set curplot_v = $curplot
+alter @vzbi[acmag] = 0
+alter @izbi[acmag] = 1
+ac dec 20 1k 100meg
+alter @izbi[acmag] = 0
+let ia = i(vzbi)
+let ti = ia/(1 - ia)
+let tvv = {$curplot_v}.tvv
+let t = (tvv*ti - 1)/(tvv + ti + 2)
+let mt = mag(t)
+let pt = cph(t)*180/pi
+let fr = real(frequency)
+let np = length(mt)
+let k = 0
+let kc = -1
+while k < np - 1
+  if mt[k] >= 1
+    if mt[k+1] < 1
+      let kc = k
+      break
+    end
+  end
+  let k = k + 1
+end
+if kc < 0
+  let m0 = vecmax(mt)
+  echo "note: loop vcmi in rstp2: gain below unity (largest $&m0)"
+else
+  let w = log10(mt[kc])/(log10(mt[kc]) - log10(mt[kc+1]))
+  let ugf = 10^(log10(fr[kc]) + w*(log10(fr[kc+1]) - log10(fr[kc])))/1e6
+  let pm = 180 + pt[kc] + w*(pt[kc+1] - pt[kc])
+  let pm = pm - 360*floor((pm + 180)/360)
+  echo "pm_vcmi_rstp2_deg = $&pm"
+  echo "ugf_vcmi_rstp2_mhz = $&ugf"
+  if pm < $pmw4
+    set pmw4 = $&pm
+  end
+end
+* loop vcmo (the vcmo buffer, opened at its inverting gate)
+alter @vzbo[acmag] = 1
+ac dec 20 1k 100meg
+let tvv = -v(vcmo)/v(fbo)
+set curplot_v = $curplot
+alter @vzbo[acmag] = 0
+alter @izbo[acmag] = 1
+ac dec 20 1k 100meg
+alter @izbo[acmag] = 0
+let ia = i(vzbo)
+let ti = ia/(1 - ia)
+let tvv = {$curplot_v}.tvv
+let t = (tvv*ti - 1)/(tvv + ti + 2)
+let mt = mag(t)
+let pt = cph(t)*180/pi
+let fr = real(frequency)
+let np = length(mt)
+let k = 0
+let kc = -1
+while k < np - 1
+  if mt[k] >= 1
+    if mt[k+1] < 1
+      let kc = k
+      break
+    end
+  end
+  let k = k + 1
+end
+if kc < 0
+  let m0 = vecmax(mt)
+  echo "note: loop vcmo in rstp2: gain below unity (largest $&m0)"
+else
+  let w = log10(mt[kc])/(log10(mt[kc]) - log10(mt[kc+1]))
+  let ugf = 10^(log10(fr[kc]) + w*(log10(fr[kc+1]) - log10(fr[kc])))/1e6
+  let pm = 180 + pt[kc] + w*(pt[kc+1] - pt[kc])
+  let pm = pm - 360*floor((pm + 180)/360)
+  echo "pm_vcmo_rstp2_deg = $&pm"
+  echo "ugf_vcmo_rstp2_mhz = $&ugf"
+  if pm < $pmw5
+    set pmw5 = $&pm
+  end
+end
+* loop vcmc (the vcmc buffer, opened at its inverting gate)
+alter @vzbc[acmag] = 1
+ac dec 20 1k 100meg
+let tvv = -v(vcmc)/v(fbc)
+set curplot_v = $curplot
+alter @vzbc[acmag] = 0
+alter @izbc[acmag] = 1
+ac dec 20 1k 100meg
+alter @izbc[acmag] = 0
+let ia = i(vzbc)
+let ti = ia/(1 - ia)
+let tvv = {$curplot_v}.tvv
+let t = (tvv*ti - 1)/(tvv + ti + 2)
+let mt = mag(t)
+let pt = cph(t)*180/pi
+let fr = real(frequency)
+let np = length(mt)
+let k = 0
+let kc = -1
+while k < np - 1
+  if mt[k] >= 1
+    if mt[k+1] < 1
+      let kc = k
+      break
+    end
+  end
+  let k = k + 1
+end
+if kc < 0
+  let m0 = vecmax(mt)
+  echo "note: loop vcmc in rstp2: gain below unity (largest $&m0)"
+else
+  let w = log10(mt[kc])/(log10(mt[kc]) - log10(mt[kc+1]))
+  let ugf = 10^(log10(fr[kc]) + w*(log10(fr[kc+1]) - log10(fr[kc])))/1e6
+  let pm = 180 + pt[kc] + w*(pt[kc+1] - pt[kc])
+  let pm = pm - 360*floor((pm + 180)/360)
+  echo "pm_vcmc_rstp2_deg = $&pm"
+  echo "ugf_vcmc_rstp2_mhz = $&ugf"
+  if pm < $pmw6
+    set pmw6 = $&pm
+  end
+end
 * worst over the configurations; a loop that never crossed unity anywhere prints nothing
 if $pmw0 < 999
   echo "pm1_deg = $pmw0"
@@ -866,6 +1458,15 @@ if $pmw2 < 999
 end
 if $pmw3 < 999
   echo "pmcm2_deg = $pmw3"
+end
+if $pmw4 < 999
+  echo "pm_vcmi_deg = $pmw4"
+end
+if $pmw5 < 999
+  echo "pm_vcmo_deg = $pmw5"
+end
+if $pmw6 < 999
+  echo "pm_vcmc_deg = $pmw6"
 end
 .endc
 .end
