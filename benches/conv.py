@@ -1,8 +1,9 @@
 """conv: one two-half 128-clock conversion of the whole tempbridge at transistor level (a signoff command bench).
 
-The deck it writes holds the top (cells/tempbridge.spice with every analog block as transistors) and the sequencer
-(rtl/sequencer.sv, compiled here and run inside ngspice through d_cosim with Icarus), driving clkgen's pol, rst and
-cmrst (the wake line: the OTAs' CMFB recharge) through kit buffers. Everything starts from a supply ramp: vdda, vddd,
+The deck it writes holds the top (cells/tempbridge.spice with every analog block as transistors) and the logic
+(rtl/tempbridge_logic.sv: the sequencer and the CoI filter, in benches/conv_logic.sv, compiled here and run inside
+ngspice through d_cosim with Icarus): the sequencer drives clkgen's pol, rst and cmrst (the wake line: the OTAs' CMFB
+recharge) through kit buffers, and the filter takes dl as the chip's logic does. Everything starts from a supply ramp: vdda, vddd,
 the bias current, the bridge (on vdda) and the reference (about vdda/2) rise together over 1 us; the clock starts at
 1.5 us, rst_n of the sequencer rises after it, the sequencer spends its 4 wake clocks, then one start gives reset A,
 half A (64 clocks), reset B, half B (64 clocks).
@@ -11,8 +12,11 @@ source through a kit buffer.
 
 The decision of clock k is dl (the 1.2 V copy the sequencer gets), read 120 ns after the k-th pc strobe after
 rsth falls (clock 0 is the first p1 after rsth falls); pol is read from polh. The record goes to decisions.txt (python/tempbridge/records.py) and is read
-back; the code is the reference filter's (python/tempbridge/refloop.py). Prints, schematic unless cells are
-extracted:
+back. The code is the RTL filter's (it writes filter_code.txt as valid rises; review R24). Prints, schematic unless
+cells are extracted:
+  code, over      the RTL filter's result
+  decode_diff     |code - the reference filter's decode of the strobed decisions| (python/tempbridge/refloop.py): 0
+                  unless the RTL samples another clock's decision than the strobe read here
   err_mv          |Vref*code/(M(M-1)) - vin| in mV
   power_uw        vdda and vddd power (bias current included: it is drawn from vdda), averaged from the start of
                   reset A to the end of half B
@@ -36,7 +40,8 @@ With --first N (bench first10, review R2 and R16) the run stops after half A's f
 first10_equal over those N decisions, and vcm_wake_mv with each level's error: the short deck that shows which
 clock gives v[0] without the long run.
 
-Parameters besides vin (signoff's SIGNOFF_<NAME>; each default leaves the run as it was): ib, the bias current in A
+Parameters besides vin (signoff's SIGNOFF_<NAME>; each default leaves the run as it was): duty, the clock's high
+time over its period (0.5; 0.45 to 0.55, the architecture's range, section Timing); ib, the bias current in A
 (10 uA); dcm_in and dcm_ref, the shifts in V of the bridge's and the reference's common mode from vdda/2 (0). The
 crossings set them: ib at +-20 %, dcm_in at +-0.15 V and dcm_ref at +-0.05 V (review R12).
 """
@@ -60,7 +65,9 @@ RAMP = 1e-6          # supply ramp
 CLK0 = 1.5e-6        # first clock edge: the clock starts once the supplies are up
 RST_N = 1.6e-6       # sequencer reset released 100 ns after a rising clock edge
 START = 4.1e-6       # start pulse, after the wake (4 clocks after rst_n; busy falls at 3.5 us)
-STOP = START + 133 * 500e-9 + 0.2e-6   # 2 + 64 + 2 + 64 conversion clocks after the start, and a little more
+# 2 + 64 + 2 + 64 conversion clocks after the start, the DONE clock in which the RTL filter's valid rises (on the
+# first edge with rst high after half B), and a little more
+STOP = START + 134 * 500e-9 + 0.2e-6
 
 
 def stop_after_first(n):
@@ -94,7 +101,8 @@ def deck(env, vin, folder, stop=STOP):
     ib_text = "10u" if ib is None else f"{ib:.6g}"
     bridge_cm = f"{0.5 + parameter('dcm_in', 0.0, -0.5, 0.5) / vdd:.9g}"
     ref_cm = f"{0.5 + parameter('dcm_ref', 0.0, -0.5, 0.5) / vdd:.9g}"
-    seq = cosim.sequencer(folder)
+    duty = parameter("duty", 0.5, 0.45, 0.55)
+    seq = cosim.sequencer(folder, logic=True)
     return f"""* conv: two-half 128-clock conversion at vin = {vin} V, corner {env['corner']}
 .include "{env['header']}"
 .include "{env['netlist']}"
@@ -133,12 +141,14 @@ rrp rp refp 100
 rrn rn refn 100
 crp refp 0 20p
 crn refn 0 20p
-* clock 2 MHz, 1.2 V, 1 ns edges from 50 Ohm, through a kit buffer
-vclk cks 0 pulse(0 {vddd} {CLK0} 1n 1n 249n 500n)
+* clock 2 MHz, 1.2 V, 1 ns edges from 50 Ohm, through a kit buffer; high for {duty:.4g} of the period (parameter
+* duty; the architecture's range is 45 to 55 %), counted at the edges' midpoints
+vclk cks 0 pulse(0 {vddd} {CLK0} 1n 1n {duty * T - 1e-9:.6g} 500n)
 rclk cks ck 50
 xbclk clk ck vddd 0 sg13g2_buf_2
 
-* sequencer (rtl/sequencer.sv) in d_cosim; its outputs drive clkgen through kit buffers on vddd
+* the logic (rtl/tempbridge_logic.sv: sequencer and CoI filter, in benches/conv_logic.sv) in d_cosim; the
+* sequencer's outputs drive clkgen through kit buffers on vddd, the filter writes its code to filter_code.txt
 vrstn rstn_a 0 pwl(0 0 {RST_N} 0 {RST_N + 1e-9} {vddd})
 vstart start_a 0 pwl(0 0 {START} 0 {START + 1e-9} {vddd} {START + T} {vddd} {START + T + 1e-9} 0)
 vlong long_a 0 0
@@ -242,7 +252,13 @@ def main():
         raise SystemExit(f"conv: pol was {sorted(set(half_a['pol']))} in half A and {sorted(set(half_b['pol']))} in half B")
     records.write_record(folder / "decisions.txt", half_a["bits"], half_b["bits"])
     bits_a, bits_b = records.read_record(folder / "decisions.txt")
-    code = refloop.filter(bits_a, bits_b)
+    # the code is the RTL filter's, run in d_cosim beside the sequencer on the same dl (review R24); the reference
+    # filter's decode of the strobed decisions is printed beside it as decode_diff
+    codes = cosim.read_filter_code(folder / cosim.FILTER_CODE)
+    if len(codes) != 1:
+        raise SystemExit(f"conv: the RTL filter gave {len(codes)} codes; one conversion was run")
+    code, over = codes[0]
+    decode = refloop.filter(bits_a, bits_b)
     estimate = refloop.code_to_vin(code, M, VREF)
     ideal = refloop.loop(vin / VREF, M)
     first10 = sum(int(a == b) for a, b in zip(bits_a[:10], ideal[:10]))
@@ -264,6 +280,8 @@ def main():
     if model.code != model.python_code():
         raise SystemExit(f"conv: the model's RTL filter gives {model.code}, the reference filter {model.python_code()}")
     print(f"code = {code}")
+    print(f"over = {over}")
+    print(f"decode_diff = {abs(code - decode)}")
     print(f"vin_est_mv = {estimate * 1e3:.4f}")
     print(f"err_mv = {abs(estimate - vin) * 1e3:.4f}")
     print(f"model_code = {model.code}")
@@ -289,5 +307,5 @@ if __name__ == "__main__":
     try:
         main()
     except (spicerun.SpiceError, records.RecordError, cmwake.CmWakeError, phaseends.PhaseEndError,
-            modelrun.ModelRunError, blockruns.BlockRunError) as error:
+            modelrun.ModelRunError, blockruns.BlockRunError, cosim.CosimError) as error:
         raise SystemExit(f"conv: {error}") from None

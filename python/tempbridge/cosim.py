@@ -33,17 +33,19 @@ class CosimError(RuntimeError):
     """The sequencer could not be compiled or placed."""
 
 
-def ports(source: Path = RTL) -> tuple[tuple[str, ...], tuple[str, ...]]:
-    """The sequencer module's (inputs, outputs), in declared order, from its ANSI port list."""
+def ports(source: Path = RTL, module: str = "sequencer") -> tuple[tuple[str, ...], tuple[str, ...]]:
+    """A module's (inputs, outputs), in declared order, from its ANSI port list (scalar ports only)."""
     text = re.sub(r"//[^\n]*", "", Path(source).read_text())
-    header = re.search(r"\bmodule\s+sequencer\s*\((.*?)\);", text, re.S)
+    header = re.search(rf"\bmodule\s+{module}\s*\((.*?)\);", text, re.S)
     if header is None:
-        raise CosimError(f"{source}: no 'module sequencer (...);' port list")
+        raise CosimError(f"{source}: no 'module {module} (...);' port list")
     ins, outs = [], []
     for decl in header.group(1).split(","):
         words = decl.split()
         if not words or words[0] not in ("input", "output"):
             raise CosimError(f"{source}: port declaration '{decl.strip()}' is not 'input ...' or 'output ...'")
+        if "[" in decl:
+            raise CosimError(f"{source}: port '{decl.strip()}' is a vector; d_cosim here takes one net a port")
         (ins if words[0] == "input" else outs).append(words[-1])
     return tuple(ins), tuple(outs)
 
@@ -70,7 +72,8 @@ def compile_sequencer(folder, source: Path = RTL) -> Path:
 
 def sequencer_text(clk="clk", rst_n="rstn", start="start", long="long", b="b",
                    rst="rst", pol="pol", busy="busy", done="done", cmrst="cmrst",
-                   vddd="vddd", vss="0", vth=0.6, vhigh=1.2, buffers=True, prefix="seq") -> str:
+                   vddd="vddd", vss="0", vth=0.6, vhigh=1.2, buffers=True, prefix="seq",
+                   vvp=VVP_NAME) -> str:
     """Deck lines that run the compiled sequencer between analog nets (1.2 V logic).
 
     Inputs clk..b are analog nets read at vth; outputs rst..cmrst are driven by kit buffers on vddd
@@ -86,7 +89,7 @@ def sequencer_text(clk="clk", rst_n="rstn", start="start", long="long", b="b",
         f"a{prefix}_in [{' '.join(ins)}] [{' '.join(d_in)}] {prefix}_adc",
         f".model {prefix}_adc adc_bridge(in_low={vth} in_high={vth})",
         f"a{prefix} [{' '.join(d_in)}] [{' '.join(d_out)}] null {prefix}_mod",
-        f'.model {prefix}_mod d_cosim simulation="ivlng" sim_args=["{VVP_NAME}"]',
+        f'.model {prefix}_mod d_cosim simulation="ivlng" sim_args=["{vvp}"]',
         f"a{prefix}_out [{' '.join(d_out)}] [{' '.join(a_out)}] {prefix}_dac",
         f".model {prefix}_dac dac_bridge(out_low=0 out_high={vhigh} out_undef={vhigh / 2}"
         " t_rise=1n t_fall=1n)",
@@ -98,11 +101,14 @@ def sequencer_text(clk="clk", rst_n="rstn", start="start", long="long", b="b",
 
 
 class Sequencer:
-    """A sequencer compiled into a run folder; instance() gives its deck lines (no output buffers)."""
+    """A sequencer compiled into a run folder; instance() gives its deck lines (no output buffers).
 
-    def __init__(self, folder):
+    With logic=True the folder holds conv_logic.vvp instead (compile_logic): the same ports, with the CoI filter
+    beside the sequencer writing each conversion's code to filter_code.txt (read_filter_code)."""
+
+    def __init__(self, folder, logic=False):
         self.folder = Path(folder)
-        self.vvp = compile_sequencer(self.folder)
+        self.vvp = compile_logic(self.folder) if logic else compile_sequencer(self.folder)
 
     def instance(self, clk="clk", rst_n="rstn", start="start", long="long", b="b",
                  rst="rst", pol="pol", busy="busy", done="done", cmrst="cmrst", vddd=1.2,
@@ -113,9 +119,53 @@ class Sequencer:
         if not 0.9 < vddd < 1.5:
             raise CosimError(f"vddd = {vddd} V is not a 1.2 V logic supply")
         return sequencer_text(clk, rst_n, start, long, b, rst, pol, busy, done, cmrst,
-                              vth=round(vddd / 2, 4), vhigh=vddd, buffers=False, prefix=prefix)
+                              vth=round(vddd / 2, 4), vhigh=vddd, buffers=False, prefix=prefix, vvp=self.vvp.name)
 
 
-def sequencer(folder) -> Sequencer:
-    """Compile the sequencer into folder (as folder/sequencer.vvp) and return it."""
-    return Sequencer(folder)
+def sequencer(folder, logic=False) -> Sequencer:
+    """Compile the sequencer (or, with logic=True, the sequencer and the filter) into folder and return it."""
+    return Sequencer(folder, logic)
+
+
+# The sequencer and the CoI filter for the conv bench (review R24): benches/conv_logic.sv around
+# rtl/tempbridge_logic.sv, with the sequencer's ports in the same order.
+LOGIC_TOP = ROOT / "benches" / "conv_logic.sv"
+LOGIC_RTL = (ROOT / "rtl" / "tempbridge_logic.sv", ROOT / "rtl" / "sequencer.sv", ROOT / "rtl" / "coi_filter.sv")
+LOGIC_VVP = "conv_logic.vvp"  # lower case: see the module docstring
+FILTER_CODE = "filter_code.txt"
+
+
+def compile_logic(folder, top: Path = LOGIC_TOP, rtl=LOGIC_RTL) -> Path:
+    """Compile conv_logic (the sequencer and the filter) into folder/conv_logic.vvp and return that path; its
+    ports must be INPUTS and OUTPUTS in that order."""
+    folder = Path(folder)
+    if shutil.which("iverilog") is None:
+        raise CosimError("iverilog is not on PATH")
+    missing = [str(p) for p in (top, *rtl) if not Path(p).is_file()]
+    if missing:
+        raise CosimError(f"missing sources: {', '.join(missing)}")
+    found = ports(top, "conv_logic")
+    if found != (INPUTS, OUTPUTS):
+        raise CosimError(f"{top}: ports {found} are not {(INPUTS, OUTPUTS)} in that order")
+    folder.mkdir(parents=True, exist_ok=True)
+    out = folder / LOGIC_VVP
+    r = subprocess.run(["iverilog", "-g2012", "-s", "conv_logic", "-o", str(out), str(top), *map(str, rtl)],
+                       capture_output=True, text=True)
+    if r.returncode != 0 or not out.is_file():
+        raise CosimError(f"iverilog failed ({r.returncode}): {r.stderr.strip()}")
+    return out
+
+
+def read_filter_code(path) -> list[tuple[int, int]]:
+    """The (code, over) lines that conv_logic wrote, one a finished conversion; a missing file, or a line that
+    is not two integers (over 0 or 1), raises CosimError."""
+    path = Path(path)
+    if not path.is_file():
+        raise CosimError(f"{path} is missing: the RTL filter wrote no code")
+    found = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        words = line.split()
+        if len(words) != 2 or not all(re.fullmatch(r"-?\d+", w) for w in words) or words[1] not in ("0", "1"):
+            raise CosimError(f"{path}, line {number}: {line!r} is not 'code over'")
+        found.append((int(words[0]), int(words[1])))
+    return found
