@@ -30,14 +30,16 @@ vddd vddd 0 pwl(0 0 0.4u {vddd})
 * the edge threshold, {vdd}/2, for the .control block
 .csparam vhalf = {vdd/2}
 
-* clock: 1.2 V, 1 ns edges, through kit buffers. Clock k starts at 2 + 0.5*k us (rst falls in clock 0).
+* clock: 1.2 V, 1 ns edges, through kit buffers, high for duty of each 500 ns period (parameter duty, 0.5; the
+* architecture's range is 0.45 to 0.55). Clock k starts at 2 + 0.5*k us (rst falls in clock 0).
+.param duty=0.5
 * Copy A stops high at 3 us (the p1 of clock 2: nothing after it is read); copy B stays low from 2.75 us.
-vclka ca 0 pwl(0 0 0.5u 0 0.501u {vddd} 0.75u {vddd} 0.751u 0 1u 0 1.001u {vddd} 1.25u {vddd} 1.251u 0
-+ 1.5u 0 1.501u {vddd} 1.75u {vddd} 1.751u 0 2u 0 2.001u {vddd} 2.25u {vddd} 2.251u 0
-+ 2.5u 0 2.501u {vddd} 2.75u {vddd} 2.751u 0 3u 0 3.001u {vddd})
-vclkb cb 0 pwl(0 0 0.5u 0 0.501u {vddd} 0.75u {vddd} 0.751u 0 1u 0 1.001u {vddd} 1.25u {vddd} 1.251u 0
-+ 1.5u 0 1.501u {vddd} 1.75u {vddd} 1.751u 0 2u 0 2.001u {vddd} 2.25u {vddd} 2.251u 0
-+ 2.5u 0 2.501u {vddd} 2.75u {vddd} 2.751u 0)
+vclka ca 0 pwl(0 0 0.5u 0 0.501u {vddd} {0.5u+duty*0.5u} {vddd} {0.501u+duty*0.5u} 0 1u 0 1.001u {vddd} {1u+duty*0.5u} {vddd} {1.001u+duty*0.5u} 0
++ 1.5u 0 1.501u {vddd} {1.5u+duty*0.5u} {vddd} {1.501u+duty*0.5u} 0 2u 0 2.001u {vddd} {2u+duty*0.5u} {vddd} {2.001u+duty*0.5u} 0
++ 2.5u 0 2.501u {vddd} {2.5u+duty*0.5u} {vddd} {2.501u+duty*0.5u} 0 3u 0 3.001u {vddd})
+vclkb cb 0 pwl(0 0 0.5u 0 0.501u {vddd} {0.5u+duty*0.5u} {vddd} {0.501u+duty*0.5u} 0 1u 0 1.001u {vddd} {1u+duty*0.5u} {vddd} {1.001u+duty*0.5u} 0
++ 1.5u 0 1.501u {vddd} {1.5u+duty*0.5u} {vddd} {1.501u+duty*0.5u} 0 2u 0 2.001u {vddd} {2u+duty*0.5u} {vddd} {2.001u+duty*0.5u} 0
++ 2.5u 0 2.501u {vddd} {2.5u+duty*0.5u} {vddd} {2.501u+duty*0.5u} 0)
 xbca clka ca vddd 0 sg13g2_buf_2
 xbcb clkb cb vddd 0 sg13g2_buf_2
 * rst (1.2 V) high until the clock edge at 2 us, as the sequencer gives it; pol = 0. The wake line cmrst (1.2 V)

@@ -9,6 +9,7 @@ visible, less the PCells' device names (TEXT 63 and HeatTrans 51)."""
 import argparse
 import os
 import tempfile
+import textwrap
 from pathlib import Path
 
 import klayout.db as db
@@ -65,13 +66,16 @@ if __name__ == "__main__":
         import matplotlib.pyplot as plt
         picture = plt.imread(raw)
         height, width = picture.shape[:2]
-        figure = plt.figure(figsize=(width / 100, height / 100 + 0.5), dpi=100)
-        axes = figure.add_axes([0, 0, 1, height / (height + 50)])
+        w, h = extent(args.gds, args.cell)
+        # the whole caption, wrapped to the picture's width (about 7 px a character at 8 pt) above it
+        lines = textwrap.wrap(f"{args.title}; {w:.0f} x {h:.0f} um", width=max(24, int(width / 7)))
+        header = 14 * len(lines) + 14
+        figure = plt.figure(figsize=(width / 100, (height + header) / 100), dpi=100)
+        axes = figure.add_axes([0, 0, 1, height / (height + header)])
         axes.imshow(picture)
         axes.axis("off")
-        w, h = extent(args.gds, args.cell)
-        figure.text(0.5, 1 - 25 / (height + 50), f"{args.title}; {w:.0f} x {h:.0f} um", ha="center", va="center",
-                    fontsize=8, wrap=True)
+        figure.text(0.5, 1 - (header / 2) / (height + header), "\n".join(lines), ha="center", va="center",
+                    fontsize=8, linespacing=1.3)
         Path(args.png).parent.mkdir(parents=True, exist_ok=True)
         figure.savefig(args.png, dpi=100)
     out = Path(args.png)

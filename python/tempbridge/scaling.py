@@ -41,10 +41,12 @@ import math
 import numpy as np
 
 UMAX = 0.4             # step 1: +-400 mV in Vref units
-# Uncancelled input offset that widens the range: the 3-sigma figure the offset bench printed over 16 mismatch
-# samples at tt (vos_uncancelled_uv, 5.2 mV, schematic), above the architecture's 2 mV budget (review R18). At 2 mV
-# and at 5.2 mV the procedure gives the same c1, c2, a1, a2 (x1_max 0.739 V, x2_max 0.696 V at M = 512).
-OFFSET_BUDGET = 0.0052
+# Uncancelled input offset that widens the range (step 1): the 3-sigma figure of one polarity state on the extracted
+# front end, vos_uncancelled_uv of the offset bench over 16 mismatch samples, -7868 uV at tt in the whole run of
+# commit a82b33b (review R24; the first cut used 5.2 mV, the schematic's). At 5.2 and at 7.9 mV the procedure gives
+# the same realised c1, c2, a1, a2 (`python -m tempbridge.scaling`: x1_max 0.736 and 0.738 V, x2_max 0.700 and
+# 0.696 V at M = 512, against the 0.9 V limit).
+OFFSET_BUDGET = 0.0079
 SWING_LIMIT = 0.9      # V differential, 10% under the OTA's linear 1.0 V at 3.0 V
 COMP_OFFSET = 0.020    # V at the comparator input (architecture, budgets)
 BITS = 13

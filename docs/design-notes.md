@@ -49,7 +49,24 @@ Each design failure met while building tempbridge: what failed, its cause, its f
   count, since the ramp itself makes edges.
 - The strobe delay came out at 217 ns at typical against 190 ns planned. Cause: the 1.3 mm rppd
   adds about 50 fF of its own to substrate, distributed along it. Fix: rppd shortened to 1115 um a
-  stage; pc now rises 165 ns (fast) to 221 ns (slow) after clk.
+  stage. (Those were the old two-stage strobe's figures, 165 ns at fast to 221 ns at slow after clk.)
+- The strobe's margin (review R20). Today's single RC stage on vdda (rppd 0.5 x 1115 um, cmim 0.25 pF) puts pc's
+  rise 99.7 (fast), 125.7 (tt), 146.4 (cold) and 157.9 ns (slow) after clk (clkgen_t, schematic, duty 0.5). pc
+  rises a fixed delay after p1e rises and p1e falls with clk, so the clock's high time cuts straight into the
+  time the comparator has before p1e opens the sampling switches: with a 45 % clock (the architecture's lower
+  end) p1e falls 225.7 to 226.5 ns after clk, 68.6 ns after pc's rise at slow. Less the comparator's decision
+  (3.85 ns at slow, read in the same run on clkgen_t's own comparator at its trip point +-150 uV, as comparator_t
+  reads it: 3.905 ns there) the margin is 64.8 ns at slow, 77.4 at cold, 97.9 at tt and 124.4 at fast (row
+  strobe_margin, 20 ns; `signoff sim ... clkgen_t --at duty=0.45` at each corner). At 55 % duty at slow it is
+  114.8 ns and the non-overlap gaps are unchanged (8.7 and 9.0 ns).
+- Failed: clkgen_t's trip-point search (successive approximation on the strobe's comparator) failed its operating
+  point ('singular matrix' at the search's memory node; ngspice fell back to a transient start). Cause: the
+  search's ideal 1 pF memory capacitor had no DC path. Fix: 1 TOhm across it (1 s time constant, 0.2 uV lost
+  over the run).
+- At the other end of the duty range the phases shorten: at 55 % duty at slow p2e is 210.2 ns wide and p2
+  215.2 ns (240 ns at 50 %), and at 45 % p1 is 215 ns (p1e 210 ns): under the architecture's Timing budget of
+  215 ns from the reference-switch edge to p2e. The settle deck takes the duty as a parameter (see Settle bench
+  for its run at 55 %).
 
 ## comparator (StrongARM)
 
@@ -191,6 +208,18 @@ Each design failure met while building tempbridge: what failed, its cause, its f
   tracks, the n side's order mirroring the p side's: c1 0.398 on both sides, plate loads within 7 %, ap-x1p 7.8 fF,
   int1_sign_dd 7 uV at tt. The planted layout fault (tests/faults/int1_sc_unshielded_tracks.patch) puts the tracks
   back without shields; row c1p catches it (0.370 to 0.375 against 0.39 to 0.41).
+- Second moments (review R24), left unbalanced on purpose. The ota's sink strip (d A B C D D C B A d) has every
+  device's centroid at the strip's middle, so a linear gradient moves fn's sinks (A, B) and fp's (C, D) alike; a
+  curved one does not, since fn's fingers sit at the ends (second moment 118 pitch squared) and fp's in the middle
+  (86). In int1_sc the four groups share their centroid, but Sn (Cs1n) has units beside the dummy ring where Sp
+  (Cs1p) has none, so an edge effect of the ring reaches Cs1n more. Both mismatches lie after the cross-over: the
+  sinks' difference is part of OTA1's input offset, and Cs1p against Cs1n turns the input's common mode into a
+  differential charge that is the same in both polarity states (up and un carry the same common mode in either
+  state). Each is therefore a static error of the integrator, which the two-half polarity swap cancels like the
+  rest of the uncancelled offset (vos_uncancelled_uv, -7868 uV at 3 sigma at tt, extracted, whole run of a82b33b;
+  the cancelled figure at the same run: -21.8 uV at cold). Balancing the second moments would cost a longer sink
+  strip or a ring-symmetric array re-plan with its wiring, for a term the swap already removes; not done. What the
+  swap does not cancel is anything that changes between the two halves (see the offset notes).
 - Figures (`signoff run signoff/ota.toml` and `signoff run signoff/int1_sc.toml` on the branch that drew them,
   extracted, SIGNOFF PASS): ota_ugf 22.27 MHz at tt, 15.89 at slow, 24.13 at cold, 29.62 at fast (schematic less
   its wire loads: 22.69, 16.21, 24.58, 30.14); c1p 0.39826 to 0.39857, c1n 0.39803 to 0.39838 over the corners.
@@ -305,6 +334,32 @@ Each design failure met while building tempbridge: what failed, its cause, its f
   sigma 0.23 uV (-0.52 to +0.58, sigma 0.28), uncancelled sigma 2.3 mV (2.5); the new devices shift every
   mismatch draw, so the samples are not the same draws. conv at tt, +0.32 V: code 1292, err_mv 0.4365 as
   before, power_uw 428.3 (401.1 in the last whole run), vcm_wake_mv 6.57.
+- Failed (review R21, bench bias_start): from a level held at either rail, the vcmo and vcmc followers (five
+  transistors at 1 uA) were still 712 to 1001 mV off at the end of the wake at tt (5.4 to 6.4 us to come within
+  20 mV). Cause: 1 uA slews their 4 pF at 0.25 V/us. Fix: both are copies of the vcmi buffer's circuit
+  (current-mirror OTA, 1:8 output, 2 V/us) with 20/2 um pairs; with 40/2 um pairs the tail's start-up swing put
+  gate charge into the string's taps and all three levels were still 26 mV off at tt from vss (13 mV with 20/2).
+  Result (`signoff sim ... bias_start` at each corner, schematic): vcm_start 9.4 to 16.6 mV (rows vcm_start_hi
+  and _lo, 20 mV; the least margin, 3.4 mV, from vss at cold, where the string's own relaxation is the residue);
+  margins with the front end's loads (`signoff sim ... stability`, extracted ota and int1_sc): vcmo and vcmc 62.6
+  to 70.9 deg, vcmi 60.1 to 69.2 deg (rows pm_vcmo, pm_vcmc, pm_vcmi: 55 deg; the worst at fast, in p2 for vcmi
+  and p1 for the others); with the old cell vcmi read the same and the followers 88.7 to 89.2 deg. Cost: the bias
+  cell draws 42.0 uA at tt in bias_op (31.5 before), some 35 uW more. first10 at tt: vcm_wake 5.68 mV (6.57
+  before), 10 of 10 decisions. Not taken: a longer wake (the architecture allows up to 32 clocks), which costs
+  every conversion's start and CI time.
+- Failed (stability deck): with the new vcmo buffer the operating point of both reset configurations failed gmin
+  and source stepping at tt and fast, and ngspice fell back silently to a transient operating point, which with
+  the deck's 1 GH CM inductors is no DC solution (OTA1's outputs at 0.6 V instead of 1.43 V; 5 minutes a run
+  instead of 1). Cause: the bench-only cmsense expression read vcmo at the buffer's output; why that alone
+  defeats the stepping was not found. Fix: it reads the string's tap vcmot (about 2 mV off); no fallback at any
+  corner, and the OTA margins are unchanged to four decimals at tt (pm_ota1 84.8753 against 84.8754 deg).
+- How the buffers' loops are opened: each buffer's inverting gate is wired to its output inside the cell, so no
+  inner net can carry the break. The stability deck holds a copy of the cell, bias_lp, identical but for those
+  three gates on ports, and opens each loop there with the deck's Middlebrook lines;
+  tests/test_bias_benches.py holds the copy to cells/bias.spice device by device and runs the deck's loop lines
+  on two-pole loops of known margin (73.55 against 73.56 deg, 40.27 against 40.25 deg; a flipped sign reads
+  -110 deg). What this leaves: signoff sees the copy, not the cell bias, in that deck, so a planted fault in
+  cells/bias.spice would reach the stability bench only through that test.
 
 ## ota_ac bench (benches/ota_ac.sp)
 

@@ -68,3 +68,18 @@ minutes a point and the 45 minutes a whole run are out of reach here: a point ne
 or a cheaper device evaluation, and neither is offered without the runaway. What would change it: a PSP build with
 voltage limiting, or an ngspice that restores the last accepted solution before retrying a step; neither is the
 project's to change. The row stays on signoff/pending with the best figures above.
+
+## Not tried: a 1 ns step limit only near the edges (review R23)
+
+The review asks for conv's 1 ns limit only near the edges (breakpoints there, a larger limit between them) where the
+diagnosis of the stops shows no runaway iterate. The only diagnosis at hand is attempt 3's: with a 5 ns limit over a
+whole conversion at tt, iterates reached 17 V in a level shifter at a clock edge (13.0 us); and the Whole chip notes
+record that at fast the comparator's strobe, and at cold the non-overlap delay's trip, began inside one long step and
+stopped the run. The edges that matter are therefore not only clk's two edges but also the strobe (pc rises 100 to
+158 ns after clk) and the trips after them, about 40 % of each clock, so the 500 points a clock that the limit costs
+would fall by some 300 at best (about a fifth of a point's time). Whether iterates leave the rails between those
+windows can only be read with the evaluation wrapper of attempt 1, which is outside the project and not on this
+machine; a run that merely ends proves nothing (attempt 3: iterates reached 222 to 517 V and came back by chance).
+ngspice 45 also has no per-interval step limit: breakpoints from a dummy source force a step onto each one and then
+restart the step small, which adds points. Not done in this cut; the review's saving came instead from the offset
+bench (below, with the whole run that measured it).
