@@ -1,28 +1,43 @@
 offset: input offset of the front end (bias, ota, int1_sc), input shorted, both polarity states
 * The bridge input is shorted (both legs at vdda/2 through 2.5 kOhm; `vdiff` plants a differential input for the
-* known-answer runs of review R8). The decision runs 1,0,0,1 repeated from each reset (R8: x1 then averages 0 and
-* is the same in both states, so a finite-gain leak adds no drift). The deck starts from a supply ramp (review
-* R18): vdda, the bias current, the bridge and the reference rise from 0 over 1 us, and clock 0 starts at
-* T0 = 1.5 us. Clocks 0..1: the wake (the wake line, gated by the phases as clkgen gates it, recharges the OTA's
-* CMFB capacitors in the non-overlap gaps; here it is also high all through the ramp, where the bench's phases
-* are both low, so the capacitors start at their rest charge); clocks 0..3: reset with pol = 0 (in
-* 2..3 the OTA's CM loop is closed, as in every reset); clocks 4..19: state A (pol = 0); clocks 20..21: reset,
-* pol rises in the middle of it; clocks 22..37: state B (pol = 1).
-* x1 is written to x1.txt with its time counted from T0 (clock k starts at k*500 ns in that file);
-* benches/offset_post.py samples it at the end of each clock, fits the drift in each state
-* (python/tempbridge/slopefit.py) and prints vos_cancelled_uv and vos_uncancelled_uv.
-* Phases come from bench sources with 2 ns edges at the plan's timing (p1 0..241 ns, p1e falls 5 ns earlier,
-* p2 250..496 ns, p2e falls 5 ns earlier, each time where an edge ends); the OTA's load is the next stage's, int2
-* and the summer, as 0.45 pF of kit MIM a side. With 1 ns edges one mismatch sample (slow, sample 4) stopped with
-* 'timestep too small' at the end of a p2 edge (the kit's PSP runaway: docs/design-notes.md, section Whole chip);
-* clkgen's lines switch in about 0.4 ns; the edge's rate moves how each switch's channel charge splits between
-* its two sides, and the row reads what of it the polarity swap leaves.
+* known-answer runs of review R8). The decision runs 1,0,0,1 repeated from each state's first clock (R8: x1 then
+* averages 0 and is the same in both states, so a finite-gain leak adds no drift).
+* Timing: the sequencer's shortest conversion after power-up (rtl/sequencer.sv). vdda, the bias current, the bridge
+* and the reference rise from 0 over 1 us with rst_n low (review R18: rst and the wake line cmrst high, the phases
+* low); clock 0 starts at T0 = 1.5 us. Clocks 0..3: the wake (cmrst high, gated by the phases as clkgen gates it:
+* the OTA's CMFB capacitors recharge in the non-overlap gaps); clock 4: idle (rst high, a start is taken at the
+* end of it); clocks 5..6: reset of the first state; clocks 7..22: the first state; clocks 23..24: reset, pol
+* changes between them; clocks 25..40: the second state. rst, pol and cmrst change 10 ns before a clock starts,
+* where the sequencer's flip-flops and clkgen's shifters put them (clk rises about 12 ns before p1, clkgen_t).
+* `order` = 0 (the product's): pol = 0 (state A) first, then pol = 1 (state B); `order` = 1 runs B first, for the
+* runs that tell a drift in time from a polarity term (review R19). `wait` adds idle clocks after the wake (a later
+* start than the sequencer's shortest; everything from clock 5 on moves by wait clocks). The locked rows run
+* order 0, wait 0.
+* x1 = x1p - x1n, pol and rst are written to x1.txt with time counted from T0 (clock k starts at k*500 ns there);
+* benches/offset_post.py finds each state's clocks from rst and pol, samples x1 late in p2 of each clock, fits the
+* drift of each state (python/tempbridge/slopefit.py) and prints vos_cancelled_uv and vos_uncancelled_uv.
+* Phases at the plan's timing (each time where an edge ends: p1 0..241 ns, p1e falls 5 ns earlier, p2 250..496 ns,
+* p2e falls 5 ns earlier) with the edges clkgen's single-inverter line drivers make (about 0.4 ns 10-90 %, review
+* R22): a linear ramp of 0.66 ns from a pulse source, which puts breakpoints at both ends of every edge, shaped by
+* smoothstep s(x) = x^2 (3 - 2x) (10-90 % in 0.61 of the ramp; no corner in the slope, unlike a bare ramp) and
+* scaled with vdda; each complement is vdda less its phase. The OTA's load is the next stage's, int2 and the
+* summer, as 0.45 pF of kit MIM a side.
 .include $ROOT/cells/int1.spice
 .param vdiff=0
 .param t0=1.5u
-* the simulator's tolerances are tightened: x1 drifts by c1*vos, about 50 uV a clock for 100 uV (KLU: the
-* same solution, factored some 7 % faster than by ngspice's default solver)
-.options reltol=1e-5 vntol=1e-8 klu
+.param order=0
+.param wait=0
+* edge ramp: smoothstep over tr has 10-90 % = 0.61 tr = 0.40 ns
+.param tr=0.66n
+.func ss(x) {x*x*(3-2*x)}
+* tolerances: x1 drifts by c1*vos a clock, 0.4 uV for 1 uV of offset, so reltol 1e-5 (15 uV on a 1.5 V node) with
+* a 1 ns step limit (gear, from signoff). abstol 1e-10: at the default 1 pA some device current of the kit's PSP
+* never met the current test within a few Newton iterations (12 iterations a time point, 5 minutes a run at tt); at
+* 10 pA 5, at 100 pA 3.3. Nominal runs, cancelled offset: tt -5.40 (1 pA), -5.59 (10 pA), -5.55 (100 pA), -5.73 uV
+* (1 nA); cold -8.58, -7.48, -7.47, -7.38 uV. reltol 1e-6 stopped at cold ('timestep too small', 3.2 us after T0);
+* reltol 1e-4 with a 5 ns limit moved tt by -0.37 uV and took more Newton iterations a point. KLU: the same
+* solution, factored faster than by ngspice's default solver.
+.options reltol=1e-5 vntol=1e-8 abstol=1e-10 klu
 
 vdda vdda 0 pwl(0 0 1u {vdd})
 * bias current: parameter ib, 10 uA unless signoff sets it (the ibias crossings)
@@ -43,15 +58,19 @@ rrn rn refn 100
 crp refp 0 20p
 crn refn 0 20p
 
-* phases, 3.3 V, 1 ns edges, 50 Ohm drivers, from T0; each complement is vdda less its phase
-vp1 p1s 0 pulse(0 {vdd} {t0} 2n 2n 237n 500n)
-vp1e p1es 0 pulse(0 {vdd} {t0} 2n 2n 232n 500n)
-vp2 p2s 0 pulse(0 {vdd} {t0+250n} 2n 2n 242n 500n)
-vp2e p2es 0 pulse(0 {vdd} {t0+250n} 2n 2n 237n 500n)
-ep1b p1bs 0 vdda p1s 1
-ep1eb p1ebs 0 vdda p1es 1
-ep2b p2bs 0 vdda p2s 1
-ep2eb p2ebs 0 vdda p2es 1
+* phases: 0..1 ramps (breakpoints at each edge's ends), shaped and scaled, through 50 Ohm onto the lines
+vr1 r1 0 pulse(0 1 {t0+2n-tr} {tr} {tr} {239n-tr} 500n)
+vr1e r1e 0 pulse(0 1 {t0+2n-tr} {tr} {tr} {234n-tr} 500n)
+vr2 r2 0 pulse(0 1 {t0+252n-tr} {tr} {tr} {244n-tr} 500n)
+vr2e r2e 0 pulse(0 1 {t0+252n-tr} {tr} {tr} {239n-tr} 500n)
+bp1 p1s 0 v = v(vdda)*ss(v(r1))
+bp1b p1bs 0 v = v(vdda)*(1 - ss(v(r1)))
+bp1e p1es 0 v = v(vdda)*ss(v(r1e))
+bp1eb p1ebs 0 v = v(vdda)*(1 - ss(v(r1e)))
+bp2 p2s 0 v = v(vdda)*ss(v(r2))
+bp2b p2bs 0 v = v(vdda)*(1 - ss(v(r2)))
+bp2e p2es 0 v = v(vdda)*ss(v(r2e))
+bp2eb p2ebs 0 v = v(vdda)*(1 - ss(v(r2e)))
 rp1 p1s p1 50
 rp1b p1bs p1b 50
 rp1e p1es p1e 50
@@ -60,34 +79,37 @@ rp2 p2s p2 50
 rp2b p2bs p2b 50
 rp2e p2es p2e 50
 rp2eb p2ebs p2eb 50
-* rst (with the supply during the ramp): clocks 0..3 and 20..21 (changes at the clock edge, as the sequencer
-* gives it); pol rises in clock 21, in the middle of reset B, with a 5 ns edge: it has no timing there, and a
-* 1 ns edge stopped one mismatch sample of the known-answer run with 'timestep too small' (the kit's PSP
-* runaway over a fast edge: docs/design-notes.md, section Whole chip). Times after T0.
-vrst rsts 0 pwl(0 0 1u {vdd} {t0+2.001u} {vdd} {t0+2.002u} 0 {t0+10.001u} 0 {t0+10.002u} {vdd} {t0+11.001u} {vdd}
-+ {t0+11.002u} 0)
-erstb rstbs 0 vdda rsts 1
-vpol pols 0 pwl(0 0 {t0+10.5u} 0 {t0+10.505u} {vdd})
-epolb polbs 0 vdda pols 1
+* rst (0..1, shaped and scaled with the supply, so high through the ramp): clocks 0..6 and 23..24, changing 10 ns
+* before the clock, 1 ns edges (clkgen's rst drivers on the integrators' reset gates)
+vrst rstc 0 pwl(0 1 {t0+wait*500n+3.49u} 1 {t0+wait*500n+3.491u} 0 {t0+wait*500n+11.49u} 0
++ {t0+wait*500n+11.491u} 1 {t0+wait*500n+12.49u} 1 {t0+wait*500n+12.491u} 0)
+brst rsts 0 v = v(vdda)*ss(v(rstc))
+brstb rstbs 0 v = v(vdda)*(1 - ss(v(rstc)))
+* pol changes between the two reset clocks of the second reset (10 ns before clock 24), with a 5 ns edge: it has no
+* timing there, and a 1 ns edge stopped one mismatch sample (the kit's PSP runaway over a fast edge:
+* docs/design-notes.md, section Whole chip). order = 1 inverts it.
+vpol polc 0 pwl(0 0 {t0+wait*500n+11.99u} 0 {t0+wait*500n+11.995u} 1)
+bpol pols 0 v = v(vdda)*ss({order} + (1 - 2*{order})*v(polc))
+bpolb polbs 0 v = v(vdda)*(1 - ss({order} + (1 - 2*{order})*v(polc)))
 rrst rsts rst 50
 rrstb rstbs rstb 50
 rpol pols pol 50
 rpolb polbs polb 50
-* the wake line: the sequencer's cmrst (envelope cme: from the start until p2 of clock 1) AND NOT p1 AND NOT p2,
+* the wake line: the sequencer's cmrst (envelope cme: from the start to 10 ns before clock 4) AND NOT p1 AND NOT p2,
 * as clkgen's NOR3 makes it
-vcme cme 0 pwl(0 1 {t0+0.99u} 1 {t0+0.991u} 0)
-bcmr cmrst 0 v = v(vdda)*v(cme)*(1 - v(p1s)/{vdd})*(1 - v(p2s)/{vdd})
-ecmrb cmrstb 0 vdda cmrst 1
-* decision, 1,0,0,1 repeated from clock 4 and from clock 22 (alternating in the reset clocks), changing 210 ns
-* into each clock as the comparator's latch does; driven through 1 kOhm. The pattern (typed from that rule) is
-* in clock time, delayed by T0, and scaled with the supply.
-vd dpat 0 pwl(0 1 0.710u 1 0.711u 0 1.210u 0 1.211u 1 1.710u 1 1.711u 0 2.210u 0 2.211u 1
-+ 2.710u 1 2.711u 0 3.710u 0 3.711u 1 4.710u 1 4.711u 0 5.710u 0 5.711u 1 6.710u 1 6.711u 0
-+ 7.710u 0 7.711u 1 8.710u 1 8.711u 0 9.710u 0 9.711u 1 10.710u 1 10.711u 0 11.210u 0 11.211u
-+ 1 11.710u 1 11.711u 0 12.710u 0 12.711u 1 13.710u 1 13.711u 0 14.710u 0 14.711u 1 15.710u
-+ 1 15.711u 0 16.710u 0 16.711u 1 17.710u 1 17.711u 0 18.710u 0 18.711u 1) td={t0}
-bd dd 0 v = v(vdda)*v(dpat)
-bdb ddb 0 v = v(vdda)*(1 - v(dpat))
+vcme cme 0 pwl(0 1 {t0+1.99u} 1 {t0+1.991u} 0)
+bcmr cmrst 0 v = v(vdda)*v(cme)*(1 - ss(v(r1)))*(1 - ss(v(r2)))
+bcmrb cmrstb 0 v = v(vdda) - v(cmrst)
+* decision: 1,0,0,1 repeated from the first clock of each state, alternating in the reset clocks (ending 0 before
+* each state), changing 210 ns into each clock as the comparator's latch does, 1 ns edges, driven through 1 kOhm.
+* The pattern (typed from that rule) is in clock time, delayed by T0, and scaled with the supply.
+vd dpat 0 pwl(0 0 0.710u 0 0.711u 1 1.210u 1 1.211u 0 1.710u 0 1.711u 1 2.210u 1 2.211u 0 2.710u 0 2.711u 1
++ 3.210u 1 3.211u 0 3.710u 0 3.711u 1 4.210u 1 4.211u 0 5.210u 0 5.211u 1 6.210u 1 6.211u 0 7.210u 0 7.211u 1
++ 8.210u 1 8.211u 0 9.210u 0 9.211u 1 10.210u 1 10.211u 0 11.210u 0 11.211u 1 12.210u 1 12.211u 0 12.710u 0
++ 12.711u 1 13.210u 1 13.211u 0 14.210u 0 14.211u 1 15.210u 1 15.211u 0 16.210u 0 16.211u 1 17.210u 1 17.211u 0
++ 18.210u 0 18.211u 1 19.210u 1 19.211u 0 20.210u 0 20.211u 1) td={t0+wait*500n}
+bd dd 0 v = v(vdda)*ss(v(dpat))
+bdb ddb 0 v = v(vdda)*(1 - ss(v(dpat)))
 rd dd d 1k
 rdb ddb db 1k
 
@@ -97,14 +119,19 @@ xi1 inp inn refp refn pol polb d db p1 p1b p1e p1eb p2 p2b p2e p2eb rst rstb cmr
 xclp x1p 0 cap_cmim w=17u l=17u
 xcln x1n 0 cap_cmim w=17u l=17u
 
-.tran 1n 20.5u
-.save v(x1p) v(x1n)
+* start: every source is 0 at t = 0, so every node is at 0 V; uic takes that state as it is (at zero supply the
+* kit's PSP devices conduct nothing, the DC matrix is singular at vbp2 and ngspice fell back to a transient
+* operating point at cold)
+.tran 1n {t0+wait*500n+20.5u} 0 1n uic
+.save v(x1p) v(x1n) v(pol) v(rst)
 .control
 run
 let x1 = v(x1p) - v(x1n)
 * time from T0, the start of clock 0
 let tclk = time - 1.5e-6
 setscale tclk
-wrdata x1.txt x1
+wrdata x1.txt x1 v(pol) v(rst)
+* the run's cost, for benches/offset_post.py (tran_points, tran_iterations, tran_cpu_s)
+rusage traniter tranpoints trantime > rusage.txt
 .endc
 .end

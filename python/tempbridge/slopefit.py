@@ -77,16 +77,20 @@ def offsets(x1_a: Sequence[float], x1_b: Sequence[float], c1: float) -> dict:
 
 
 def synthetic_x1(n: int, c1: float, u: float, vref: float = 1.0, a0: float = math.inf,
-                 pattern=(1, 0, 0, 1)) -> list[float]:
-    """x1 at the end of clocks 0..n-1 from reset: x1 += c1*(u - v) - x1/a0, d = pattern repeated.
+                 pattern=(1, 0, 0, 1), drift: float = 0.0, start: int = 0) -> list[float]:
+    """x1 at the end of clocks 0..n-1 from reset: x1 += c1*(u_k - v) - x1/a0, d = pattern repeated.
 
-    The known-answer source of the tests; u and vref in volts, v = +vref when d = 1.
+    The known-answer source of the tests; u and vref in volts, v = +vref when d = 1. u_k = u + drift*(start + k)
+    plants an input-referred error that moves by `drift` volts a clock, counted from a clock `start` clocks before
+    the state's first (a level still settling after the wake: the same sign in both polarity states). Over n
+    clocks (n a multiple of the pattern's 4) the fit reads u + drift*(start + n/2): x1 after clock k holds the
+    increments of clocks 0..k, so the slope of drift*k(k+1)/2 is drift*n/2.
     """
     x = 0.0
     out = []
     leak = 0.0 if math.isinf(a0) else 1.0 / a0
     for k in range(n):
         v = vref if pattern[k % len(pattern)] else -vref
-        x = x - x * leak + c1 * (u - v)
+        x = x - x * leak + c1 * (u + drift * (start + k) - v)
         out.append(x)
     return out
