@@ -152,6 +152,12 @@ Each design failure met while building tempbridge: what failed, its cause, its f
   a fixed source. Fix: thresholds at {vdd}/2; both copies now carry the summer and the comparator, whose own
   decision (strobed by pc) closes the reference switch; the largest step (u = +400 mV, d = 0 in the second
   clock, +0.56 V) is checked, and a window outside 150 to 245 ns fails the run. slow: 235 ns, cold: 237 ns.
+- The clock's duty (review R20; architecture, Timing: 45 to 55 %). At 55 % p2e is 210 ns wide at slow (clkgen_t),
+  less than the Timing budget of 215 ns from the reference-switch edge to p2e, so the deck takes the duty as a
+  parameter (clk's falls at duty x 500 ns into each period). At 55 % (`signoff sim ... settle --at duty=0.55`,
+  front end extracted, the bias cell with the buffered vcmo and vcmc): slow 0.0075 % with a 206.7 ns window, cold
+  0.0022 % with 209.4 ns (row settle: 0.05 %; at 50 % the last whole run read 0.0076 % at slow). The row itself runs
+  at 50 %; these two runs are not in CI. The p1 side at 45 % (p1 215 ns, p1e 210 ns at slow) was not simulated.
 
 ## Noise estimate (benches/noise.py, python/tempbridge/coinoise.py)
 
@@ -360,6 +366,49 @@ Each design failure met while building tempbridge: what failed, its cause, its f
   on two-pole loops of known margin (73.55 against 73.56 deg, 40.27 against 40.25 deg; a flipped sign reads
   -110 deg). What this leaves: signoff sees the copy, not the cell bias, in that deck, so a planted fault in
   cells/bias.spice would reach the stability bench only through that test.
+
+## Offset bench: the offset attributed, a deck that always runs (benches/offset.sp; review R19, R22, R23)
+
+All runs here: `signoff sim signoff/tempbridge.toml offset` (ota and int1_sc extracted, the bias cell with the
+buffered vcmo and vcmc), nominal unless samples are named.
+
+- Failed (review R19): the cancelled offset could not be told from elapsed time, since state A always ran first.
+  Runs that separate the terms, at the sequencer's shortest timing (wake 4, idle 1, reset 2 clocks):
+  the product's order (A then B) reads -5.549 uV at tt and -7.469 uV at cold (vos_a / vos_b -303.28 / -292.18 and
+  -165.33 / -150.39 uV); the other order (`--at order=1`) +5.786 and +7.540 uV. So the time term is -5.67 uV at tt
+  and -7.50 uV at cold, the polarity term +0.12 and +0.04 uV. A numerical term is small: abstol from 10 pA to 1 nA
+  moves the figure by at most 0.35 uV (tt -5.40 to -5.73, cold -7.38 to -8.58 uV with 1 pA), reltol 1e-4 with a
+  5 ns limit by -0.37 uV at tt (reltol 1e-6 stopped at cold). Cause: whichever state comes first reads the
+  uncancelled offset 11 uV (tt) to 15 uV (cold) more negative, because the CM levels are still relaxing after
+  the power-up: at cold the string's taps and the levels are 1.0 mV above their final values when the first state
+  starts (clock 7), 0.07 mV at clock 14, within 0.04 mV through the second state; vcmit's excess decays with
+  about 1.3 us (2.7 clocks). A later start removes it: `--at wait=8` (eight more idle clocks) reads -0.58 uV at
+  cold, `wait=16` -0.15 uV. The -18.5 uV mean of the earlier deck came from a state A that began at clock 4, after
+  a 2-clock wake: the same tail three clocks earlier. What was done: the deck now runs the product's own timing
+  (before, its wake and reset were the deck's), so the row reads the product's first conversion after power-up,
+  time term included: cancelled |mean| + 3 sigma 7.38 uV at tt, 6.39 slow, 9.20 cold, 6.85 fast (16 samples each;
+  means -5.47, -4.92, -7.35, -4.63 uV, sigma 0.49 to 0.74 uV), against 100 (row offset) and 50 uV (offset_stretch).
+  Not done: removing the term in the product. A wake of about 12 clocks (rtl/sequencer.sv; the architecture
+  allows up to 32) or taps that settle faster (cells/bias.spice) would; the wake touches the sequencer, its three
+  benches, conv's and the start-up decks' timing, and was left for the next cut (signoff/pending,
+  offset_time_term).
+- The known answer of review R8 at the product's timing: +100 uV planted (`--at vdiff=1e-4`, tt) reads 94.16 uV,
+  99.71 uV against the same deck's zero-input run; +200 uV reads 193.87 (199.42) uV, twice the first; with
+  `wait=16` +100 uV reads 99.54 uV. The fit is right; the absolute reading carries the time term above, and is
+  outside +-5 uV until that term is removed (signoff/pending, offset_time_term).
+- Failed (review R18, R22): the deck's operating point fell back to ngspice's transient start, and its nominal run
+  at cold stopped ('timestep too small' at 6.24 us, node p1). Cause 1: at t = 0 every supply is 0 V, the kit's PSP
+  devices conduct nothing and the DC matrix is singular ('check node vbp2'); gmin and source stepping failed.
+  Fix 1: `uic`: every source is 0 at t = 0, so the all-zero state is exact. Cause 2: ideal 2 ns ramps through
+  50 Ohm at reltol 1e-5 with the default abstol. Fix 2: the phases with clkgen's edges (a 0.66 ns ramp shaped by
+  smoothstep, 0.40 ns 10-90 %), abstol 1e-10, reltol 1e-5 and the 1 ns step limit kept. All 68 runs (the nominal
+  run and 16 samples at each of tt, slow, cold and fast) finished, none with a fallback note.
+- Failed (review R23): an offset run took about 320 s of CPU at tt (42714 time points). Cause: ngspice's current
+  test at the default abstol of 1 pA: about 12 Newton iterations a time point (80634 iterations for 6580 points in
+  the first 3 us); at 10 pA 15928, at 100 pA 15493, at 1 nA 15017. Tried and not kept: a 5 ns step limit (832 to
+  897 s: more iterations a point). Fix: abstol 1e-10 with the 1 ns limit: a run takes 95 to 161 s of CPU (mean
+  112 s, 3.3 iterations a point); the 64 samples took 7184 CPU-seconds against about 20480 before (0.35), measured
+  with other runs beside them. The deck prints its own cost (tran_points, tran_iterations, tran_cpu_s).
 
 ## ota_ac bench (benches/ota_ac.sp)
 
