@@ -391,7 +391,10 @@ buffered vcmo and vcmc), nominal unless samples are named.
   Not done: removing the term in the product. A wake of about 12 clocks (rtl/sequencer.sv; the architecture
   allows up to 32) or taps that settle faster (cells/bias.spice) would; the wake touches the sequencer, its three
   benches, conv's and the start-up decks' timing, and was left for the next cut (signoff/pending,
-  offset_time_term).
+  offset_time_term). Tried and not kept: the string at twice its current (each rppd unit half as long, 4 uA): the
+  time term stayed (nominal cancelled -5.57 uV at tt, -6.71 uV at cold), though bias_start at cold improved to 4.4
+  and 6.4 mV; so the taps' own settling is not what relaxes through the first state, and which level or bias
+  line does is not found yet.
 - The known answer of review R8 at the product's timing: +100 uV planted (`--at vdiff=1e-4`, tt) reads 94.16 uV,
   99.71 uV against the same deck's zero-input run; +200 uV reads 193.87 (199.42) uV, twice the first; with
   `wait=16` +100 uV reads 99.54 uV. The fit is right; the absolute reading carries the time term above, and is
