@@ -3,7 +3,7 @@
 * bias cell. Both supplies and bias currents rise from 0 over 1 us, as in the whole chip (benches/conv.py).
 * The start each copy claims: bench holders (ideal switches, released at the end of the supply ramp, TREL = 1 us)
 * keep, in copy h, the three levels and the buffers' inner nodes (each buffer's tail source si, so, sc and its
-* mirror nodes ni1, ni2, pi, no1, no2, po, nc1, nc2, pc) at that copy's vdda, and in copy l at vss. The
+* mirror nodes ni1, ni2, pi, no, nc) at that copy's vdda, and in copy l at vss. The
 * string's taps (vcmct, vcmot, vcmit) are not held: they are a passive divider with its own decoupling and have no
 * other state. The deck checks that each copy starts there (below): no row can pass on a start it did not make.
 * Reading: the time the product first needs the levels is the end of the wake. The clock starts 0.5 us after the
@@ -37,13 +37,9 @@ shni1 xbh.ni1 vddh hold 0 holdsw
 shni2 xbh.ni2 vddh hold 0 holdsw
 shpi xbh.pi vddh hold 0 holdsw
 shso xbh.so vddh hold 0 holdsw
-shno1 xbh.no1 vddh hold 0 holdsw
-shno2 xbh.no2 vddh hold 0 holdsw
-shpo xbh.po vddh hold 0 holdsw
+shno xbh.no vddh hold 0 holdsw
 shsc xbh.sc vddh hold 0 holdsw
-shnc1 xbh.nc1 vddh hold 0 holdsw
-shnc2 xbh.nc2 vddh hold 0 holdsw
-shpc xbh.pc vddh hold 0 holdsw
+shnc xbh.nc vddh hold 0 holdsw
 sli vcmil 0 hold 0 holdsw
 slo vcmol 0 hold 0 holdsw
 slc vcmcl 0 hold 0 holdsw
@@ -52,13 +48,9 @@ slni1 xbl.ni1 0 hold 0 holdsw
 slni2 xbl.ni2 0 hold 0 holdsw
 slpi xbl.pi 0 hold 0 holdsw
 slso xbl.so 0 hold 0 holdsw
-slno1 xbl.no1 0 hold 0 holdsw
-slno2 xbl.no2 0 hold 0 holdsw
-slpo xbl.po 0 hold 0 holdsw
+slno xbl.no 0 hold 0 holdsw
 slsc xbl.sc 0 hold 0 holdsw
-slnc1 xbl.nc1 0 hold 0 holdsw
-slnc2 xbl.nc2 0 hold 0 holdsw
-slpc xbl.pc 0 hold 0 holdsw
+slnc xbl.nc 0 hold 0 holdsw
 .control
 set num_threads=1
 save v(vddh) v(vddl) v(vcmih) v(vcmoh) v(vcmch) v(vcmil) v(vcmol) v(vcmcl)

@@ -11,16 +11,16 @@
 * Bench-only DC paths, open at the analysed frequencies: 1 GOhm across each Ci (virtual grounds),
 * 1 GOhm from each summer top plate to vcmc, and each OTA's cmsense held at its switched-capacitor
 * steady state (Vocm - vcmo + vbn) through a 1 GH inductor (review R6). In that expression vcmo is read at its
-* string tap vcmot (the vcmo buffer's input; vcmo sits about 2 mV below it at tt): with the buffer's output
-* there, the operating point in reset found no solution (gmin and source stepping failed, at tt and at fast)
-* and ngspice fell back to a transient one, which with the 1 GH inductors is no DC solution (OTA1's outputs at
-* 0.6 V in place of 1.43 V).
+* string tap vcmot (the vcmo buffer's input; vcmo sits a few mV from it): with a current-mirror vcmo buffer
+* (tried, docs/design-notes.md) and its output there, the operating point in reset found no solution (gmin and
+* source stepping failed, at tt and at fast) and ngspice fell back to a transient one, which with the 1 GH
+* inductors is no DC solution (OTA1's outputs at 0.6 V in place of 1.43 V).
 * The CM-level buffers' loops (vcmi, vcmo, vcmc; review R21) are opened at each buffer's inverting gate, on
 * bias_lp, the bias cell with those gates on ports (below), with the loads of each configuration: the
 * integrators' and the summer's switches as the phase levels set them (in reset the virtual grounds shorted to
 * the outputs; in p1 Cs1's and Cs2's top plates on vcmi, in p2 Cs2's bottom plates). Reset's switched load on
 * vcmi (a net charge a clock) has no small-signal part; its capacitors are those of the reset configurations.
-* These loops are swept from 1 kHz to 100 MHz (crossovers 1.5 to 4.2 MHz over the corners).
+* These loops are swept from 1 kHz to 100 MHz (the vcmi buffer crosses over at 1.5 to 4.2 MHz).
 * Prints pm1_deg, pmcm1_deg, pm2_deg, pmcm2_deg, pm_vcmi_deg, pm_vcmo_deg, pm_vcmc_deg: the worst phase
 * margin over the configurations in which that loop crosses unity (a loop whose gain stays below 1 has no
 * margin to lose and is noted, not counted), and per configuration pm*_<cfg>_deg and the crossover
@@ -31,7 +31,7 @@ vdda vdda 0 {vdd}
 ibias vdda ibn {ib}
 xbias ibn vbp1 vbp2 vbcp vbcn vbn1 vbn2 vcmi vcmo vcmc vdda 0 fbi fbo fbc bias_lp
 * the CM-level buffers' loops (review R21), opened at each buffer's inverting gate: fbi (vcmi buffer, xmi1),
-* fbo (vcmo, xmo1), fbc (vcmc, xmc1); the sources carry 0 V, so with no AC on them the cell is the product's
+* fbo (vcmo, xmo2), fbc (vcmc, xmc2); the sources carry 0 V, so with no AC on them the cell is the product's
 vzbi fbi vcmi dc 0 ac 0
 izbi 0 fbi dc 0 ac 0
 vzbo fbo vcmo dc 0 ac 0
@@ -98,7 +98,7 @@ l2cm c2dc c2s 1g
 .nodeset v(ibn)=0.85 v(vbn1)=0.85 v(vbn2)=0.78 v(vbp1)={vdd-0.9} v(vbp2)={vdd-0.82} v(vbcp)={vdd-1.2} v(vbcn)=1.08 v(vcmo)={0.41*vdd} v(vcmi)={0.39*vdd}
 .nodeset v(c1s)=0.85 v(c1c)=0.85 v(c2s)=0.78 v(c2c)=0.78
 * bias_lp: the bias cell of cells/bias.spice, device for device, with the inverting gate of each CM-level buffer on
-* a port of its own (xmi1: fbi, xmo1: fbo, xmc1: fbc) in place of the buffer's output, so that the deck can open
+* a port of its own (xmi1: fbi, xmo2: fbo, xmc2: fbc) in place of the buffer's output, so that the deck can open
 * those loops; in the product each gate is its output. tests/test_bias_benches.py holds this copy to the cell.
 .subckt bias_lp ibias vbp1 vbp2 vbcp vbcn vbn1 vbn2 vcmi vcmo vcmc vdda vss fbi fbo fbc
 xmn0 ibias ibias vss vss sg13_hv_nmos w=8.18u l=2u
@@ -139,23 +139,15 @@ xmi5 pi ni1 vss vss sg13_hv_nmos w=2u l=3u
 xmi8 pi pi vdda vdda sg13_hv_pmos w=2u l=1u
 xmi7 vcmi pi vdda vdda sg13_hv_pmos w=16u l=1u
 xmo0 so vbp2 vdda vdda sg13_hv_pmos w=5.5u l=2u
+xmo1 no vcmot so so sg13_hv_pmos w=20u l=2u
+xmo2 vcmo fbo so so sg13_hv_pmos w=20u l=2u
+xmo3 no no vss vss sg13_hv_nmos w=1u l=4u
+xmo4 vcmo no vss vss sg13_hv_nmos w=1u l=4u
 xmc0 sc vbp2 vdda vdda sg13_hv_pmos w=5.5u l=2u
-xmo1 no1 fbo so so sg13_hv_pmos w=20u l=2u
-xmo2 no2 vcmot so so sg13_hv_pmos w=20u l=2u
-xmc1 nc1 fbc sc sc sg13_hv_pmos w=20u l=2u
-xmc2 nc2 vcmct sc sc sg13_hv_pmos w=20u l=2u
-xmo3 no1 no1 vss vss sg13_hv_nmos w=2u l=3u
-xmo4 no2 no2 vss vss sg13_hv_nmos w=2u l=3u
-xmo6 vcmo no2 vss vss sg13_hv_nmos w=16u l=3u
-xmo5 po no1 vss vss sg13_hv_nmos w=2u l=3u
-xmc3 nc1 nc1 vss vss sg13_hv_nmos w=2u l=3u
-xmc4 nc2 nc2 vss vss sg13_hv_nmos w=2u l=3u
-xmc6 vcmc nc2 vss vss sg13_hv_nmos w=16u l=3u
-xmc5 pc nc1 vss vss sg13_hv_nmos w=2u l=3u
-xmo8 po po vdda vdda sg13_hv_pmos w=2u l=1u
-xmo7 vcmo po vdda vdda sg13_hv_pmos w=16u l=1u
-xmc8 pc pc vdda vdda sg13_hv_pmos w=2u l=1u
-xmc7 vcmc pc vdda vdda sg13_hv_pmos w=16u l=1u
+xmc1 nc vcmct sc sc sg13_hv_pmos w=20u l=2u
+xmc2 vcmc fbc sc sc sg13_hv_pmos w=20u l=2u
+xmc3 nc nc vss vss sg13_hv_nmos w=1u l=4u
+xmc4 vcmc nc vss vss sg13_hv_nmos w=1u l=4u
 xcdn1 vbn1 vss cap_cmim w=25.8u l=25.8u
 xcdn2 vbn2 vss cap_cmim w=25.8u l=25.8u
 xcdcn vbcn vss cap_cmim w=25.8u l=25.8u

@@ -5,11 +5,11 @@
 *   vbp1: OTA1 PMOS sources, 8 uA in 22/2 um;  vbp2: OTA2, half that density
 *   vbcn = VGS(NMOS cascode) + 0.35 V, vbcp = vdda - (|VGS|(PMOS cascode) + 0.35 V): wide-swing,
 *   0.35 V across each current source at OTA1's current (more at OTA2's).
-* Branches of 2 uA: 10 uA in + 5 x 2 uA + 2 uA divider + 3 x 5.5 uA level buffers = 38.5 uA from vdda
-* nominal, 42.0 uA in bias_op at tt (23.0 uA without the buffers; the 16/1 um output PMOS source somewhat more
-* than 8 x): 17 uA over the architecture's first-cut budget for bias and dividers (section Budgets: 25 uA),
-* some 63 uW at tt on top of the 401 uW of the chip without the buffers (the specification's row: 600 uW; the
-* architecture's planning total: 450 uW).
+* Branches of 2 uA: 10 uA in + 5 x 2 uA + 2 uA divider + 5.5 uA vcmi buffer + 2 x 1 uA vcmo and vcmc
+* buffers = 29.5 uA from vdda nominal, 31.5 uA in bias_op at tt (23.0 uA without the buffers): 6.5 uA over
+* the architecture's first-cut budget for bias and dividers (section Budgets: 25 uA), some 28 uW at tt on
+* top of the 401 uW of the chip without the buffers (the specification's row: 600 uW; the architecture's
+* planning total: 450 uW).
 * CM levels (fractions of vdda from one string of equal rppd units; the cell alone, 20 us after a 1 us
 * power-up at tt, reads 0.4997, 0.4248 and 0.3999 vdda; each level is its tap of the string through a
 * unity-gain buffer):
@@ -88,9 +88,8 @@ xcdmi vcmi vss cap_cmim w=40.0u l=40.0u
 * vcmi buffer: a current-mirror OTA in unity gain (vcmit on the pair's non-inverting gate, vcmi on the other),
 * one stage whose only high-impedance node is vcmi. It sinks the reset charge: output current 8 x the pair's
 * difference, so its output resistance is 2/(8 gm) = 10 kOhm at tt, 15 kOhm at slow (DC sweep of the cell
-* alone), and 0.6 to 0.75 uA moves vcmi by 6 to 11 mV. With the front end's loads (stability bench, the loop
-* opened at xmi1's gate): crossover 1.5 to 4.2 MHz, phase margin 60.1 deg (fast, p2) to 74.5 deg (slow, p1;
-* p1 adds the top plates of Cs1 and Cs2).
+* alone), and 0.6 to 0.75 uA moves vcmi by 6 to 11 mV. Unity-gain frequency 1.7 to 3.5 MHz on the 4 pF,
+* phase margin 56 deg or more over the corners (63 deg with the 1.5 pF of plates switched onto vcmi in p1).
 * 16 mismatch draws of the cell alone at tt: vcmi - vcmit -1.5 mV mean, 3.3 mV sigma (a static CM offset,
 * the same in both halves). Tried and not kept: a five-transistor buffer (its output resistance is 1/gm of
 * the pair, 27 kOhm at slow with a 5 uA tail); a two-stage Miller buffer (0.3 mV at 2 uA), which held vcmi
@@ -111,43 +110,24 @@ xmi6 vcmi ni2 vss vss sg13_hv_nmos w=16u l=3u
 xmi5 pi ni1 vss vss sg13_hv_nmos w=2u l=3u
 * PMOS diode 2/1 um at 0.5 uA, xmi7 sources 8 x its current (16/1 um): at L = 2 um the pole of this mirror
 * (the 16 um gate) took the phase margin to 48 deg at fast. At 1 um, xmi7's 2 V against the diode's 0.8 V
-* makes it source somewhat more than 8 x (the cell draws 42.0 uA at tt, not 38.5)
+* makes it source somewhat more than 8 x (the cell draws 31.5 uA at tt, not 29.5)
 xmi8 pi pi vdda vdda sg13_hv_pmos w=2u l=1u
 xmi7 vcmi pi vdda vdda sg13_hv_pmos w=16u l=1u
-* vcmo and vcmc buffers: current-mirror OTAs in unity gain, the vcmi buffer's circuit (inverting gate on the
-* output, xmo1 and xmc1), so that each slews its 4 pF at 8 x its 1 uA tail: 2 V/us. Their levels carry no DC
-* load; what they must move is the start-up charge, and from a level held at either rail (review R21) they reach
-* their tap's ratio by the end of the wake (bias_start). Tried and not kept: the five-transistor followers at
-* 1 uA that were here (0.25 V/us: from a rail still 0.7 to 1.0 V off at the end of the wake, 5.4 to 6.4 us to
-* come within 20 mV at tt). 4.5 uA more a buffer than the followers. With the front end's loads (stability
-* bench): crossover 1.6 to 4.1 MHz, phase margin 62.6 deg (fast, p1) to 74.9 deg (slow, p2).
-* tails: 1 uA from vbp2 (OTA2 sources, 2 uA in 11/2 um): 5.5/2 um
+* vcmo and vcmc buffers: five-transistor followers (PMOS pair, NMOS mirror) at 1 uA. Their levels carry no DC
+* load, only the start-up charge: 1 uA slews 4 pF at 0.25 V/us, and the output resistance, 1/gm of the pair
+* (75 kOhm at fast to 133 kOhm at slow), gives a 0.3 to 0.5 us time constant. The pair 20/2 um at 0.5 uA;
+* the mirror 1/4 um, low gm against the pair's. Offset at no load -0.7 to -1.6 mV (the mirror's VDS).
+* tails: 1 uA from vbp2, 5.5/2 um
 xmo0 so vbp2 vdda vdda sg13_hv_pmos w=5.5u l=2u
+xmo1 no vcmot so so sg13_hv_pmos w=20u l=2u
+xmo2 vcmo vcmo so so sg13_hv_pmos w=20u l=2u
+xmo3 no no vss vss sg13_hv_nmos w=1u l=4u
+xmo4 vcmo no vss vss sg13_hv_nmos w=1u l=4u
 xmc0 sc vbp2 vdda vdda sg13_hv_pmos w=5.5u l=2u
-* pairs 20/2 um at 0.5 uA, bulk on the common source: half the vcmi pair's gate area. When a tail's source
-* starts at a rail and swings to its operating point, its pair's gate charge goes into the string's taps and
-* relaxes with the string (about 1 us): with 40/2 um pairs the levels, vcmi's too, were still 26 mV off at the
-* end of the wake at tt from vss, 13 mV with 20/2 um. The output needs no more gm (no DC load); the lower gm
-* also keeps the loop's crossover below the mirrors' poles.
-xmo1 no1 vcmo so so sg13_hv_pmos w=20u l=2u
-xmo2 no2 vcmot so so sg13_hv_pmos w=20u l=2u
-xmc1 nc1 vcmc sc sc sg13_hv_pmos w=20u l=2u
-xmc2 nc2 vcmct sc sc sg13_hv_pmos w=20u l=2u
-* NMOS diodes 2/3 um at 0.5 uA; xmo6 (xmc6) sinks 8 x no2's (nc2's) current, 16/3 um; xmo5 (xmc5) copies no1's
-* (nc1's) into the PMOS diode: the vcmi buffer's mirrors and lengths (the reasons given there)
-xmo3 no1 no1 vss vss sg13_hv_nmos w=2u l=3u
-xmo4 no2 no2 vss vss sg13_hv_nmos w=2u l=3u
-xmo6 vcmo no2 vss vss sg13_hv_nmos w=16u l=3u
-xmo5 po no1 vss vss sg13_hv_nmos w=2u l=3u
-xmc3 nc1 nc1 vss vss sg13_hv_nmos w=2u l=3u
-xmc4 nc2 nc2 vss vss sg13_hv_nmos w=2u l=3u
-xmc6 vcmc nc2 vss vss sg13_hv_nmos w=16u l=3u
-xmc5 pc nc1 vss vss sg13_hv_nmos w=2u l=3u
-* PMOS diodes 2/1 um at 0.5 uA, xmo7 (xmc7) sources 8 x their current, 16/1 um: the vcmi buffer's
-xmo8 po po vdda vdda sg13_hv_pmos w=2u l=1u
-xmo7 vcmo po vdda vdda sg13_hv_pmos w=16u l=1u
-xmc8 pc pc vdda vdda sg13_hv_pmos w=2u l=1u
-xmc7 vcmc pc vdda vdda sg13_hv_pmos w=16u l=1u
+xmc1 nc vcmct sc sc sg13_hv_pmos w=20u l=2u
+xmc2 vcmc vcmc sc sc sg13_hv_pmos w=20u l=2u
+xmc3 nc nc vss vss sg13_hv_nmos w=1u l=4u
+xmc4 vcmc nc vss vss sg13_hv_nmos w=1u l=4u
 * decoupling of the bias lines against switch kickback in the OTAs: 1 pF each (25.8 um square)
 xcdn1 vbn1 vss cap_cmim w=25.8u l=25.8u
 xcdn2 vbn2 vss cap_cmim w=25.8u l=25.8u

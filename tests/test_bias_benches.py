@@ -20,7 +20,7 @@ CELL = ROOT / "cells" / "bias.spice"
 STABILITY = ROOT / "benches" / "stability.sp"
 START = ROOT / "benches" / "bias_start.sp"
 # the buffers' inverting gates, and the port the copy gives each
-OPENED = {"xmi1": ("vcmi", "fbi"), "xmo1": ("vcmo", "fbo"), "xmc1": ("vcmc", "fbc")}
+OPENED = {"xmi1": ("vcmi", "fbi"), "xmo2": ("vcmo", "fbo"), "xmc2": ("vcmc", "fbc")}
 
 
 class NetlistError(ValueError):
@@ -67,7 +67,7 @@ def differences(cell_text, deck_text):
     ports, cell = subckt(cell_text, "bias")
     lp_ports, copy = subckt(deck_text, "bias_lp")
     out = []
-    if lp_ports != ports + [OPENED[k][1] for k in ("xmi1", "xmo1", "xmc1")]:
+    if lp_ports != ports + [OPENED[k][1] for k in ("xmi1", "xmo2", "xmc2")]:
         out.append(f"ports {lp_ports} are not {ports} + fbi fbo fbc")
     for name in sorted(set(cell) | set(copy)):
         if name not in copy or name not in cell:
@@ -91,16 +91,16 @@ def test_copy_is_the_cell_with_the_gates_opened():
 def test_a_changed_size_in_the_copy_is_found():
     deck = STABILITY.read_text()
     lines = deck.splitlines()
-    i = next(k for k, l in enumerate(lines) if l.startswith("xmo6 "))
+    i = next(k for k, l in enumerate(lines) if l.startswith("xmi6 "))
     lines[i] = lines[i].replace("w=16u", "w=8u")
     d = differences(CELL.read_text(), "\n".join(lines))
-    assert len(d) == 1 and d[0].startswith("xmo6")
+    assert len(d) == 1 and d[0].startswith("xmi6")
 
 
 def test_a_gate_left_closed_in_the_copy_is_found():
-    deck = STABILITY.read_text().replace("xmc1 nc1 fbc sc sc", "xmc1 nc1 vcmc sc sc")
+    deck = STABILITY.read_text().replace("xmc2 vcmc fbc sc sc", "xmc2 vcmc vcmc sc sc")
     d = differences(CELL.read_text(), deck)
-    assert len(d) == 1 and d[0].startswith("xmc1")
+    assert len(d) == 1 and d[0].startswith("xmc2")
 
 
 def test_a_device_missing_from_the_copy_is_found():
@@ -198,11 +198,11 @@ def test_start_holds_nodes_of_the_cell():
     deck = START.read_text()
     hi, lo = held_nodes(deck, "xbh"), held_nodes(deck, "xbl")
     assert hi == lo
-    assert hi >= {"si", "ni1", "ni2", "pi", "so", "no1", "no2", "po", "sc", "nc1", "nc2", "pc"}
+    assert hi >= {"si", "ni1", "ni2", "pi", "so", "no", "sc", "nc"}
     assert hi <= nodes, f"held but not in the cell: {sorted(hi - nodes)}"
 
 
 def test_a_held_name_the_cell_lacks_is_found():
     nodes = cell_nodes(CELL.read_text())
-    assert "nc" not in nodes and "no" not in nodes
+    assert "nc1" not in nodes and "no1" not in nodes
     assert "si" in nodes and "vcmit" in nodes

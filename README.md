@@ -22,62 +22,69 @@ Coefficients c1 = 0.4, c2 = 0.625, a1 = 5, a2 = 4 come from the coefficient scal
 
 ## Results
 
-The last whole sign-off run is that of commit a82b33b (`bash .ci/run` on a clean clone with an empty HOME, on this
-project's 8-core machine with nothing else running): 91 minutes (5473 s), exit 0. All three configurations ended
-SIGNOFF PASS: signoff/int1_sc.toml (its drawn planted fault caught), signoff/ota.toml, and signoff/tempbridge.toml
-with its three planted faults caught (int1_nside_refp by row int1_sign_d1, summer_x2_eight_units by row inl,
-filter_long_in_reset by row logic_bench). Only SIGNOFF PASS is signed off. signoff/pending still lists the CI time
-(review R17), a project row that signoff does not judge.
+The last whole sign-off run is that of commit 38413e4 (`bash .ci/run` on a clean clone with an empty HOME, on this
+project's 8-core machine with nothing else running): 80 minutes (4827 s), exit 2. signoff/int1_sc.toml and
+signoff/ota.toml ended SIGNOFF PASS; signoff/tempbridge.toml ended SIGNOFF FAIL: one of the twelve conversion points
+(fast, -0.32 V) stopped with 'timestep too small' 23.1 us in, so rows conv_all and agree had no value there; every
+other row was met and its three planted faults were caught. That commit's bias cell had new vcmo and vcmc buffers
+(copies of the vcmi buffer, which start from a rail within 20 mV); the commits after it put the earlier followers
+back (docs/design-notes.md, section Common-mode levels after power-up), which leaves rows vcm_start_hi and
+vcm_start_lo unmet and on signoff/pending. There is no whole run of the final commit; the rows the bias cell moves
+were rerun on it one corner at a time (below). Only SIGNOFF PASS is signed off.
 
-Figures of that run. ota and int1_sc are simulated from their extracted layouts (capacitance; the ota's fingers
-joined by layout/reduce.py); bias, int2_sc, summer, comparator, level shifters and clkgen from their schematics.
-signoff writes "on the schematic" for any run with a schematic cell in it. Corners: tt, slow (ss, 3.0 V, 125 C),
-cold (ss, 3.0 V, -40 C), fast (ff, 3.6 V, -40 C). The datasheet (docs/datasheet.md) has the model's parameters at
-each corner and the curves.
+Figures. ota and int1_sc are simulated from their extracted layouts (capacitance; the ota's fingers joined by
+layout/reduce.py); bias, int2_sc, summer, comparator, level shifters and clkgen from their schematics. signoff writes
+"on the schematic" for any run with a schematic cell in it. Corners: tt, slow (ss, 3.0 V, 125 C), cold (ss, 3.0 V,
+-40 C), fast (ff, 3.6 V, -40 C). "38413e4" is the whole run; "final" names `signoff sim` runs on the final commit's
+cells (the followers). The datasheet (docs/datasheet.md) has the model's parameters at each corner and the curves.
 
 | row (limit) | worst figure | where | source |
 |---|---|---|---|
-| conv_typ (3 mV at tt), conv_all (4 mV) | 0.0595 mV at ±0.32 V, 0 at 0 V (code ±1290 and 0) | every corner | extracted front end |
-| power (600 uW at tt) | 449.6 uW (383.7 slow, 403.2 cold, 529.0 fast) | tt | extracted front end |
-| offset (±100 uV, mean + 3 sigma of 16 samples) | -21.8 uV (cancelled mean -18.5 uV, sigma 1.1) | cold | extracted front end |
-| offset_stretch (±50 uV) / offset_uncancelled | -21.8 uV / -7868 uV | cold / tt | extracted front end |
-| pm_ota1 / pm_ota2 (55 deg) | 84.4 / 81.0 deg | fast | extracted front end |
-| pm_cm1 / pm_cm2 (55 deg) | 90.9 / 87.9 deg | fast | extracted front end |
-| settle (0.05 %, slow and cold) | 0.0076 % | slow | extracted front end |
-| noise, stretch (30 uVrms, an estimate from .noise) | 9.89 uVrms (8.37 tt, 7.12 cold, 7.24 fast) | slow | extracted front end |
-| inl (2 LSB of 13 bits over ±400 mV, 1024 clocks) | 0.107 LSB (0.106 slow, 0.098 cold, 0.093 fast) | tt | model, parameters from block runs of the extracted front end |
-| agree (3 mV, model against transistors) | 0.496 mV (model ±1292, transistors ±1290); 0 elsewhere | slow, ±0.32 V | model and extracted front end |
-| logic_bench / logic_reset (0 / 0) | 0 / 0 | one run | RTL in Icarus |
-| flow_setup / flow_hold (0 ns), flow_route (0) | 198.9 ns (slow) / 0.108 ns (fast), 0 violations, 835 cells | slow and fast, 5 % derate | routed logic (OpenROAD flow) |
-| first10 (own, R2: 9 of 10) | 10 | tt | extracted front end |
-| cm_wake (own, R15 and R17: 20 mV) | 8.0 mV | slow | extracted front end |
-| int1_sign_d0 / _d1 (own, R3) | +0.4776 / -0.3178 V | slow / fast | extracted front end |
-| int1_sign_dd / _nn (own, R4: ±10 mV) | -0.51 / -0.54 mV | fast | extracted front end |
-| ota1_start_hi / _lo (own, R10: ±100 mV) | 68.5 / 34.9 mV | fast | extracted front end |
-| ota2_start_hi / _lo (own, R10) | 23.4 / -43.9 mV | fast / slow | extracted front end |
-| ota1_vicm_rst (own, R15: 0 to 1.9 V at cold) | 1.331 V | cold | extracted front end |
+| conv_typ (3 mV at tt), conv_all (4 mV) | 0.0595 mV at ±0.32 V, 0 at 0 V (code ±1290 and 0), eleven points; fast -0.32 V stopped | every corner | 38413e4, extracted front end |
+| conv_all at fast with the followers | 0.0595 mV at ±0.32 V, 0 at 0 V (code ±1290 and 0, decode_diff 0, agree 0, power 529.0 uW) | fast, all three inputs | final, extracted front end |
+| power (600 uW at tt) | 484.1 uW with the new buffers; 449.6 uW with the followers (a82b33b) | tt | 38413e4 / a82b33b |
+| offset (±100 uV, mean + 3 sigma of 16 samples) | -9.20 uV (mean -7.35, sigma 0.62; -7.38 tt, -6.39 slow, -6.85 fast) | cold | 38413e4, extracted front end |
+| offset with the followers (16 samples) | -11.17 uV at cold (-8.39 tt, -7.89 slow, -7.55 fast); offset_uncancelled -7933 uV at fast | cold | final, extracted front end |
+| offset_stretch (±50 uV) / offset_uncancelled | -9.20 uV / -6966 uV | cold / fast | 38413e4, extracted front end |
+| pm_ota1 / pm_ota2 (55 deg) | 84.4 / 81.0 deg | fast | 38413e4 and final, extracted front end |
+| pm_cm1 / pm_cm2 (55 deg) | 90.9 / 87.9 deg | fast | 38413e4 and final, extracted front end |
+| settle (0.05 %, slow and cold) | 0.0075 % | slow | 38413e4, extracted front end |
+| noise, stretch (30 uVrms, an estimate from .noise) | 9.89 uVrms (7.12 to 9.89) | slow | 38413e4, extracted front end |
+| inl (2 LSB of 13 bits over ±400 mV, 1024 clocks) | 0.107 LSB (0.089 to 0.107) | slow | 38413e4, model, parameters from block runs |
+| agree (3 mV, model against transistors) | 0.496 mV (model ±1292, transistors ±1290) at slow ±0.32 V; 0 elsewhere | slow | 38413e4, model and extracted front end |
+| logic_bench / logic_reset (0 / 0) | 0 / 0 | one run | 38413e4, RTL in Icarus |
+| flow_setup / flow_hold (0 ns), flow_route (0) | 198.9 ns / 0.108 ns, 0 violations | slow and fast, 5 % derate | 38413e4, routed logic |
+| first10 (own, R2: 9 of 10) | 10 | tt | 38413e4 |
+| cm_wake (own, R15 and R17: 20 mV) | 7.0 mV | slow | 38413e4 |
+| int1_sign_d0 / _d1 (own, R3) | +0.4776 / -0.3179 V | slow / fast | 38413e4 |
+| int1_sign_dd / _nn (own, R4: ±10 mV) | -0.51 / -0.55 mV | fast | 38413e4 |
+| ota1_start_hi / _lo (own, R10: ±100 mV) | 64.2 / 64.2 mV | fast | 38413e4 and final (tt, fast) |
+| ota2_start_hi / _lo (own, R10) | 20.5 / 20.5 mV | fast | 38413e4 and final (tt, fast) |
+| ota1_vicm_rst (own, R15: 0 to 1.9 V at cold) | 1.318 V | cold | 38413e4 |
+| strobe_margin (own, R20: 20 ns at 45 % duty) | 64.8 ns | slow | 38413e4 |
+| pm_vcmi / pm_vcmo / pm_vcmc (own, R21: 55 deg) | 60.0 / 88.7 / 88.4 deg (with the new buffers 60.1 / 62.7 / 62.6) | fast | final (each corner) / 38413e4 |
+| vcm_start_hi / _lo (own, R21: 20 mV) | 983 / 1033 mV: not met, on signoff/pending (with the new buffers 14.1 / 16.6 mV) | cold / fast | final (each corner) / 38413e4 |
 | ota_ugf (signoff/ota.toml, 9 MHz) | 15.9 MHz | slow | extracted layout |
 | c1p / c1n (signoff/int1_sc.toml, 0.39 to 0.41) | 0.398 / 0.398 | every corner | extracted layout |
 
-Conversion points: first10_equal 10 at ±0.32 V at every corner, 4 at 0 V (the first decisions there are ties);
-dl_mismatch 0 everywhere; the model's code equals the transistors' at tt, cold and fast and at 0 V, though up to a
-third of the 128 decisions differ after near-ties (model_decisions_differing 40 at tt, +0.32 V); vcm_wake_mv 4.5 to
-8.0. The cancelled offset's mean over the samples moves from -0.6 uV (fast) to -18.5 uV (cold) on the extracted
-front end with the buffered CM levels, against ±0.8 uV on the schematic before; its cause is not found yet. The
-crossings (outside CI, `make crossings`, docs/crossings.md) ran on today's cells at 77ff169 with the front end
-extracted, before the model existed: 69 runs, every row met but agree (no model then).
+Conversion points (38413e4): the code is the RTL filter's (rtl/coi_filter.sv in d_cosim beside the sequencer) and
+decode_diff, its distance from the reference decode of the strobed decisions, is 0 at every point that ran;
+first10_equal, dl_mismatch and the model's code as before. The cancelled offset's mean over the samples (-4.6 to -7.3
+uV) is a time term of the first conversion after power-up, not a polarity term: the states run in the other order
+flip its sign (docs/design-notes.md, section Offset bench); signoff/pending, offset_time_term.
 
-Run times in that run (8 cores, `signoff run -j 8`), from the start of `.ci/run` (13:27): set-up and pytest under
-a minute; signoff/int1_sc.toml and signoff/ota.toml under a minute each; each conversion point 24.2 to 28.0 minutes
-with eight side by side (each runs the model's block runs first, 33 to 41 s in the model bench), in a wave of eight
-that ended 24 to 28 minutes in and one of four that ended 52; the 64 offset samples from the end of the first wave
-on, ending 79 minutes in; stability, model, logic, noise, int1_sign, the
-start-up decks and first10 in the minutes after: model 38 to 46 s a corner (block runs 33 to 41 s, the Icarus
-conversions 5 s), logic 1 s, flow 1.7 minutes, noise and stability about 30 s a corner, first10 2.9 to 3.4 minutes;
-settle 2.3 minutes at slow and 14.3 at cold, started last and ending 89 minutes in; the three planted faults 86 s.
+Run times in that run (8 cores, `signoff run -j 8`), from the start of `.ci/run`: set-up, pytest and
+signoff/int1_sc.toml and signoff/ota.toml under a minute each; each conversion point 27.6 to 32.7 minutes with eight
+side by side (block runs of the model first), in a wave of eight that ended 27 to 32 minutes in and one of four that
+ended 63.5 minutes in; the 64 offset samples 1.6 to 2.5 minutes each (125 CPU-minutes, against about 320 before)
+from 32 minutes on, ending 60 minutes in; then stability 1.2 to 1.6 minutes a corner, model 0.9 to 1.1, noise 0.6 to
+0.7, logic 1 s, flow 2.1 minutes, int1_sign 0.2 to 0.3, ota1_start 0.8 to 1.0, ota2_start 0.3 to 0.4, clkgen_t 1.2
+to 1.4 (two runs a corner: duty 0.5 and 0.45), bias_start 1 to 3 s, first10 3.8 to 4.7 minutes; settle 3.1 minutes at
+slow and 18.5 at cold, started 60 minutes in and ending 78.5 minutes in; the three planted faults 117 s.
 
-Still open (signoff/pending): the CI time (review R17: 91 minutes against the 45 it aims at; the specification aims
-at 30).
+Still open (signoff/pending): rows vcm_start_hi and vcm_start_lo (review R21, above); the offset's time term (review
+R19, with the known answer of R8 read 5.8 uV low at the product's timing); the p1 side at 45 % duty, not simulated;
+the CI time (review R17: 80 minutes against the 45 it aims at; the specification aims at 30).
 
 ## Set-up and use
 
@@ -86,8 +93,9 @@ compiled for d_cosim):
 
     make conv          # one two-half 128-clock transistor conversion at typical, vin = 0.32 V (VIN=... to change),
                        # with the model's block runs and its conversion at the same vin: code, err_mv, power_uw,
-                       # agree_mv; 29 minutes on a clean clone with an empty HOME, set-up included (run of 1548280:
-                       # code 1290, err_mv 0.0595, agree_mv 0, every row it feeds met; exit 0)
+                       # agree_mv, decode_diff (the RTL filter's code against the reference decode); 29 minutes on a
+                       # clean clone with an empty HOME, set-up included (run of 1548280: code 1290, err_mv 0.0595,
+                       # agree_mv 0, every row it feeds met; exit 0)
     make check         # the tests: pytest, then signoff run on each configuration in signoff/, then signoff/pending
 
 `make help` lists the design targets (`gmid`, `scaling`, `rtl`, `test`, `layout`, `layout-png`, `crossings`, `flow`,
@@ -103,7 +111,8 @@ only SIGNOFF PASS is signed off. SIGNOFF OPEN means every failing item is on sig
 - cells/: one block a file (ota, int1_sc, int2_sc, summer, comparator, lvlshift, clkgen, bias) and the levels
   above (int1, int2, tempbridge), hand-written SPICE with the reason for each size beside it.
 - benches/: ngspice decks and command benches (conv, offset, stability, settle, noise, model, logic, int1_sign,
-  start-up decks, block benches) and the SystemVerilog benches of the model and the logic.
+  clkgen_t, the start-up decks ota1_start, ota2_start and bias_start, block benches) and the SystemVerilog benches of
+  the model and the logic; conv_logic.sv is the logic as conv runs it in d_cosim (the filter writes its code).
 - rtl/: the logic in synthesisable SystemVerilog: sequencer.sv (wake, reset A, half A, reset B, half B, done),
   coi_filter.sv (the CoI filter, code and over-range), tempbridge_logic.sv (the two together, the flow's top).
 - model/loop_model.sv: the real-number loop model; its parameters come from block runs at the same corner

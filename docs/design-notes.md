@@ -359,6 +359,15 @@ Each design failure met while building tempbridge: what failed, its cause, its f
   instead of 1). Cause: the bench-only cmsense expression read vcmo at the buffer's output; why that alone
   defeats the stepping was not found. Fix: it reads the string's tap vcmot (about 2 mV off); no fallback at any
   corner, and the OTA margins are unchanged to four decimals at tt (pm_ota1 84.8753 against 84.8754 deg).
+- Failed (whole run of 38413e4, the bias cell with the vcmo and vcmc buffers above): the conversion at fast,
+  -0.32 V stopped with 'timestep too small' 23.1 us in (ngspice named node ib; the fault lies elsewhere, see Whole
+  chip), about 100 ns after a clock edge, where pc rises at fast: the comparator's strobe beginning inside one
+  step, the stop the Whole chip notes record at fast. The other eleven points converted (code +-1290 and 0,
+  decode_diff 0, power 484.1 uW at tt). Cause: not diagnosed (the evaluation wrapper is not on this machine); the
+  new buffers change the chip's devices and so where the steps fall. Fix, for now: the vcmo and vcmc followers are
+  back (cells/bias.spice as before; the stability deck's copy opens their loops at xmo2 and xmc2, the followers'
+  inverting gates), so rows vcm_start_hi and vcm_start_lo are unmet again (signoff/pending) until a buffer that
+  starts from a rail is shown not to stop the whole chip's transient at every point.
 - How the buffers' loops are opened: each buffer's inverting gate is wired to its output inside the cell, so no
   inner net can carry the break. The stability deck holds a copy of the cell, bias_lp, identical but for those
   three gates on ports, and opens each loop there with the deck's Middlebrook lines;
@@ -388,6 +397,8 @@ buffered vcmo and vcmc), nominal unless samples are named.
   (before, its wake and reset were the deck's), so the row reads the product's first conversion after power-up,
   time term included: cancelled |mean| + 3 sigma 7.38 uV at tt, 6.39 slow, 9.20 cold, 6.85 fast (16 samples each;
   means -5.47, -4.92, -7.35, -4.63 uV, sigma 0.49 to 0.74 uV), against 100 (row offset) and 50 uV (offset_stretch).
+  With the vcmo and vcmc followers back (the final cells) the nominal runs read -5.25 (tt), -5.99 (slow), -8.71
+  (cold) and -4.60 uV (fast), and 16 samples -8.39 uV at tt, -7.89 at slow, -11.17 at cold and -7.55 at fast (|mean| + 3 sigma).
   Not done: removing the term in the product. A wake of about 12 clocks (rtl/sequencer.sv; the architecture
   allows up to 32) or taps that settle faster (cells/bias.spice) would; the wake touches the sequencer, its three
   benches, conv's and the start-up decks' timing, and was left for the next cut (signoff/pending,

@@ -48,7 +48,7 @@ Figures from single-corner `signoff sim` runs on the extracted front end unless 
 |---|---|---|
 | R19 offset cannot tell the polarity swap from elapsed time | attributed, not removed | bench offset's `order` and `wait` parameters (the rows keep order 0, wait 0, the sequencer's shortest timing): nominal runs at tt and cold in both orders read a time term of -5.67 and -7.50 uV and a polarity term of +0.12 and +0.04 uV; abstol 10 pA to 1 nA moves it at most 0.35 uV; eight more idle clocks leave -0.58 uV at cold (docs/design-notes.md, section Offset bench). Test `tests/test_slopefit.py`: a planted drift of 2 uV a clock on a 100 uV input reads vos_a 130, vos_b -34, cancelled 82 uV, in the other order 166, -70 and 118 uV; the post script on generated records in both orders. The product fix (a longer wake) is not made: signoff/pending, offset_time_term |
 | R20 the clock's duty range stated nowhere | repaired | clkgen_t's parameter duty and row strobe_margin (20 ns at 45 % duty, every corner): 64.8 ns at slow, 77.4 cold, 97.9 tt, 124.4 fast (decision time from clkgen_t's own comparator at its trip point, 3.85 ns at slow against comparator_t's 3.905); conv and first10 take duty (SIGNOFF_DUTY, 0.45 to 0.55, default 0.5); settle takes duty: 0.0075 % at slow and 0.0022 % at cold at 55 % (not in CI); the design notes' strobe figures are today's (section clkgen). The p1 side at 45 % is not simulated: signoff/pending, settle_p1_duty45 |
-| R21 CM-level buffers' stability and start-up | repaired | rows pm_vcmi, pm_vcmo, pm_vcmc (bench stability, each buffer's loop opened at its inverting gate with the p1, p2 and reset loads; 55 deg): 60.1, 62.7 and 62.7 deg at worst (fast); rows vcm_start_hi and vcm_start_lo (bench bias_start, two unshared copies started at vdda and at vss, read at the end of the wake; 20 mV): 9.4 to 16.6 mV. The vcmo and vcmc followers were replaced by copies of the vcmi buffer (at 1 uA they were 0.7 to 1.0 V off from a rail). Test `tests/test_bias_benches.py` holds the deck's copy of the bias cell to cells/bias.spice and reads known two-pole loops with the deck's loop lines (73.55 against 73.56 deg) |
-| R22 offset deck's nominal run stops at cold | repaired | the deck on clkgen-like edges (0.40 ns 10-90 %), a uic start from the all-zero state, abstol 1e-10: the nominal run and all 16 samples at each of tt, slow, cold and fast finished (68 runs), no transient-fallback note in their logs; rows offset, offset_uncancelled, offset_stretch |
+| R21 CM-level buffers' stability and start-up | stability shown; start-up shown unmet | rows pm_vcmi, pm_vcmo, pm_vcmc (bench stability, each buffer's loop opened at its inverting gate with the p1, p2 and reset loads; 55 deg): with this commit's followers 60.0 (vcmi), 88.7 and 88.4 deg at worst (fast), `signoff sim ... stability` at each corner; rows vcm_start_hi and vcm_start_lo (bench bias_start, two unshared copies started at vdda and at vss, read at the end of the wake; 20 mV): the followers read 527 to 1033 mV, on signoff/pending. Copies of the vcmi buffer in their place met both (9.4 to 16.6 mV; margins 62.6 to 70.9 deg), but with them the whole run of 38413e4 stopped at one conversion point (fast, -0.32 V), so they are not in (docs/design-notes.md, section Common-mode levels after power-up). Test `tests/test_bias_benches.py` holds the deck's copy of the bias cell to cells/bias.spice and reads known two-pole loops with the deck's loop lines (73.55 against 73.56 deg) |
+| R22 offset deck's nominal run stops at cold | repaired | the deck on clkgen-like edges (0.40 ns 10-90 %), a uic start from the all-zero state, abstol 1e-10: the nominal run and all 16 samples at each of tt, slow, cold and fast finished (68 runs), no transient-fallback note in their logs (with the bias cell of 38413e4, and in that whole run); with the final commit's followers the nominal runs at the four corners and the 16 samples at tt, slow, cold and fast ran again (`signoff sim ... offset --samples 16`), all finished; rows offset, offset_uncancelled, offset_stretch |
 | R23 CI time | offset repaired; conv's step limit not changed | the offset runs take about 0.35 of their CPU (mean 112 s against about 320 s a run); conv's 1 ns limit only near the edges was not tried, for want of the diagnosis that would show it safe (docs/attempts/ci_time.md, last section); the whole run's time is in the README |
 | R24 lesser points | repaired but two | conv's code is the RTL filter's (rtl/coi_filter.sv with the sequencer in d_cosim, benches/conv_logic.sv) and conv prints decode_diff: 0 at tt, +0.32 V (code 1290); test `tests/test_cosim.py` runs the logic in d_cosim on a fixed pseudo-random decision stream and checks its code against the reference decode (and that one clock later reads another code). The swing scaling at 7.9 mV uncancelled: the same c1, c2, a1, a2 (python/tempbridge/scaling.py). The second moments of the OTA's sinks and of int1_sc's Sn and Sp groups: left, with the reason, in the layout notes (both sit after the cross-over). The layout pictures carry whole, wrapped titles (layout/png.py). Not changed: the reference decode on the p side only, and the CM levels' decoupling split between the rails (which passes 40 to 50 % of vdda ripple above the followers' bandwidth); neither was simulated here |
