@@ -50,24 +50,30 @@ def ports(source: Path = RTL, module: str = "sequencer") -> tuple[tuple[str, ...
     return tuple(ins), tuple(outs)
 
 
-def compile_sequencer(folder, source: Path = RTL) -> Path:
-    """Compile the sequencer into folder/sequencer.vvp and return that path. The module's ports must be
-    INPUTS and OUTPUTS in that order, the positions the deck lines give them."""
+def _compile(folder, top: Path, module: str, sources, vvp_name: str) -> Path:
+    """iverilog -g2012 of sources (top among them) into folder/vvp_name, after checking that module's ports (in top)
+    are INPUTS and OUTPUTS in that order, the positions the deck lines give them."""
     folder = Path(folder)
     if shutil.which("iverilog") is None:
         raise CosimError("iverilog is not on PATH")
-    if not Path(source).is_file():
-        raise CosimError(f"no sequencer source at {source}")
-    found = ports(source)
+    missing = [str(p) for p in sources if not Path(p).is_file()]
+    if missing:
+        raise CosimError(f"missing sources: {', '.join(missing)}")
+    found = ports(top, module)
     if found != (INPUTS, OUTPUTS):
-        raise CosimError(f"{source}: ports {found} are not {(INPUTS, OUTPUTS)} in that order")
+        raise CosimError(f"{top}: ports {found} are not {(INPUTS, OUTPUTS)} in that order")
     folder.mkdir(parents=True, exist_ok=True)
-    out = folder / VVP_NAME
-    r = subprocess.run(["iverilog", "-g2012", "-o", str(out), str(source)],
+    out = folder / vvp_name
+    r = subprocess.run(["iverilog", "-g2012", "-s", module, "-o", str(out), *map(str, sources)],
                        capture_output=True, text=True)
     if r.returncode != 0 or not out.is_file():
         raise CosimError(f"iverilog failed ({r.returncode}): {r.stderr.strip()}")
     return out
+
+
+def compile_sequencer(folder, source: Path = RTL) -> Path:
+    """Compile the sequencer into folder/sequencer.vvp and return that path."""
+    return _compile(folder, source, "sequencer", (source,), VVP_NAME)
 
 
 def sequencer_text(clk="clk", rst_n="rstn", start="start", long="long", b="b",
@@ -136,24 +142,8 @@ FILTER_CODE = "filter_code.txt"
 
 
 def compile_logic(folder, top: Path = LOGIC_TOP, rtl=LOGIC_RTL) -> Path:
-    """Compile conv_logic (the sequencer and the filter) into folder/conv_logic.vvp and return that path; its
-    ports must be INPUTS and OUTPUTS in that order."""
-    folder = Path(folder)
-    if shutil.which("iverilog") is None:
-        raise CosimError("iverilog is not on PATH")
-    missing = [str(p) for p in (top, *rtl) if not Path(p).is_file()]
-    if missing:
-        raise CosimError(f"missing sources: {', '.join(missing)}")
-    found = ports(top, "conv_logic")
-    if found != (INPUTS, OUTPUTS):
-        raise CosimError(f"{top}: ports {found} are not {(INPUTS, OUTPUTS)} in that order")
-    folder.mkdir(parents=True, exist_ok=True)
-    out = folder / LOGIC_VVP
-    r = subprocess.run(["iverilog", "-g2012", "-s", "conv_logic", "-o", str(out), str(top), *map(str, rtl)],
-                       capture_output=True, text=True)
-    if r.returncode != 0 or not out.is_file():
-        raise CosimError(f"iverilog failed ({r.returncode}): {r.stderr.strip()}")
-    return out
+    """Compile conv_logic (the sequencer and the filter) into folder/conv_logic.vvp and return that path."""
+    return _compile(folder, top, "conv_logic", (top, *rtl), LOGIC_VVP)
 
 
 def read_filter_code(path) -> list[tuple[int, int]]:
