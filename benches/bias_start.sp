@@ -7,16 +7,18 @@
 * string's taps (vcmct, vcmot, vcmit) are not held: they are a passive divider with its own decoupling and have no
 * other state. The deck checks that each copy starts there (below): no row can pass on a start it did not make.
 * Reading: the time the product first needs the levels is the end of the wake. The clock starts 0.5 us after the
-* ramp, the sequencer's rst_n rises 100 ns later, and its 4 wake clocks end where busy falls, 3.5 us from the
+* ramp, the sequencer's rst_n rises 100 ns later, and its 12 wake clocks end where busy falls, 7.5 us from the
 * start of the ramp (rtl/sequencer.sv, benches/conv.py); the earliest start a user can give is sampled on the
 * next clock edge, and reset A follows. Each level is read there against its string ratio (0.500, 0.425, 0.400:
-* 20, 17 and 16 of the string's 40 units) times that copy's vdda.
+* 20, 17 and 16 of the string's 40 units) times that copy's vdda. The wake is sized from the settling times
+* below (review R25): they are what a wake must cover from the release, at the slowest corner, with margin.
 * Prints, per copy (hi: started at vdda, lo: at vss):
 *   vcmi_start_*_mv, vcmo_start_*_mv, vcmc_start_*_mv   each level's signed error at the end of the wake
 *   vcm_start_hi_mv, vcm_start_lo_mv                     the largest |error| of the three (rows vcm_start_*)
-*   vcm_settle_*_us                                      the last time, from the release, at which any level's
-*                                                        |error| exceeds 20 mV (the rows' limit); 2.6 us, the
-*                                                        end of the run, means not within it
+*   vcmi_settle_*_us, vcmo_settle_*_us, vcmc_settle_*_us  each level's last time, from the release, with |error|
+*                                                        above 20 mV (the rows' limit); 9 us, the end of the
+*                                                        run, means not within it
+*   vcm_settle_*_us                                      the largest of the three
 .param trel=1u
 * supplies and bias currents, one of each a copy: parameter ib, 10 uA unless signoff sets it (the ibias crossings)
 .param ib=10u
@@ -54,7 +56,7 @@ slnc xbl.nc 0 hold 0 holdsw
 .control
 set num_threads=1
 save v(vddh) v(vddl) v(vcmih) v(vcmoh) v(vcmch) v(vcmil) v(vcmol) v(vcmcl)
-tran 2n 3.6u 0 5n
+tran 2n 10u 0 5n
 let eih = v(vcmih) - 0.400*v(vddh)
 let eoh = v(vcmoh) - 0.425*v(vddh)
 let ech = v(vcmch) - 0.500*v(vddh)
@@ -95,12 +97,12 @@ if startok < 1
   quit 1
 end
 * the end of the wake
-meas tran xih find eih at=3.5u
-meas tran xoh find eoh at=3.5u
-meas tran xch find ech at=3.5u
-meas tran xil find eil at=3.5u
-meas tran xol find eol at=3.5u
-meas tran xcl find ecl at=3.5u
+meas tran xih find eih at=7.5u
+meas tran xoh find eoh at=7.5u
+meas tran xch find ech at=7.5u
+meas tran xil find eil at=7.5u
+meas tran xol find eol at=7.5u
+meas tran xcl find ecl at=7.5u
 let vcmi_start_hi_mv = xih*1000
 let vcmo_start_hi_mv = xoh*1000
 let vcmc_start_hi_mv = xch*1000
@@ -129,7 +131,7 @@ if abs(vcmc_start_lo_mv) > vcm_start_lo_mv
 end
 echo "vcm_start_hi_mv = $&vcm_start_hi_mv"
 echo "vcm_start_lo_mv = $&vcm_start_lo_mv"
-* settling: the last time after the release at which any level of the copy is more than 20 mV off its ratio
+* settling: each level's last time after the release at which it is more than 20 mV off its ratio
 let aih = abs(eih)
 let aoh = abs(eoh)
 let ach = abs(ech)
@@ -139,21 +141,61 @@ let acl = abs(ecl)
 let tt = time
 let np = length(tt)
 let k = 0
-let sh = 0
-let sl = 0
+let sih = 0
+let soh = 0
+let sch = 0
+let sil = 0
+let sol = 0
+let scl = 0
 while k < np
   if tt[k] > 1e-6
-    if aih[k] > 0.02 | aoh[k] > 0.02 | ach[k] > 0.02
-      let sh = tt[k] - 1e-6
+    if aih[k] > 0.02
+      let sih = tt[k] - 1e-6
     end
-    if ail[k] > 0.02 | aol[k] > 0.02 | acl[k] > 0.02
-      let sl = tt[k] - 1e-6
+    if aoh[k] > 0.02
+      let soh = tt[k] - 1e-6
+    end
+    if ach[k] > 0.02
+      let sch = tt[k] - 1e-6
+    end
+    if ail[k] > 0.02
+      let sil = tt[k] - 1e-6
+    end
+    if aol[k] > 0.02
+      let sol = tt[k] - 1e-6
+    end
+    if acl[k] > 0.02
+      let scl = tt[k] - 1e-6
     end
   end
   let k = k + 1
 end
-let vcm_settle_hi_us = sh*1e6
-let vcm_settle_lo_us = sl*1e6
+let vcmi_settle_hi_us = sih*1e6
+let vcmo_settle_hi_us = soh*1e6
+let vcmc_settle_hi_us = sch*1e6
+let vcmi_settle_lo_us = sil*1e6
+let vcmo_settle_lo_us = sol*1e6
+let vcmc_settle_lo_us = scl*1e6
+let vcm_settle_hi_us = vcmi_settle_hi_us
+if vcmo_settle_hi_us > vcm_settle_hi_us
+  let vcm_settle_hi_us = vcmo_settle_hi_us
+end
+if vcmc_settle_hi_us > vcm_settle_hi_us
+  let vcm_settle_hi_us = vcmc_settle_hi_us
+end
+let vcm_settle_lo_us = vcmi_settle_lo_us
+if vcmo_settle_lo_us > vcm_settle_lo_us
+  let vcm_settle_lo_us = vcmo_settle_lo_us
+end
+if vcmc_settle_lo_us > vcm_settle_lo_us
+  let vcm_settle_lo_us = vcmc_settle_lo_us
+end
+echo "vcmi_settle_hi_us = $&vcmi_settle_hi_us"
+echo "vcmo_settle_hi_us = $&vcmo_settle_hi_us"
+echo "vcmc_settle_hi_us = $&vcmc_settle_hi_us"
+echo "vcmi_settle_lo_us = $&vcmi_settle_lo_us"
+echo "vcmo_settle_lo_us = $&vcmo_settle_lo_us"
+echo "vcmc_settle_lo_us = $&vcmc_settle_lo_us"
 echo "vcm_settle_hi_us = $&vcm_settle_hi_us"
 echo "vcm_settle_lo_us = $&vcm_settle_lo_us"
 .endc

@@ -5,7 +5,7 @@ The deck it writes holds the top (cells/tempbridge.spice with every analog block
 ngspice through d_cosim with Icarus): the sequencer drives clkgen's pol, rst and cmrst (the wake line: the OTAs' CMFB
 recharge) through kit buffers, and the filter takes dl as the chip's logic does. Everything starts from a supply ramp: vdda, vddd,
 the bias current, the bridge (on vdda) and the reference (about vdda/2) rise together over 1 us; the clock starts at
-1.5 us, rst_n of the sequencer rises after it, the sequencer spends its 4 wake clocks, then one start gives reset A,
+1.5 us, rst_n of the sequencer rises after it, the sequencer spends its 12 wake clocks, then one start gives reset A,
 half A (64 clocks), reset B, half B (64 clocks).
 The bridge has 2.5 kOhm a leg; the reference comes through 100 Ohm with 20 pF at the pins; the clock is a 1 ns edge
 source through a kit buffer.
@@ -64,7 +64,7 @@ VREF = 1.0
 RAMP = 1e-6          # supply ramp
 CLK0 = 1.5e-6        # first clock edge: the clock starts once the supplies are up
 RST_N = 1.6e-6       # sequencer reset released 100 ns after a rising clock edge
-START = 4.1e-6       # start pulse, after the wake (4 clocks after rst_n; busy falls at 3.5 us)
+START = 8.1e-6       # start pulse, after the wake (12 clocks after rst_n; busy falls at 7.5 us)
 # 2 + 64 + 2 + 64 conversion clocks after the start, the DONE clock in which the RTL filter's valid rises (on the
 # first edge with rst high after half B), and a little more
 STOP = START + 134 * 500e-9 + 0.2e-6

@@ -97,7 +97,7 @@ module logic_reset_tb;
         rst_n = 1'b1;
         repeat (2) @(negedge clk);
         start = 1'b0; long = 1'b1; use_model = 1'b1;
-        repeat (12) @(negedge clk);
+        repeat (16) @(negedge clk);                 // the 12-clock wake and some idle clocks
         running = 1'b0;
         #100;
         u = 0;

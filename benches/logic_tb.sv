@@ -6,7 +6,7 @@
 //
 // Checks, each failure counted and printed (the first 40 in full):
 //   every clock    rst, pol, busy, done, cmrst and valid against the sequence that the RTL comments document,
-//                  predicted here from start, long and rst_n alone: wake 4 clocks, idle, reset A 2, half A M,
+//                  predicted here from start, long and rst_n alone: wake WAKE clocks (cmrst in its first RECHARGE), idle, reset A 2, half A M,
 //                  reset B 2 (pol rises between its clocks), half B M, done 1; start taken only on an edge where
 //                  busy is 0, long latched on that edge; valid rises on the edge that ends done and falls on the
 //                  edge that ends half A's clock 0; reset values while rst_n is low
@@ -22,8 +22,8 @@
 // Parts (the record's case names; wake records no conversion), each followed on stdout by
 // "logic_tb part NAME failures F", its own failed checks:
 //   fresh       each known input at M = 64 and 512, each after its own rst_n and wake
-//   wake        start high through rst_n low and the four wake clocks, low before the first idle edge: ignored
-//   wake_held   start held from rst_n low on: taken on the first edge with busy = 0, the fifth after rst_n
+//   wake        start high through rst_n low and the WAKE wake clocks, low before the first idle edge: ignored
+//   wake_held   start held from rst_n low on: taken on the first edge with busy = 0, the (WAKE + 1)th after rst_n
 //   restart     conversions back to back (start on the first idle edge), inputs and M changing each time
 //   toggle      long toggled while busy (and opposite to the latched value on the edge that makes the code)
 //   start_pulse start pulsed for one clock in reset A, half A, reset B, half B and done: all ignored
@@ -42,6 +42,8 @@
 module logic_tb;
     localparam real T = 500.0;                      // 2 MHz clock, ns
     localparam int  NIN = 15;                       // known inputs
+    localparam int  WAKE = 12;                      // wake clocks after rst_n (rtl/sequencer.sv, its header)
+    localparam int  RECHARGE = 4;                   // of them, the first with cmrst high
     localparam int  P_WAKE = 0, P_IDLE = 1, P_RA = 2, P_HA = 3, P_RB = 4, P_HB = 5, P_DONE = 6;
     localparam int  F_TOGGLE = 1, F_RA = 2, F_HA = 4, F_RB = 8, F_HB = 16, F_DONE = 32, F_HELD = 64;
 
@@ -83,7 +85,7 @@ module logic_tb;
             if (ph == P_DONE) vexp = 1'b1;
             pn = pn + 1;
             case (ph)
-                P_WAKE: if (pn == 4) begin ph = P_IDLE; pn = 0; end
+                P_WAKE: if (pn == WAKE) begin ph = P_IDLE; pn = 0; end
                 P_IDLE: begin
                     pn = 0;
                     if (start) begin ph = P_RA; pm = long ? 512 : 64; end
@@ -113,7 +115,7 @@ module logic_tb;
         e_pol   = (ph == P_HB || ph == P_DONE || (ph == P_RB && pn == 1));
         e_busy  = (ph != P_IDLE);
         e_done  = (ph == P_DONE);
-        e_cmrst = (ph == P_WAKE);
+        e_cmrst = (ph == P_WAKE && pn < RECHARGE);
         if (rst !== e_rst)     fail($sformatf("rst %b, expected %b (phase %0d, clock %0d)", rst, e_rst, ph, pn));
         if (pol !== e_pol)     fail($sformatf("pol %b, expected %b (phase %0d, clock %0d)", pol, e_pol, ph, pn));
         if (busy !== e_busy)   fail($sformatf("busy %b, expected %b (phase %0d, clock %0d)", busy, e_busy, ph, pn));
@@ -285,14 +287,14 @@ module logic_tb;
             end
         part_done("fresh");
 
-        // wake: start high from rst_n low through the four wake clocks, low before the first idle edge
+        // wake: start high from rst_n low through the WAKE wake clocks, low before the first idle edge
         @(negedge clk);
         rst_n = 1'b0;
         start = 1'b1;
         long = 1'b1;
         repeat (2) @(negedge clk);
         rst_n = 1'b1;
-        for (c = 0; c < 4; c = c + 1) begin
+        for (c = 0; c < WAKE; c = c + 1) begin
             if (busy !== 1'b1) fail($sformatf("wake: busy %b in wake clock %0d", busy, c));
             @(negedge clk);
         end
@@ -303,7 +305,7 @@ module logic_tb;
         end
         part_done("wake");
 
-        // wake_held: start held from rst_n low on; taken on the fifth edge after rst_n, the first with busy = 0
+        // wake_held: start held from rst_n low on; taken on edge WAKE + 1 after rst_n, the first with busy = 0
         rst_n = 1'b0;
         start = 1'b1;
         long = 1'b0;
@@ -311,7 +313,7 @@ module logic_tb;
         clear_halves;
         repeat (2) @(negedge clk);
         rst_n = 1'b1;
-        for (c = 0; c < 5; c = c + 1) @(negedge clk);
+        for (c = 0; c < WAKE + 1; c = c + 1) @(negedge clk);
         start = 1'b0;
         run_conversion("wake_held", 1, 0, 0);
         part_done("wake_held");

@@ -4,14 +4,14 @@ offset: input offset of the front end (bias, ota, int1_sc), input shorted, both 
 * averages 0 and is the same in both states, so a finite-gain leak adds no drift).
 * Timing: the sequencer's shortest conversion after power-up (rtl/sequencer.sv). vdda, the bias current, the bridge
 * and the reference rise from 0 over 1 us with rst_n low (review R18: rst and the wake line cmrst high, the phases
-* low); clock 0 starts at T0 = 1.5 us. Clocks 0..3: the wake (cmrst high, gated by the phases as clkgen gates it:
-* the OTA's CMFB capacitors recharge in the non-overlap gaps); clock 4: idle (rst high, a start is taken at the
-* end of it); clocks 5..6: reset of the first state; clocks 7..22: the first state; clocks 23..24: reset, pol
-* changes between them; clocks 25..40: the second state. rst, pol and cmrst change 10 ns before a clock starts,
+* low); clock 0 starts at T0 = 1.5 us. Clocks 0..11: the 12-clock wake (cmrst high in clocks 0..3, gated by the
+* phases as clkgen gates it: the OTA's CMFB capacitors recharge in the non-overlap gaps; then the CM loop settles
+* with rst high); clock 12: idle (rst high, a start is taken at the end of it); clocks 13..14: reset of the first state; clocks 15..30: the first state; clocks 31..32: reset,
+* pol changes between them; clocks 33..48: the second state. rst, pol and cmrst change 10 ns before a clock starts,
 * where the sequencer's flip-flops and clkgen's shifters put them (clk rises about 12 ns before p1, clkgen_t).
 * `order` = 0 (the product's): pol = 0 (state A) first, then pol = 1 (state B); `order` = 1 runs B first, for the
 * runs that tell a drift in time from a polarity term (review R19). `wait` adds idle clocks after the wake (a later
-* start than the sequencer's shortest; everything from clock 5 on moves by wait clocks). The locked rows run
+* start than the sequencer's shortest; everything from clock 13 on moves by wait clocks). The locked rows run
 * order 0, wait 0.
 * x1 = x1p - x1n, pol and rst are written to x1.txt with time counted from T0 (clock k starts at k*500 ns there);
 * benches/offset_post.py finds each state's clocks from rst and pol, samples x1 late in p2 of each clock, fits the
@@ -79,16 +79,16 @@ rp2 p2s p2 50
 rp2b p2bs p2b 50
 rp2e p2es p2e 50
 rp2eb p2ebs p2eb 50
-* rst (0..1, shaped and scaled with the supply, so high through the ramp): clocks 0..6 and 23..24, changing 10 ns
+* rst (0..1, shaped and scaled with the supply, so high through the ramp): clocks 0..14 and 31..32, changing 10 ns
 * before the clock, 1 ns edges (clkgen's rst drivers on the integrators' reset gates)
-vrst rstc 0 pwl(0 1 {t0+wait*500n+3.49u} 1 {t0+wait*500n+3.491u} 0 {t0+wait*500n+11.49u} 0
-+ {t0+wait*500n+11.491u} 1 {t0+wait*500n+12.49u} 1 {t0+wait*500n+12.491u} 0)
+vrst rstc 0 pwl(0 1 {t0+wait*500n+7.49u} 1 {t0+wait*500n+7.491u} 0 {t0+wait*500n+15.49u} 0
++ {t0+wait*500n+15.491u} 1 {t0+wait*500n+16.49u} 1 {t0+wait*500n+16.491u} 0)
 brst rsts 0 v = v(vdda)*ss(v(rstc))
 brstb rstbs 0 v = v(vdda)*(1 - ss(v(rstc)))
-* pol changes between the two reset clocks of the second reset (10 ns before clock 24), with a 5 ns edge: it has no
+* pol changes between the two reset clocks of the second reset (10 ns before clock 32), with a 5 ns edge: it has no
 * timing there, and a 1 ns edge stopped one mismatch sample (the kit's PSP runaway over a fast edge:
 * docs/design-notes.md, section Whole chip). order = 1 inverts it.
-vpol polc 0 pwl(0 0 {t0+wait*500n+11.99u} 0 {t0+wait*500n+11.995u} 1)
+vpol polc 0 pwl(0 0 {t0+wait*500n+15.99u} 0 {t0+wait*500n+15.995u} 1)
 bpol pols 0 v = v(vdda)*ss({order} + (1 - 2*{order})*v(polc))
 bpolb polbs 0 v = v(vdda)*(1 - ss({order} + (1 - 2*{order})*v(polc)))
 rrst rsts rst 50
@@ -104,10 +104,11 @@ bcmrb cmrstb 0 v = v(vdda) - v(cmrst)
 * each state), changing 210 ns into each clock as the comparator's latch does, 1 ns edges, driven through 1 kOhm.
 * The pattern (typed from that rule) is in clock time, delayed by T0, and scaled with the supply.
 vd dpat 0 pwl(0 0 0.710u 0 0.711u 1 1.210u 1 1.211u 0 1.710u 0 1.711u 1 2.210u 1 2.211u 0 2.710u 0 2.711u 1
-+ 3.210u 1 3.211u 0 3.710u 0 3.711u 1 4.210u 1 4.211u 0 5.210u 0 5.211u 1 6.210u 1 6.211u 0 7.210u 0 7.211u 1
-+ 8.210u 1 8.211u 0 9.210u 0 9.211u 1 10.210u 1 10.211u 0 11.210u 0 11.211u 1 12.210u 1 12.211u 0 12.710u 0
-+ 12.711u 1 13.210u 1 13.211u 0 14.210u 0 14.211u 1 15.210u 1 15.211u 0 16.210u 0 16.211u 1 17.210u 1 17.211u 0
-+ 18.210u 0 18.211u 1 19.210u 1 19.211u 0 20.210u 0 20.211u 1) td={t0+wait*500n}
++ 3.210u 1 3.211u 0 3.710u 0 3.711u 1 4.210u 1 4.211u 0 4.710u 0 4.711u 1 5.210u 1 5.211u 0 5.710u 0 5.711u 1
++ 6.210u 1 6.211u 0 6.710u 0 6.711u 1 7.210u 1 7.211u 0 7.710u 0 7.711u 1 8.210u 1 8.211u 0 9.210u 0 9.211u 1
++ 10.210u 1 10.211u 0 11.210u 0 11.211u 1 12.210u 1 12.211u 0 13.210u 0 13.211u 1 14.210u 1 14.211u 0 15.210u 0
++ 15.211u 1 16.210u 1 16.211u 0 16.710u 0 16.711u 1 17.210u 1 17.211u 0 18.210u 0 18.211u 1 19.210u 1 19.211u 0
++ 20.210u 0 20.211u 1 21.210u 1 21.211u 0 22.210u 0 22.211u 1 23.210u 1 23.211u 0 24.210u 0 24.211u 1) td={t0+wait*500n}
 bd dd 0 v = v(vdda)*ss(v(dpat))
 bdb ddb 0 v = v(vdda)*(1 - ss(v(dpat)))
 rd dd d 1k
@@ -122,7 +123,7 @@ xcln x1n 0 cap_cmim w=17u l=17u
 * start: every source is 0 at t = 0, so every node is at 0 V; uic takes that state as it is (at zero supply the
 * kit's PSP devices conduct nothing, the DC matrix is singular at vbp2 and ngspice fell back to a transient
 * operating point at cold)
-.tran 1n {t0+wait*500n+20.5u} 0 1n uic
+.tran 1n {t0+wait*500n+24.5u} 0 1n uic
 .save v(x1p) v(x1n) v(pol) v(rst)
 .control
 run

@@ -8,8 +8,8 @@
 * which the closed CM loop holds the outputs at that rail (what a long-stopped clock or a railed input can
 * leave). The deck checks that the two copies start there (below), and prints how they converge.
 * From T0, as the sequencer and clkgen give them (rtl/sequencer.sv, cells/clkgen.spice), with the clock
-* running from the release: the wake, clocks 0..3 (rst high; the wake line, gated as clkgen gates it,
-* recharges the CMFB capacitors in each non-overlap gap), the two reset clocks 4..5 (rst high, Ci2 shorted, the
+* running from the release: the 12-clock wake, clocks 0..11 (rst high; in clocks 0..3 the wake line, gated as
+* clkgen gates it, recharges the CMFB capacitors in each non-overlap gap), the two reset clocks 12..13 (rst high, Ci2 shorted, the
 * CM loop closed), and ten clocks with rst low: x1 = +-0.2 V differential about 0.41 vdda, alternating each clock
 * and changing in p2 as OTA1's output does (bench sources through 1 kOhm: x2 steps +-0.125 V, c2 = 0.625),
 * loaded by 0.2 pF a side (the summer's Cx2).
@@ -47,10 +47,10 @@ ep1b p1b 0 vdda p1 1
 ep1eb p1eb 0 vdda p1e 1
 ep2b p2b 0 vdda p2 1
 ep2eb p2eb 0 vdda p2e 1
-* rst: high with the supply until the end of clock 5 (4.5 us). The wake line: the sequencer's cmrst (here the
+* rst: high with the supply until the end of clock 13 (8.5 us). The wake line: the sequencer's cmrst (here the
 * envelope cme, from just after T0 until p2 of clock 3, the holders standing for it before T0) AND NOT p1 AND
-* NOT p2, as clkgen's NOR3 makes it: a pulse in each non-overlap gap of the wake
-vrst rst 0 pwl(0 0 1u {vdd} {t0+3u} {vdd} {t0+3u+2n} 0)
+* NOT p2, as clkgen's NOR3 makes it: a pulse in each non-overlap gap of the wake's first 4 clocks
+vrst rst 0 pwl(0 0 1u {vdd} {t0+7u} {vdd} {t0+7u+2n} 0)
 ermb rstb 0 vdda rst 1
 vcme cme 0 pwl(0 0 {t0+10n} 0 {t0+11n} 1 {t0+1.99u} 1 {t0+1.991u} 0)
 bcmr cmrst 0 v = v(vdda)*v(cme)*(1 - v(p1)/{vdd})*(1 - v(p2)/{vdd})
@@ -95,7 +95,7 @@ slrnb xl.xota.rnb vdda hold 0 holdsw
 set num_threads=1
 save v(xhp) v(xhn) v(xlp) v(xln) v(vcmoh) v(vcmol) v(xh.vgp) v(xh.vgn) v(xl.vgp) v(xl.vgn)
 save v(xh.xota.sap) v(xh.cm2) v(xl.xota.sap) v(xl.cm2) v(vdda) v(vbn2h) v(vbn2l)
-tran 0.5n 9.5u 0 2n
+tran 0.5n 13.5u 0 2n
 let vcm_h = (v(xhp) + v(xhn))/2 - v(vcmoh)
 let vcm_l = (v(xlp) + v(xln))/2 - v(vcmol)
 let vcs_h = v(xh.xota.sap) - v(xh.cm2)
@@ -108,22 +108,22 @@ meas tran el_start find vcm_l at=1.49u
 meas tran csh_start find vcs_h at=1.49u
 meas tran csl_start find vcs_l at=1.49u
 meas tran vdd_start find v(vdda) at=1.49u
-meas tran csh_wake find vcs_h at=3.49u
-meas tran csl_wake find vcs_l at=3.49u
+meas tran csh_wake find vcs_h at=7.49u
+meas tran csl_wake find vcs_l at=7.49u
 let rest_h = v(vcmoh) - v(vbn2h)
 let rest_l = v(vcmol) - v(vbn2l)
-meas tran rsh_wake find rest_h at=3.49u
-meas tran rsl_wake find rest_l at=3.49u
-meas tran eh_rst find vcm_h at=4.49u
-meas tran el_rst find vcm_l at=4.49u
-meas tran ih_rst find vicm_h at=4.49u
-meas tran il_rst find vicm_l at=4.49u
+meas tran rsh_wake find rest_h at=7.49u
+meas tran rsl_wake find rest_l at=7.49u
+meas tran eh_rst find vcm_h at=8.49u
+meas tran el_rst find vcm_l at=8.49u
+meas tran ih_rst find vicm_h at=8.49u
+meas tran il_rst find vicm_l at=8.49u
 meas tran voh_0 find v(vcmoh) at=1.49u
 meas tran vol_0 find v(vcmol) at=1.49u
-meas tran voh_rst find v(vcmoh) at=4.49u
-meas tran vol_rst find v(vcmol) at=4.49u
-meas tran eh1 find vcm_h at=4.99u
-meas tran el1 find vcm_l at=4.99u
+meas tran voh_rst find v(vcmoh) at=8.49u
+meas tran vol_rst find v(vcmol) at=8.49u
+meas tran eh1 find vcm_h at=8.99u
+meas tran el1 find vcm_l at=8.99u
 let cm_start_hi_mv = eh_start*1000
 let cm_start_lo_mv = el_start*1000
 echo "cm_start_hi_mv = $&cm_start_hi_mv"
@@ -172,14 +172,14 @@ let cm_err_hi_mv = eh1*1000
 let cm_err_lo_mv = el1*1000
 echo "cm_err_hi_mv = $&cm_err_hi_mv"
 echo "cm_err_lo_mv = $&cm_err_lo_mv"
-* CM error at the end of p2 of clocks 6..15 (the ten clocks after reset), against each copy's last value
-meas tran eh_end find vcm_h at=9.49u
-meas tran el_end find vcm_l at=9.49u
+* CM error at the end of p2 of clocks 14..23 (the ten clocks after reset), against each copy's last value
+meas tran eh_end find vcm_h at=13.49u
+meas tran el_end find vcm_l at=13.49u
 let sh = 0
 let sl = 0
 let k = 0
 while k < 10
-  let tk = 4.99e-6 + k*0.5e-6
+  let tk = 8.99e-6 + k*0.5e-6
   meas tran xh find vcm_h at=$&tk
   meas tran xl find vcm_l at=$&tk
   if abs(xh - eh_end) > 0.01

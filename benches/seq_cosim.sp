@@ -3,11 +3,11 @@ seq_cosim: the sequencer (rtl/sequencer.sv, Icarus in d_cosim) on the 2 MHz cloc
 * the kit's standard cells; this deck loads none of them.
 *
 * Timeline (clk rises at 0.5 us + k*0.5 us, high for the first half of each period):
-*   rst_n low until 2.3 us -> wake ends on the 4th edge after it, 4.0 us (busy falls)
+*   rst_n low until 2.3 us -> wake ends on the 12th edge after it, 8.0 us (busy falls)
 *   start at 3.5 us (during wake: ignored), at 20.5 us (accepted, long = 0: M = 64), at 30.5 us
 *   (during half A: ignored). Expected: rst falls 21.5 us, pol rises 54.0 us (middle of reset B),
 *   done 86.5 us, pol falls 87.0 us (end of done, rst still high); cmrst (the wake line) high while rst_n
-*   is low and through the wake, falling with busy at 4.0 us, and low from then on.
+*   is low and through the wake's first 4 clocks, falling at 4.0 us (8 clocks before busy), and low from then on.
 
 vddd vddd 0 {vddd}
 
@@ -131,11 +131,11 @@ end
 * clocks of wake: rising clk edges from rst_n's release to busy's fall, that edge included
 let wake_clocks = floor((t_busy_fall - t_rstn_rise)/tclk) + 1
 let t_busy_fall_us = t_busy_fall*1e6
-* cmrst falls with busy (the end of the wake, same clock edge) and stays low through the conversion
+* cmrst falls on the wake's 4th edge, 8 clocks before busy (the recharge ends before the wake), and stays low
 let t_cmrst_fall_us = t_cmrst_fall*1e6
 let cmrst_after_wake_ns = cmrst_area/vdd_r*1e9
 let cmrst_wake_only = 0
-if abs(t_cmrst_fall - t_busy_fall) < 5e-9
+if abs(t_cmrst_fall - (t_busy_fall - 8*tclk)) < 5e-9
   if cmrst_after_wake_ns < 1
     if vcmrst_r > 0.9*vdd_r
       let cmrst_wake_only = 1

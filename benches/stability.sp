@@ -138,12 +138,12 @@ xmi6 vcmi ni2 vss vss sg13_hv_nmos w=16u l=3u
 xmi5 pi ni1 vss vss sg13_hv_nmos w=2u l=3u
 xmi8 pi pi vdda vdda sg13_hv_pmos w=2u l=1u
 xmi7 vcmi pi vdda vdda sg13_hv_pmos w=16u l=1u
-xmo0 so vbp2 vdda vdda sg13_hv_pmos w=5.5u l=2u
+xmo0 so vbp2 vdda vdda sg13_hv_pmos w=11u l=2u
 xmo1 no vcmot so so sg13_hv_pmos w=20u l=2u
 xmo2 vcmo fbo so so sg13_hv_pmos w=20u l=2u
 xmo3 no no vss vss sg13_hv_nmos w=1u l=4u
 xmo4 vcmo no vss vss sg13_hv_nmos w=1u l=4u
-xmc0 sc vbp2 vdda vdda sg13_hv_pmos w=5.5u l=2u
+xmc0 sc vbp2 vdda vdda sg13_hv_pmos w=11u l=2u
 xmc1 nc vcmct sc sc sg13_hv_pmos w=20u l=2u
 xmc2 vcmc fbc sc sc sg13_hv_pmos w=20u l=2u
 xmc3 nc nc vss vss sg13_hv_nmos w=1u l=4u

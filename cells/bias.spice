@@ -5,9 +5,9 @@
 *   vbp1: OTA1 PMOS sources, 8 uA in 22/2 um;  vbp2: OTA2, half that density
 *   vbcn = VGS(NMOS cascode) + 0.35 V, vbcp = vdda - (|VGS|(PMOS cascode) + 0.35 V): wide-swing,
 *   0.35 V across each current source at OTA1's current (more at OTA2's).
-* Branches of 2 uA: 10 uA in + 5 x 2 uA + 2 uA divider + 5.5 uA vcmi buffer + 2 x 1 uA vcmo and vcmc
-* buffers = 29.5 uA from vdda nominal, 31.5 uA in bias_op at tt (23.0 uA without the buffers): 6.5 uA over
-* the architecture's first-cut budget for bias and dividers (section Budgets: 25 uA), some 28 uW at tt on
+* Branches of 2 uA: 10 uA in + 5 x 2 uA + 2 uA divider + 5.5 uA vcmi buffer + 2 x 2 uA vcmo and vcmc
+* buffers = 31.5 uA from vdda nominal, 33.7 uA in bias_op at tt (23.0 uA without the buffers): 8.7 uA over
+* the architecture's first-cut budget for bias and dividers (section Budgets: 25 uA), some 35 uW at tt on
 * top of the 401 uW of the chip without the buffers (the specification's row: 600 uW; the architecture's
 * planning total: 450 uW).
 * CM levels (fractions of vdda from one string of equal rppd units; the cell alone, 20 us after a 1 us
@@ -113,17 +113,20 @@ xmi5 pi ni1 vss vss sg13_hv_nmos w=2u l=3u
 * makes it source somewhat more than 8 x (the cell draws 31.5 uA at tt, not 29.5)
 xmi8 pi pi vdda vdda sg13_hv_pmos w=2u l=1u
 xmi7 vcmi pi vdda vdda sg13_hv_pmos w=16u l=1u
-* vcmo and vcmc buffers: five-transistor followers (PMOS pair, NMOS mirror) at 1 uA. Their levels carry no DC
-* load, only the start-up charge: 1 uA slews 4 pF at 0.25 V/us, and the output resistance, 1/gm of the pair
-* (75 kOhm at fast to 133 kOhm at slow), gives a 0.3 to 0.5 us time constant. The pair 20/2 um at 0.5 uA;
-* the mirror 1/4 um, low gm against the pair's. Offset at no load -0.7 to -1.6 mV (the mirror's VDS).
-* tails: 1 uA from vbp2, 5.5/2 um
-xmo0 so vbp2 vdda vdda sg13_hv_pmos w=5.5u l=2u
+* vcmo and vcmc buffers: five-transistor followers (PMOS pair, NMOS mirror) at 2 uA. Their levels carry no DC
+* load, only the start-up charge: 2 uA slews 4 pF at 0.5 V/us, so a level started at either rail is within
+* 20 mV 2.6 to 3.6 us after the supply ramp (bias_start, each corner), inside the sequencer's 12-clock wake
+* with some 80 % to spare; at 1 uA it took 4.8 to 7.1 us (review R21, R25). The output resistance, 1/gm of
+* the pair, sets a time constant of a few tenths of a us on the 4 pF. The pair 20/2 um at 1 uA, near weak
+* inversion; the mirror 1/4 um, low gm against the pair's. Phase margin 88 deg or more with the front end's
+* loads (stability, each corner).
+* tails: 2 uA from vbp2, 11/2 um (OTA2's source density)
+xmo0 so vbp2 vdda vdda sg13_hv_pmos w=11u l=2u
 xmo1 no vcmot so so sg13_hv_pmos w=20u l=2u
 xmo2 vcmo vcmo so so sg13_hv_pmos w=20u l=2u
 xmo3 no no vss vss sg13_hv_nmos w=1u l=4u
 xmo4 vcmo no vss vss sg13_hv_nmos w=1u l=4u
-xmc0 sc vbp2 vdda vdda sg13_hv_pmos w=5.5u l=2u
+xmc0 sc vbp2 vdda vdda sg13_hv_pmos w=11u l=2u
 xmc1 nc vcmct sc sc sg13_hv_pmos w=20u l=2u
 xmc2 vcmc vcmc sc sc sg13_hv_pmos w=20u l=2u
 xmc3 nc nc vss vss sg13_hv_nmos w=1u l=4u

@@ -147,7 +147,7 @@ xcmrn2 cmrsth p1 vss vss sg13_hv_nmos w=1u l=0.45u
 xcmrn3 cmrsth p2 vss vss sg13_hv_nmos w=1u l=0.45u
 xcmrb1 cmrsth cmrstbh vdda vss clkgen_inv
 
-* --- estimated wire loads (latch and logic nets ~20 um, RC nodes ~40 um, pcb runs to the comparator) ---
+* --- estimated wire loads (latch and logic nets ~20 um, RC nodes ~40 um, pc and pcb run to the comparator) ---
 cwq q vss 3f
 cwqb qb vss 3f
 cwn1 n1 vss 3f
@@ -160,6 +160,7 @@ cwl1b l1b vss 3f
 cwl2b l2b vss 3f
 cwpcr pcr vss 5f
 cwpcdb pcdb vss 3f
+cwpc pc vss 10f
 cwpcb pcb vss 10f
 cwcmr1 cmrm1 vss 1f
 cwcmr2 cmrm2 vss 1f

@@ -4,7 +4,7 @@
 // 1.2 V logic on the 2 MHz converter clock. Every output is a flip-flop, so rst, pol and cmrst reach
 // the level shifters glitch-free, one clock-to-q after a rising clk edge (the start of p1).
 //
-//   WAKE     4 clocks after rst_n rises           rst = 1, busy = 1, cmrst = 1
+//   WAKE     12 clocks after rst_n rises          rst = 1, busy = 1, cmrst = 1 in its first 4 clocks
 //   IDLE     until a start is sampled             rst = 1, busy = 0
 //   RESET_A  2 clocks                             rst = 1, busy = 1
 //   HALF_A   M clocks                             rst = 0, pol = 0
@@ -12,17 +12,23 @@
 //   HALF_B   M clocks                             rst = 0, pol = 1
 //   DONE     1 clock                              rst = 1, done = 1  pol 1 -> 0 at its end
 //
-// cmrst is high while rst_n is low and through the wake, and low in every other state. It drives the
-// OTAs' CMFB recharge (cells/ota.spice) through clkgen, which gates it with the phases: the sense
-// capacitors take their rest charge in the non-overlap gaps of the wake's clocks, and the common-mode
-// loops stay closed between the gaps (review R10). rst drives only the integrators' resets, so the OTAs'
+// cmrst is high while rst_n is low and through the first 4 clocks of the wake, and low in every other
+// clock. It drives the OTAs' CMFB recharge (cells/ota.spice) through clkgen, which gates it with the
+// phases: the sense capacitors take their rest charge in the non-overlap gaps of those clocks, and the
+// common-mode loops stay closed between the gaps (review R10). The rest charge is not the loops' steady
+// state (each CMFB holds its output CM some 40 to 65 mV off vcmo, ota1_start), and the refresh removes
+// the difference by about a third a clock; so the recharge ends 8 clocks before the wake does, and 11
+// before half A, which then no longer starts on a relaxing CM (the offset's time term, review R19). rst drives only the integrators' resets, so the OTAs'
 // common-mode loops stay closed through every reset clock and the outputs and virtual grounds sit at
-// vcmo there (review R15). The wake is short because the CM levels track the supply (bias: split
-// decoupling) and the recharge takes nanoseconds (R17).
+// vcmo there (review R15). The wake is long enough for the bias cell's CM levels to come within 20 mV
+// of their values from either rail at the slowest corner, with margin (R21, R25): at most 3.6 us after
+// the supplies are up (bench bias_start, each corner), against the wake's 6 us. A start can be taken
+// only after it, so the first conversion after power-up runs on settled levels; the wake follows rst_n
+// alone, so it costs nothing per conversion.
 // M = 64 when long = 0, 512 when long = 1; long is latched on the edge that accepts a start (IDLE to
 // RESET_A: rst high before it and for two clocks after it). busy is 1 in every state but IDLE, from
 // rst_n through the whole wake: a start sampled while busy = 1 is ignored, a start sampled with
-// busy = 0 is accepted; so after rst_n the user waits for busy = 0 (5 clock edges) before a start.
+// busy = 0 is accepted; so after rst_n the user waits for busy = 0 (13 clock edges) before a start.
 // pol changes only on an edge where rst has been 1 for a whole clock and stays 1 for at least the next
 // one: in the middle of RESET_B, and at the end of DONE into IDLE. Clock 0 of a half is the clock
 // that begins at the edge where rst falls; the analog side takes decision k at that clock's strobe.
@@ -43,8 +49,9 @@ module sequencer (
     output reg  done,
     output reg  cmrst
 );
-    localparam int WAKE_CLOCKS  = 4;   // the CM levels track the supply (bias: split decoupling), so
-                                       // the wake only recharges the CMFB capacitors (R10, R17)
+    localparam int WAKE_CLOCKS  = 12;  // 6 us: the CM levels from either rail (3.6 us at worst) and the
+                                       // CMFB recharge with the loops' settling after it (R10, R21, R25)
+    localparam int RECHARGE_CLOCKS = 4; // cmrst high in the wake's first clocks only (R10, R19)
     localparam int RESET_CLOCKS = 2;
     localparam int M_SHORT      = 64;
     localparam int M_LONG       = 512;
@@ -119,7 +126,7 @@ module sequencer (
         rst_o_n = !(state_n == S_HALF_A || state_n == S_HALF_B);
         busy_n  = (state_n != S_IDLE);
         done_n  = (state_n == S_DONE);
-        cmrst_n = (state_n == S_WAKE);
+        cmrst_n = (state_n == S_WAKE) && (cnt_n < 10'(RECHARGE_CLOCKS));
     end
 
     always_ff @(posedge clk or negedge rst_n) begin

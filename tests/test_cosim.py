@@ -103,7 +103,7 @@ def test_filter_in_d_cosim_gives_the_reference_decode(tmp_path):
     seq = cosim.sequencer(folder, logic=True)
     rng = random.Random(7)
     period, clk0 = 500e-9, 1.5e-6
-    bits = [rng.randint(0, 1) for _ in range(150)]
+    bits = [rng.randint(0, 1) for _ in range(160)]
     points = ["0 0"]
     for k, bit in enumerate(bits):                   # bit k holds from the fall before edge k to the next fall
         at = clk0 + (k - 0.5) * period + 10e-9
@@ -112,12 +112,12 @@ def test_filter_in_d_cosim_gives_the_reference_decode(tmp_path):
     deck = f"""* filter in d_cosim
 vclk clk 0 pulse(0 1.2 {clk0} 1n 1n 249n 500n)
 vrstn rstn 0 pwl(0 0 1.6u 0 1.601u 1.2)
-vstart start 0 pwl(0 0 4.1u 0 4.101u 1.2 4.6u 1.2 4.601u 0)
+vstart start 0 pwl(0 0 8.1u 0 8.101u 1.2 8.6u 1.2 8.601u 0)
 vlong long 0 0
 vb b 0 pwl({' '.join(points)})
 {seq.instance(clk="clk", rst_n="rstn", start="start", long="long", b="b", rst="rst", pol="pol", busy="busy",
               done="done", cmrst="cmrst")}
-.tran 10n 71.5u
+.tran 10n 75.5u
 .control
 run
 wrdata waves.txt v(clk) v(rst)

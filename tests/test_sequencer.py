@@ -1,5 +1,6 @@
 """The sequencer's cmrst line (rtl/sequencer.sv) in plain Icarus: high while rst_n is low and through the
-4-clock wake, low in idle and through a whole conversion, while rst still marks every reset clock."""
+first 4 clocks of the 12-clock wake, low in the rest of the wake, in idle and through a whole conversion, while
+rst still marks every reset clock."""
 
 import shutil
 import subprocess
@@ -21,7 +22,7 @@ module tb;
         #5 rst_n = 0;                                           // power-on reset, before any edge
         #95 $display("low %0d %0d %0d", rst, busy, cmrst);
         #1000 rst_n = 1;                                        // released between edges
-        for (k = 0; k < 6; k = k + 1) begin
+        for (k = 0; k < 14; k = k + 1) begin
             @(posedge clk); #10 $display("wake %0d %0d %0d %0d", k, rst, busy, cmrst);
         end
         start = 1; @(posedge clk); #10 start = 0;
@@ -54,9 +55,10 @@ def test_cmrst_high_in_reset_and_wake_only(tmp_path):
     rows = run_bench(tmp_path)
     assert rows[0] == ["low", "1", "1", "1"]
     wake = [r for r in rows if r[0] == "wake"]
-    # the wake: cmrst high after the first three edges, low from the fourth (with busy)
-    assert [int(r[4]) for r in wake] == [1, 1, 1, 0, 0, 0]
-    assert [int(r[3]) for r in wake] == [1, 1, 1, 0, 0, 0]
+    # the wake: cmrst high after the first three edges, low from the fourth; busy high after the first eleven,
+    # low from the twelfth
+    assert [int(r[4]) for r in wake] == [1] * 3 + [0] * 11
+    assert [int(r[3]) for r in wake] == [1] * 11 + [0] * 3
     conv = [r for r in rows if r[0] == "conv"]
     assert len(conv) == 140
     assert all(r[4] == "0" for r in conv)                  # the CMFB stays closed through the conversion
@@ -69,10 +71,11 @@ def test_cmrst_high_in_reset_and_wake_only(tmp_path):
 
 def test_bench_sees_a_sequencer_without_cmrst(tmp_path):
     # a planted fault, cmrst never rising in the wake, is what the first test's wake check reads
-    src = cosim.RTL.read_text().replace("cmrst_n = (state_n == S_WAKE);", "cmrst_n = 1'b0;")
+    src = cosim.RTL.read_text().replace("cmrst_n = (state_n == S_WAKE) && (cnt_n < 10'(RECHARGE_CLOCKS));",
+                                        "cmrst_n = 1'b0;")
     assert src != cosim.RTL.read_text()
     bad = tmp_path / "sequencer_bad.sv"
     bad.write_text(src)
     rows = run_bench(tmp_path, source=bad)
     wake = [int(r[4]) for r in rows if r[0] == "wake"]
-    assert wake == [0, 0, 0, 0, 0, 0]
+    assert wake == [0] * 14

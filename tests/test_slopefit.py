@@ -74,28 +74,28 @@ def test_bad_samples_fail():
 def test_planted_drift_reads_at_each_window_and_flips_with_order():
     # A level still settling after the wake (review R19): an error that moves by g = 2 uV a clock and keeps its
     # sign in both states, beside a +100 uV input signal (flips with pol). The deck's windows: the first state
-    # over clocks 7..22, the second over 25..40 (16 each). Each state reads its offset at its clock start + 8:
-    # vos_A = u + 15 g = 130 uV, vos_B = -u + 33 g = -34 uV, cancelled (vos_A - vos_B)/2 = u - 9 g = 82 uV.
+    # over clocks 15..30, the second over 33..48 (16 each). Each state reads its offset at its clock start + 8:
+    # vos_A = u + 23 g = 146 uV, vos_B = -u + 41 g = -18 uV, cancelled (vos_A - vos_B)/2 = u - 9 g = 82 uV.
     c1, u, g = 0.4, 100e-6, 2e-6
-    a = synthetic_x1(N, c1, u, drift=g, start=7)
-    b = synthetic_x1(N, c1, -u, drift=g, start=25)
+    a = synthetic_x1(N, c1, u, drift=g, start=15)
+    b = synthetic_x1(N, c1, -u, drift=g, start=33)
     r = offsets(a, b, c1)
-    assert r["vos_a"] == pytest.approx(130e-6, abs=0.05e-6)
-    assert r["vos_b"] == pytest.approx(-34e-6, abs=0.05e-6)
+    assert r["vos_a"] == pytest.approx(146e-6, abs=0.05e-6)
+    assert r["vos_b"] == pytest.approx(-18e-6, abs=0.05e-6)
     assert r["cancelled"] == pytest.approx(82e-6, abs=0.05e-6)
-    assert r["uncancelled"] == pytest.approx(130e-6, abs=0.05e-6)
-    # the states in the other order (B over 7..22, A over 25..40): the drift's share of the cancelled figure
+    assert r["uncancelled"] == pytest.approx(146e-6, abs=0.05e-6)
+    # the states in the other order (B over 15..30, A over 33..48): the drift's share of the cancelled figure
     # changes sign (u + 9 g = 118 uV), the input's does not; the mean of both orders is the input alone.
-    # vos_A = u + 33 g = 166 uV, vos_B = -u + 15 g = -70 uV
-    a2 = synthetic_x1(N, c1, u, drift=g, start=25)
-    b2 = synthetic_x1(N, c1, -u, drift=g, start=7)
+    # vos_A = u + 41 g = 182 uV, vos_B = -u + 23 g = -54 uV
+    a2 = synthetic_x1(N, c1, u, drift=g, start=33)
+    b2 = synthetic_x1(N, c1, -u, drift=g, start=15)
     r2 = offsets(a2, b2, c1)
-    assert r2["vos_a"] == pytest.approx(166e-6, abs=0.05e-6)
-    assert r2["vos_b"] == pytest.approx(-70e-6, abs=0.05e-6)
+    assert r2["vos_a"] == pytest.approx(182e-6, abs=0.05e-6)
+    assert r2["vos_b"] == pytest.approx(-54e-6, abs=0.05e-6)
     assert r2["cancelled"] == pytest.approx(118e-6, abs=0.05e-6)
     assert (r["cancelled"] + r2["cancelled"]) / 2 == pytest.approx(u, abs=0.05e-6)
     # a drift of the other sign moves the reading the other way, by the same 18 uV
-    r3 = offsets(synthetic_x1(N, c1, u, drift=-g, start=7), synthetic_x1(N, c1, -u, drift=-g, start=25), c1)
+    r3 = offsets(synthetic_x1(N, c1, u, drift=-g, start=15), synthetic_x1(N, c1, -u, drift=-g, start=33), c1)
     assert r3["cancelled"] == pytest.approx(118e-6, abs=0.05e-6)
 
 
@@ -121,20 +121,20 @@ def _post():
 
 
 def _record(path, u_a, u_b, order=0, c1=0.4, vdd=3.3, drop_state=False):
-    """A record as benches/offset.sp writes it: t x1 t pol t rst, the deck's clocks (reset 0..6, first state
-    7..22, reset 23..24, second state 25..40), x1 from synthetic_x1 after each clock's p2, 0 in reset."""
+    """A record as benches/offset.sp writes it: t x1 t pol t rst, the deck's clocks (wake, idle and reset 0..14,
+    first state 15..30, reset 31..32, second state 33..48), x1 from synthetic_x1 after each clock's p2, 0 in reset."""
     first, second = (u_a, u_b) if order == 0 else (u_b, u_a)
     xs = {}
-    for k0, u in ((7, first), (25, second)):
+    for k0, u in ((15, first), (33, second)):
         for i, x in enumerate(synthetic_x1(N, c1, u)):
             xs[k0 + i] = x
     rows = []
     prev = 0.0
-    for k in range(41):
-        state = 0 if k < 7 else 1 if k < 23 else 0 if k < 25 else 2
+    for k in range(49):
+        state = 0 if k < 15 else 1 if k < 31 else 0 if k < 33 else 2
         if drop_state and state == 2:
             state = 0
-        pol_high = (state == 2) != (order == 1) if state else (k >= 24) != (order == 1)
+        pol_high = (state == 2) != (order == 1) if state else (k >= 32) != (order == 1)
         x_end = xs.get(k, 0.0) if state else 0.0
         for dt, x in ((10e-9, prev), (250e-9, prev), (485e-9, x_end), (495e-9, x_end)):
             rows.append((k * 500e-9 + dt, x, vdd if pol_high else 0.0, 0.0 if state else vdd))
@@ -168,7 +168,7 @@ def test_post_fails_on_a_bad_record(tmp_path):
         post.measure(tmp_path / "x1.txt")
     _record(tmp_path / "x1.txt", 100e-6, -100e-6)
     lines = (tmp_path / "x1.txt").read_text().splitlines()
-    (tmp_path / "x1.txt").write_text("\n".join(lines[:60]) + "\n")  # stops in the first state
+    (tmp_path / "x1.txt").write_text("\n".join(lines[:100]) + "\n")  # stops in the first state
     with pytest.raises(SystemExit):
         post.measure(tmp_path / "x1.txt")
     (tmp_path / "x1.txt").write_text("\n".join(" ".join(l.split()[:2]) for l in lines) + "\n")  # x1 alone

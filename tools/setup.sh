@@ -7,7 +7,7 @@ set -euo pipefail
 cd "$(dirname "$0")/.."
 if command -v apt-get >/dev/null 2>&1 && [ "$(id -u)" = 0 ]; then
   apt-get update -qq >/dev/null
-  DEBIAN_FRONTEND=noninteractive apt-get install -y -qq make patch python3 python3-venv python3-pip >/dev/null
+  DEBIAN_FRONTEND=noninteractive apt-get install -y -qq make patch gcc libc6-dev python3 python3-venv python3-pip >/dev/null
 fi
 for tool in ngspice iverilog vvp signoff openroad yosys; do
   command -v "$tool" >/dev/null 2>&1 || { echo "setup: $tool is not installed" >&2; exit 1; }

@@ -140,6 +140,32 @@ Each design failure met while building tempbridge: what failed, its cause, its f
   0.2 ns step also limited the step to 0.2 ns (ngspice's default tmax is the print step): a 3.6 us run took 6.7
   minutes; a 2 ns limit is now given explicitly.
 
+- Failed (this cut: the 12-clock wake and the 2 uA followers): conv at fast, 0 V stopped with 'timestep too small'
+  at 70.60 us, 100 ns after a clock edge, where pc rises at fast (`signoff sim ... conv --corner fast --at vin=0`);
+  -0.32 and +0.32 V at fast and all three inputs at cold converted. Diagnosis, now in the project: tools/osdiwrap.c,
+  a library preloaded into ngspice that wraps the kit's OSDI eval and logs every evaluation with a terminal beyond
+  +-10 V (python/tempbridge/runaway.py reads the log). The same run logged eight runaways that came back (26.1 to
+  68.1 us, 15 to 136 V) before the one that stopped it (6.6e8 V), every one at a strobe, in the comparator (its
+  latch, inverters, SR latch and output buffers) and once in int1_sc's reference decode. A stress deck
+  (tools/strobe_stress.py: clkgen with the chip's line loads driving the comparator, 200 strobes at fast, the
+  clock's edges moved by up to +-0.5 ns at random so that the strobes meet the time steps at different places)
+  logged 19 and 18 clusters with two seeds (up to 3.4e4 V), all 99.3 to 100.8 ns after the clock edge: during pc's
+  rise, before the decision. Cause: pc, the line from clkgen to the comparator's tail and precharge gates, had no
+  wire load, while its complement pcb, which the StrongARM does not use, carried the route's 10 fF; pc's inverter
+  switched a bare line (the trap of the Whole chip notes above: an edge much faster than its line needs). Fix: the
+  route's 10 fF on pc as well (cells/clkgen.spice). Stress deck: 0 and 0 clusters with the two seeds (0 with 20
+  and 40 fF), 379158 time points against 381160. Also tried on it: a 0.7 ns step limit (0 clusters, 10 % more
+  points), 0.5 ns (0, 24 % more), trtol 3 (0, 30 % more), the pc inverter at half width with no wire load (4
+  clusters, up to 5.4e4 V); on the deck's first form, without the line loads and with an exact 2 MHz clock, 2 fF
+  on each comparator net without a wire load and the latch devices at twice their length each left 30 clusters
+  in 31 strobes. strobe_margin moved by -0.2 ns (64.57 ns at slow, clkgen_t at each corner at 45 % duty).
+  Whole chip with the fix (`signoff sim ... conv --corner fast --at vin=V` with the wrapper): -0.32, 0 and +0.32 V
+  converted (codes -1290, 0, +1290, decode_diff 0, agree_mv 0); each logged at most one runaway, at a strobe, and
+  it came back (-0.32 V: 26.10 us, 4209 V; 0 V: 57.10 us, 129 V; +0.32 V: none), against eight and the stop at
+  0 V before. So the fix makes a stop rarer and does not remove the hazard; what does is not found yet.
+  Left: at cold, during the supply ramp (0.39 us, vdda about 1.2 V), the comparator's SR latch and down-shifter take
+  iterates to 596 V and back (first10 at cold with the wrapper), a hazard at which no run has stopped yet.
+
 ## Settle bench (benches/settle.sp)
 
 - Failed: at cold (ss, 3.0 V, -40 C) the deck stopped with 'timestep too small' at node clkb (the kit buffer that
@@ -351,8 +377,9 @@ Each design failure met while building tempbridge: what failed, its cause, its f
   to 70.9 deg, vcmi 60.1 to 69.2 deg (rows pm_vcmo, pm_vcmc, pm_vcmi: 55 deg; the worst at fast, in p2 for vcmi
   and p1 for the others); with the old cell vcmi read the same and the followers 88.7 to 89.2 deg. Cost: the bias
   cell draws 42.0 uA at tt in bias_op (31.5 before), some 35 uW more. first10 at tt: vcm_wake 5.68 mV (6.57
-  before), 10 of 10 decisions. Not taken: a longer wake (the architecture allows up to 32 clocks), which costs
-  every conversion's start and CI time.
+  before), 10 of 10 decisions. Not taken then: a longer wake (the architecture allows up to 32 clocks), wrongly
+  thought to cost every conversion's start; the wake follows rst_n alone (review R25), and the 12-clock wake
+  below is the fix now in.
 - Failed (stability deck): with the new vcmo buffer the operating point of both reset configurations failed gmin
   and source stepping at tt and fast, and ngspice fell back silently to a transient operating point, which with
   the deck's 1 GH CM inductors is no DC solution (OTA1's outputs at 0.6 V instead of 1.43 V; 5 minutes a run
@@ -375,6 +402,21 @@ Each design failure met while building tempbridge: what failed, its cause, its f
   on two-pole loops of known margin (73.55 against 73.56 deg, 40.27 against 40.25 deg; a flipped sign reads
   -110 deg). What this leaves: signoff sees the copy, not the cell bias, in that deck, so a planted fault in
   cells/bias.spice would reach the stability bench only through that test.
+
+- Fix (review R21, R25): the vcmo and vcmc followers at 2 uA (tails 11/2 um, OTA2's source density; pairs and
+  mirrors as before), and a wake of 12 clocks in place of 4 (rtl/sequencer.sv). 2 uA slews the 4 pF at 0.5 V/us:
+  from either rail every level is within 20 mV 2.6 to 3.6 us after the supply ramp ends, against 4.8 to 7.1 us at
+  1 uA (bias_start, which now prints each level's time, `signoff sim ... bias_start --corner C`, schematic bias
+  cell: worst vcmc from vss at slow, 3.56 us; 4.49 us there with ibias 20 % low). The wake ends 6.5 us after the
+  ramp in the benches (busy falls 7.5 us from the ramp's start), so the slowest level has 80 % to spare, and rows
+  vcm_start_hi and vcm_start_lo, read there, are met: 2.33 / 0.56 mV at tt, 2.83 / 2.15 at slow, 1.97 / 1.89 at
+  cold, 2.11 / 1.27 at fast (20 mV). Margins with the front end's loads: vcmo and vcmc 88.0 to 89.0 deg (stability,
+  each corner, extracted ota and int1_sc; 88.4 to 89.2 at 1 uA). The bias cell draws 33.7 uA at tt in bias_op
+  (31.5 at 1 uA), 6.6 uW more. Why not the current-mirror buffers of 38413e4: they met the rows with a 4-clock
+  wake, but cost 35 uW and their whole run stopped at one conversion point; a wake costs nothing per conversion
+  (the sequencer goes from done to idle), only 4 us once after rst_n. Why not the 1 uA followers with a longer wake:
+  from a rail they need 7.1 us at slow and 8.8 us with ibias 20 % low, a wake of some 20 clocks, and every bench
+  that runs the product's timing (conv, first10, offset) simulates each wake clock.
 
 ## Offset bench: the offset attributed, a deck that always runs (benches/offset.sp; review R19, R22, R23)
 
@@ -423,6 +465,23 @@ buffered vcmo and vcmc), nominal unless samples are named.
   897 s: more iterations a point). Fix: abstol 1e-10 with the 1 ns limit: a run takes 95 to 161 s of CPU (mean
   112 s, 3.3 iterations a point); the 64 samples took 7184 CPU-seconds against about 20480 before (0.35), measured
   with other runs beside them. The deck prints its own cost (tran_points, tran_iterations, tran_cpu_s).
+
+- Failed, then removed (review R19, R25): the 12-clock wake with the CMFB recharge (cmrst) through all of it left
+  the time term as it was (nominal runs, `--samples 0`, this commit's bias cell: -5.29 uV at tt and -5.86 uV at
+  cold in the product's order, +5.37 and +6.33 uV in the other; the known answer of R8 read 94.79 uV for +100 uV
+  at tt), though the levels had 6 us to settle. So the term does not come from the power-up but from the end of
+  the recharge: the recharge sets each CMFB's sense capacitors to their rest charge (vcmo - vbn), while the running
+  loop holds its output CM some 40 to 65 mV off vcmo (the CMFB's own offset, ota1_start); once cmrst falls, the
+  refresh capacitors move the loop to that state by about a third a clock, and the uncancelled offset (some
+  -290 uV at tt, -150 uV at cold) moves with the output CM through the first state. The earlier `wait` runs
+  (idle clocks after the recharge) removed it for that reason, not because the levels settled. Fix: cmrst is high
+  in the wake's first 4 clocks only, and the wake's last 8 clocks run with rst high and the CM loops closed, so
+  half A starts 11 clocks after the recharge ((2/3)^11, about 1 %, of the difference left). Runs (`signoff sim ...
+  offset --samples 0`, front end extracted, this commit's cells): -0.31 uV at tt and -0.49 uV at cold in the
+  product's order, +0.49 and +0.99 uV in the other: a time term of -0.40 uV (tt) and -0.74 uV (cold), a polarity
+  term of +0.09 and +0.25 uV. The known answer of R8: +100 uV planted reads 99.51 uV at tt (99.82 against the
+  zero-input run), inside +-5 uV. Cost: an offset run is 8 clocks longer, about 61 thousand time points against 51
+  (105 to 108 s of CPU alone on this machine against 85 s before).
 
 ## ota_ac bench (benches/ota_ac.sp)
 
