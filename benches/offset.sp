@@ -58,7 +58,10 @@ rrn rn refn 100
 crp refp 0 20p
 crn refn 0 20p
 
-* phases: 0..1 ramps (breakpoints at each edge's ends), shaped and scaled, through 50 Ohm onto the lines
+* phases: 0..1 ramps (breakpoints at each edge's ends), shaped and scaled, through 1 kOhm onto the lines: about the
+* output resistance of clkgen's single-inverter line drivers (N 1u, P 2u); through 50 Ohm, a stiffer source than any
+* driver, one mismatch draw at fast stopped at a p2 edge with a PMOS gate's iterate at -13.5 V (docs/design-notes.md,
+* section Offset bench)
 vr1 r1 0 pulse(0 1 {t0+2n-tr} {tr} {tr} {239n-tr} 500n)
 vr1e r1e 0 pulse(0 1 {t0+2n-tr} {tr} {tr} {234n-tr} 500n)
 vr2 r2 0 pulse(0 1 {t0+252n-tr} {tr} {tr} {244n-tr} 500n)
@@ -71,14 +74,14 @@ bp2 p2s 0 v = v(vdda)*ss(v(r2))
 bp2b p2bs 0 v = v(vdda)*(1 - ss(v(r2)))
 bp2e p2es 0 v = v(vdda)*ss(v(r2e))
 bp2eb p2ebs 0 v = v(vdda)*(1 - ss(v(r2e)))
-rp1 p1s p1 50
-rp1b p1bs p1b 50
-rp1e p1es p1e 50
-rp1eb p1ebs p1eb 50
-rp2 p2s p2 50
-rp2b p2bs p2b 50
-rp2e p2es p2e 50
-rp2eb p2ebs p2eb 50
+rp1 p1s p1 1k
+rp1b p1bs p1b 1k
+rp1e p1es p1e 1k
+rp1eb p1ebs p1eb 1k
+rp2 p2s p2 1k
+rp2b p2bs p2b 1k
+rp2e p2es p2e 1k
+rp2eb p2ebs p2eb 1k
 * rst (0..1, shaped and scaled with the supply, so high through the ramp): clocks 0..14 and 31..32, changing 10 ns
 * before the clock, 1 ns edges (clkgen's rst drivers on the integrators' reset gates)
 vrst rstc 0 pwl(0 1 {t0+wait*500n+7.49u} 1 {t0+wait*500n+7.491u} 0 {t0+wait*500n+15.49u} 0

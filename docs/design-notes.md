@@ -483,6 +483,19 @@ buffered vcmo and vcmc), nominal unless samples are named.
   zero-input run), inside +-5 uV. Cost: an offset run is 8 clocks longer, about 61 thousand time points against 51
   (105 to 108 s of CPU alone on this machine against 85 s before).
 
+- Failed (the whole run of bcbbe66, with the 12-clock wake): one of the 64 mismatch runs stopped ('timestep too
+  small' at 18.752 us, fast sample 11), at the end of a p2 edge; no other run stopped, and no other showed an
+  iterate beyond 10 V (the 16 fast samples with tools/osdiwrap.c). The wrapper showed the stop's only bad iterates
+  on the gate of the OTA's CMFB refresh switches: p2b at -13.5 V, a line that the deck drove from an ideal source
+  through 50 Ohm. Cause: a line far stiffer than clkgen's drivers make it, so the switch gates' charge took the
+  whole Newton correction of that line. Fix: the eight phase lines through 1 kOhm, about the output resistance of
+  clkgen's single-inverter drivers (N 1u, P 2u), with the same shaped 0.66 ns ramps. Runs (`signoff sim ...
+  offset`, front end extracted, this cut's cells): all 64 samples and the nominal run at each corner finished (112
+  to 125 s of CPU a run alone); cancelled offset |mean| + 3 sigma 1.55 uV at fast at worst (16 samples a corner;
+  fast's mean +1.3 uV), nominal +0.05 (tt), -0.17 (slow), -0.28 (cold), +1.30 uV (fast); the other order +0.84
+  (tt) and +0.89 uV (cold): a time term of -0.39 and -0.59 uV, a polarity term of +0.44 and +0.31 uV. The known
+  answer of R8: +100 uV planted reads 99.77 uV at tt (99.73 against the zero-input run), +200 uV 199.45 uV.
+
 ## ota_ac bench (benches/ota_ac.sp)
 
 - Failed: at the crossing slow_bcs (ss, 3.0 V, 125 C, best-case passives) the deck's slew transient stopped at its
