@@ -18,10 +18,10 @@ sum of the halves.
     Vin = Vref * code / (M*(M-1))          Vref = 1.0 V differential
     code = 2*(acc2(A) + acc2(B)) - M*(M-1)  over = |code| > 0.4*M*(M-1)
 
-| mode | long | M a half | clocks, wake excluded | conversion time | step of one code | ideal max error |
+| mode | long | M a half | clocks, wake excluded | conversion time | input step between adjacent codes (codes are even) | ideal max error |
 |---|---|---|---|---|---|---|
-| short | 0 | 64 | 133 (2 + 64 + 2 + 64 + 1) | 66.5 us | 248 uV | 0.94 mV |
-| full (13 bits) | 1 | 512 | 1029 (2 + 512 + 2 + 512 + 1) | 514.5 us (1.94 kS/s) | 3.8 uV | 11 uV |
+| short | 0 | 64 | 133 (2 + 64 + 2 + 64 + 1) | 66.5 us | 496 uV | 0.94 mV |
+| full (13 bits) | 1 | 512 | 1029 (2 + 512 + 2 + 512 + 1) | 514.5 us (1.94 kS/s) | 7.6 uV | 11 uV |
 
 ## Pins
 
@@ -32,7 +32,7 @@ Analog macro (cells/tempbridge.spice, sg13_hv devices):
 | inp, inn | in | ±400 mV differential, CM vdda/2 ± 150 mV | bridge input; tested through 2.5 kOhm a leg |
 | refp, refn | in | 1.0 V differential about vdda/2 ± 50 mV | reference; tested through 100 Ohm with 20 pF at the pins |
 | ibias | in | 10 uA ± 20 % into the pin | bias current, drawn from vdda |
-| clk | in | 2 MHz, 1.2 V; duty 45 to 55 % in the plan (every bench here runs 50 %) | converter clock |
+| clk | in | 2 MHz, 1.2 V; duty 45 to 55 % | converter clock; the benches run 50 %, clkgen_t reads the strobe's margin at 45 %, settle was run at 55 % outside CI; the first integrator's p1 side at 45 % is not simulated |
 | pol, rst, cmrst | in | 1.2 V | from the logic |
 | dl | out | 1.2 V | the comparator's decision, to the logic's b |
 | vdda, vss | supply | 3.0 to 3.6 V | analog supply |
@@ -43,7 +43,7 @@ Logic (rtl/tempbridge_logic.sv: rtl/sequencer.sv and rtl/coi_filter.sv, sg13g2 s
 | pin | dir | function |
 |---|---|---|
 | clk | in | the same 2 MHz clock |
-| rst_n | in | asynchronous reset, synchronous release; starts a 4-clock wake (busy = 1) |
+| rst_n | in | asynchronous reset, synchronous release. Hold it low until vdda, vddd and ibias are in range (every bench here releases it 0.6 us after they are); its release starts a 12-clock wake (busy = 1, 6 us): the OTAs' CMFB capacitors are recharged in its first 4 clocks and the CM loops settle in the other 8, and the bias cell's CM levels come within 20 mV from either rail in 3.6 us at worst. A start is taken only after the wake |
 | start | in | sampled on a rising clk edge while busy = 0 starts a conversion; ignored while busy = 1 |
 | long | in | 0: M = 64, 1: M = 512; latched with the start, so a change while busy has no effect |
 | b | in | dl of the analog macro |
@@ -133,5 +133,5 @@ picture by `make layout-png` from the GDS that layout/int1_sc.py draws.
 - Charge injection: the paper (section V-B) asks that floating switches act late so that their charge does not
   depend on the signal; clkgen makes early phases p1e and p2e that open the capacitors' top plates 3 to 7 ns ahead of their bottom plates.
 - What the paper does not cover and the design adds: the OTAs' switched-capacitor common-mode feedback recharged
-  during a 4-clock wake after reset; common-mode levels from the bias cell through buffers; a sequencer that
+  during the first 4 clocks of a 12-clock wake after reset; common-mode levels from the bias cell through buffers; a sequencer that
   latches the mode and ignores starts while busy.

@@ -17,7 +17,7 @@ signoff/tempbridge.toml or of the locked limits; "test" a pytest test under test
 | R7 CI time | the README's bench times, measured on the last whole run; see R17 below for what is still over budget |
 | R8 finite-gain term in the offset drift | bench offset with d = 1,0,0,1 repeated; test `tests/test_slopefit.py` (+100 uV reads 100 ± 5 uV, 200 uV twice that, a leak at A0 = 1000 reads under 5 uV); a run of the offset deck with +100 uV planted (`--at vdiff=1e-4`, 16 mismatch samples at tt) read 99.05 to 100.18 uV cancelled |
 | R9 model parameters from a bench of another corner | the model and conv benches each run the block decks of python/tempbridge/blockruns.py (benches/blocks/: both OTAs' DC sweep, the integrators' charge transfer with d held 0 and 1, the summer's weights and the comparator's trip point) in their own run folder at their own corner through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, and pass the parameters to the model as plusargs; nothing is shared or cached. Rows inl (bench model, every corner) and agree (bench conv, every corner and input); tests `tests/test_blockruns.py` (the arithmetic from deck output to parameters) and `tests/test_modelrun.py` (the model at its defaults takes the reference loop's decisions); planted fault summer_x2_eight_units (the summer's x2 branch doubled: the block run reads a2 = 7.99 and row inl reads 7.18 LSB at tt, `signoff sim` on a patched copy; caught at every corner in the whole run of a82b33b); the whole run of a82b33b: inl 0.093 to 0.107 LSB and agree 0 to 0.496 mV at every corner |
-| R10 SC CMFB charge never set | rows ota1_start_hi/lo and ota2_start_hi/lo (benches ota1_start, ota2_start: two copies on their own bias cells, outputs and CMFB plates started at opposite rails; the wake line cmrst recharges the CMFB capacitors in the non-overlap gaps of the wake); the conv bench starts from a supply ramp and runs the sequencer's 4-clock wake |
+| R10 SC CMFB charge never set | rows ota1_start_hi/lo and ota2_start_hi/lo (benches ota1_start, ota2_start: two copies on their own bias cells, outputs and CMFB plates started at opposite rails; the wake line cmrst recharges the CMFB capacitors in the non-overlap gaps of the wake); the conv bench starts from a supply ramp and runs the sequencer's 12-clock wake (the recharge in its first 4 clocks) |
 | R11 mode changes corrupt the code | the sequencer (rtl/sequencer.sv): long latched at start, start ignored while busy, pol only inside resets; bench seq_cosim shows a start during wake and one during half A ignored; the filter (rtl/coi_filter.sv) clears its accumulators after each half and freezes them in reset clocks. Rows logic_bench and logic_reset (bench logic: benches/logic_tb.sv checks every clock against the documented sequence and each conversion against a fresh one and the Python reference filter, with long toggled while busy, starts during a half, held starts, a start during the wake, restarts back to back and a reset inside half A; benches/logic_reset_tb.sv counts unknown output bits); tests `tests/test_logic.py`; planted fault filter_long_in_reset (long latched in reset clocks: the toggle cases fail; caught in the whole run of a82b33b); in that run logic_bench 0 failures over 59 conversions and logic_reset 0 unknown output bits |
 | R12 input CM undefined | conv at the CM extremes, outside CI (docs/crossings.md: `make crossings` at 77ff169, cells of 9edfff6, ota and int1_sc extracted): input CM vdda/2 ± 150 mV, reference CM ± 50 mV and both combined shifts (virtual ground ±200 mV) at tt, the combined shifts at cold, slow and fast, and ibias ±20 %: the code nearest +0.32 V (1290) in 14 of 15 conversions and 1292 (0.44 mV) in one; conv prints OTA1's input CM settled at the end of each phase (vicm1_low_v, vicm1_high_v; test `tests/test_phaseends.py`): 1.034 to 1.352 V at 3.0 V, inside the pair's 0 to 1.9 V range at cold, and 1.034 to 1.588 V over all fifteen |
 
@@ -46,9 +46,20 @@ Figures from single-corner `signoff sim` runs on the extracted front end unless 
 
 | finding | state | what covers it |
 |---|---|---|
-| R19 offset cannot tell the polarity swap from elapsed time | attributed, not removed | bench offset's `order` and `wait` parameters (the rows keep order 0, wait 0, the sequencer's shortest timing): nominal runs at tt and cold in both orders read a time term of -5.67 and -7.50 uV and a polarity term of +0.12 and +0.04 uV; abstol 10 pA to 1 nA moves it at most 0.35 uV; eight more idle clocks leave -0.58 uV at cold (docs/design-notes.md, section Offset bench). Test `tests/test_slopefit.py`: a planted drift of 2 uV a clock on a 100 uV input reads vos_a 130, vos_b -34, cancelled 82 uV, in the other order 166, -70 and 118 uV; the post script on generated records in both orders. The product fix (a longer wake) is not made: signoff/pending, offset_time_term |
+| R19 offset cannot tell the polarity swap from elapsed time | repaired | bench offset's `order` and `wait` parameters (the rows keep order 0, wait 0, the sequencer's shortest timing). Cause found: not the power-up but the end of the OTAs' CMFB recharge, whose rest charge differs from the running loop's state by the CMFB's own offset; the term stayed at -5.29 uV (tt) and -5.86 uV (cold) with a 12-clock wake recharging throughout. Removed in the product: cmrst high in the wake's first 4 clocks only (rtl/sequencer.sv), 11 clocks before half A. Nominal runs in both orders (`signoff sim ... offset --samples 0`, front end extracted): a time term of -0.39 uV at tt and -0.59 uV at cold, a polarity term of +0.44 and +0.31 uV; the known answer of R8 reads 99.77 uV for +100 uV and 199.45 uV for +200 uV at tt (docs/design-notes.md, section Offset bench). Test `tests/test_slopefit.py`: a planted drift of 2 uV a clock on a 100 uV input over the deck's windows (clocks 15..30 and 33..48) reads vos_a 146, vos_b -18, cancelled 82 uV, in the other order 182, -54 and 118 uV; the post script on generated records in both orders; `tests/test_sequencer.py` and the logic bench hold cmrst to the wake's first 4 clocks |
 | R20 the clock's duty range stated nowhere | repaired | clkgen_t's parameter duty and row strobe_margin (20 ns at 45 % duty, every corner): 64.8 ns at slow, 77.4 cold, 97.9 tt, 124.4 fast (decision time from clkgen_t's own comparator at its trip point, 3.85 ns at slow against comparator_t's 3.905); conv and first10 take duty (SIGNOFF_DUTY, 0.45 to 0.55, default 0.5); settle takes duty: 0.0075 % at slow and 0.0022 % at cold at 55 % (not in CI); the design notes' strobe figures are today's (section clkgen). The p1 side at 45 % is not simulated: signoff/pending, settle_p1_duty45 |
-| R21 CM-level buffers' stability and start-up | stability shown; start-up shown unmet | rows pm_vcmi, pm_vcmo, pm_vcmc (bench stability, each buffer's loop opened at its inverting gate with the p1, p2 and reset loads; 55 deg): with this commit's followers 60.0 (vcmi), 88.7 and 88.4 deg at worst (fast), `signoff sim ... stability` at each corner; rows vcm_start_hi and vcm_start_lo (bench bias_start, two unshared copies started at vdda and at vss, read at the end of the wake; 20 mV): the followers read 527 to 1033 mV, on signoff/pending. Copies of the vcmi buffer in their place met both (9.4 to 16.6 mV; margins 62.6 to 70.9 deg), but with them the whole run of 38413e4 stopped at one conversion point (fast, -0.32 V), so they are not in (docs/design-notes.md, section Common-mode levels after power-up). Test `tests/test_bias_benches.py` holds the deck's copy of the bias cell to cells/bias.spice and reads known two-pole loops with the deck's loop lines (73.55 against 73.56 deg) |
-| R22 offset deck's nominal run stops at cold | repaired | the deck on clkgen-like edges (0.40 ns 10-90 %), a uic start from the all-zero state, abstol 1e-10: the nominal run and all 16 samples at each of tt, slow, cold and fast finished (68 runs), no transient-fallback note in their logs (with the bias cell of 38413e4, and in that whole run); with the final commit's followers the nominal runs at the four corners and the 16 samples at tt, slow, cold and fast ran again (`signoff sim ... offset --samples 16`), all finished; rows offset, offset_uncancelled, offset_stretch |
-| R23 CI time | offset repaired; conv's step limit not changed | the offset runs take about 0.35 of their CPU (mean 112 s against about 320 s a run); conv's 1 ns limit only near the edges was not tried, for want of the diagnosis that would show it safe (docs/attempts/ci_time.md, last section); the whole run's time is in the README |
+| R21 CM-level buffers' stability and start-up | repaired | rows pm_vcmi, pm_vcmo, pm_vcmc (bench stability, each buffer's loop opened at its inverting gate with the p1, p2 and reset loads; 55 deg) and vcm_start_hi, vcm_start_lo (bench bias_start, two unshared copies started at vdda and at vss, read at the end of the product's wake; 20 mV), each met at every corner in the whole run of b169c3b (README, Results). The vcmo and vcmc followers run at 2 uA (0.5 V/us on their 4 pF) and the wake is 12 clocks: bias_start prints each level's time to within 20 mV from each rail, 3.56 us after the ramp at worst (slow, vcmc from vss; 4.49 us with ibias 20 % low) against the 6.5 us to the wake's end. The current-mirror buffers of 38413e4 are not in (docs/design-notes.md, section Common-mode levels after power-up). Test `tests/test_bias_benches.py` holds the deck's copy of the bias cell to cells/bias.spice and reads known two-pole loops with the deck's loop lines |
+| R22 offset deck's nominal run stops at cold | repaired | the deck on clkgen-like edges (0.40 ns 10-90 % shaped ramps) through 1 kOhm, about clkgen's drivers (through 50 Ohm one fast draw stopped at a p2 edge in the whole run of bcbbe66, the gate line's iterate at -13.5 V), a uic start from the all-zero state, abstol 1e-10: the nominal run and all 16 samples at each corner finished (`signoff sim ... offset` on this commit's cells, and the whole run of b169c3b), no transient-fallback note |
+| R23 CI time | offset repaired; conv's step limit not changed | the offset runs take about 0.35 of their earlier CPU; conv's 1 ns limit only near the edges was not tried; the runaway diagnosis it needed is now in the project (tools/osdiwrap.c, tools/strobe_stress.py) and shows the strobe at fast as the place where iterates leave the rails (docs/design-notes.md, section Whole chip; docs/attempts/ci_time.md); the whole run's time is in the README |
 | R24 lesser points | repaired but two | conv's code is the RTL filter's (rtl/coi_filter.sv with the sequencer in d_cosim, benches/conv_logic.sv) and conv prints decode_diff: 0 at tt, +0.32 V (code 1290); test `tests/test_cosim.py` runs the logic in d_cosim on a fixed pseudo-random decision stream and checks its code against the reference decode (and that one clock later reads another code). The swing scaling at 7.9 mV uncancelled: the same c1, c2, a1, a2 (python/tempbridge/scaling.py). The second moments of the OTA's sinks and of int1_sc's Sn and Sp groups: left, with the reason, in the layout notes (both sit after the cross-over). The layout pictures carry whole, wrapped titles (layout/png.py). Not changed: the reference decode on the p side only, and the CM levels' decoupling split between the rails (which passes 40 to 50 % of vdda ripple above the followers' bandwidth); neither was simulated here |
+
+## Review of the model, the logic, the flow and the power-up (R25 to R29)
+
+| finding | state | what covers it |
+|---|---|---|
+| R25 the first conversion after power-up is unguarded | repaired | the wake is 12 clocks (rtl/sequencer.sv), sized from bias_start's settling times at the slowest corner (3.56 us after the supply ramp at slow, 4.49 us with ibias 20 % low, against 6.5 us to the wake's end in the benches); rows vcm_start_hi and vcm_start_lo read at the end of that wake (7.5 us from the ramp's start) and met at every corner; the offset row reads the product's first conversion after it (time term -0.39 uV at tt, -0.59 uV at cold; R8's +100 uV reads 99.77 uV); the datasheet's rst_n row states the power-up condition (the supplies and ibias in range before rst_n rises, as every bench here releases it 0.6 us after them); logic bench, `tests/test_sequencer.py`, bench seq_cosim (wake_clocks 12, cmrst falling 8 clocks before busy, a run by hand) |
+| R26 the time term attributed on a front end that is not the chip's | open | the term's cause was found and removed on the deck as it is (R19 above); the attribution runs with int2, the summer and the comparator wired as in the chip are not made, and the deck's loads are as before (front end: bias, ota, int1_sc, 0.45 pF of MIM a side) |
+| R27 the datasheet states an earlier design as signed off | repaired | docs/datasheet.md: results from the whole run of b169c3b, a table of what is not met or not simulated, the duty sentence, the code step (496 uV at M = 64, 7.6 uV at M = 512) |
+| R28 two model parameters are not the measurements they are printed as | open | not changed in this cut |
+| R29 lesser points | open | not changed in this cut |
+

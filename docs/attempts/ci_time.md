@@ -83,3 +83,19 @@ machine; a run that merely ends proves nothing (attempt 3: iterates reached 222 
 ngspice 45 also has no per-interval step limit: breakpoints from a dummy source force a step onto each one and then
 restart the step small, which adds points. Not done in this cut; the review's saving came instead from the offset
 bench (below, with the whole run that measured it).
+
+## The cut with the 12-clock wake (review R19, R21, R25)
+
+The wake grew from 4 clocks to 12: every conversion point simulates 4 us more (8 of some 150 clocks), first10 runs 8
+clocks more, and each offset run is 8 clocks longer (about 61 thousand time points against 51, 112 to 125 s of CPU
+a run alone on the machine of this record, against 85 s). The whole `.ci/run` of bcbbe66 (a clean clone, empty HOME,
+nothing else running; it ended SIGNOFF FAIL for one offset sample, mended in the next commit) took 81 minutes
+(4871 s) with 34,442 s of user CPU, against 80 minutes at the last landing on a machine of the same kind; its first
+wave of eight conversion points ended about 31 minutes in. The configuration listed settle ahead of the offset
+samples in that run; signoff still started the offset samples right after the first wave (it schedules by the rows'
+order, not the benches'), so the list is back as it was.
+
+What is now at hand for the step limit near the edges (review R23): the runaway diagnosis of attempt 1 is in the
+project (tools/osdiwrap.c, read by python/tempbridge/runaway.py) with a stress deck of the strobe
+(tools/strobe_stress.py; docs/design-notes.md, section Whole chip). On that deck at fast a 0.7 ns step limit took 10 %
+more time points and a 0.5 ns limit 24 %; a larger limit between the edges was not tried in this cut.
