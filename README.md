@@ -22,69 +22,61 @@ Coefficients c1 = 0.4, c2 = 0.625, a1 = 5, a2 = 4 come from the coefficient scal
 
 ## Results
 
-The last whole sign-off run is that of commit 38413e4 (`bash .ci/run` on a clean clone with an empty HOME, on this
-project's 8-core machine with nothing else running): 80 minutes (4827 s), exit 2. signoff/int1_sc.toml and
-signoff/ota.toml ended SIGNOFF PASS; signoff/tempbridge.toml ended SIGNOFF FAIL: one of the twelve conversion points
-(fast, -0.32 V) stopped with 'timestep too small' 23.1 us in, so rows conv_all and agree had no value there; every
-other row was met and its three planted faults were caught. That commit's bias cell had new vcmo and vcmc buffers
-(copies of the vcmi buffer, which start from a rail within 20 mV); the commits after it put the earlier followers
-back (docs/design-notes.md, section Common-mode levels after power-up), which leaves rows vcm_start_hi and
-vcm_start_lo unmet and on signoff/pending. There is no whole run of the final commit; the rows the bias cell moves
-were rerun on it one corner at a time (below). Only SIGNOFF PASS is signed off.
+The last whole sign-off run is that of commit aa66750 (`bash .ci/run` on a clean clone with an empty HOME, on this
+project's 8-core machine with nothing else running): 87 minutes (5221 s, 36,469 s of user CPU), exit 0.
+signoff/int1_sc.toml, signoff/ota.toml and signoff/tempbridge.toml each ended SIGNOFF PASS; every row was met at
+every corner and the three planted faults were caught. Only SIGNOFF PASS is signed off.
 
 Figures. ota and int1_sc are simulated from their extracted layouts (capacitance; the ota's fingers joined by
 layout/reduce.py); bias, int2_sc, summer, comparator, level shifters and clkgen from their schematics. signoff writes
 "on the schematic" for any run with a schematic cell in it. Corners: tt, slow (ss, 3.0 V, 125 C), cold (ss, 3.0 V,
--40 C), fast (ff, 3.6 V, -40 C). "38413e4" is the whole run; "final" names `signoff sim` runs on the final commit's
-cells (the followers). The datasheet (docs/datasheet.md) has the model's parameters at each corner and the curves.
+-40 C), fast (ff, 3.6 V, -40 C). Every figure below is from the whole run of aa66750. The datasheet
+(docs/datasheet.md) has the model's parameters at each corner and the curves.
 
 | row (limit) | worst figure | where | source |
 |---|---|---|---|
-| conv_typ (3 mV at tt), conv_all (4 mV) | 0.0595 mV at ±0.32 V, 0 at 0 V (code ±1290 and 0), eleven points; fast -0.32 V stopped | every corner | 38413e4, extracted front end |
-| conv_all at fast with the followers | 0.0595 mV at ±0.32 V, 0 at 0 V (code ±1290 and 0, decode_diff 0, agree 0, power 529.0 uW) | fast, all three inputs | final, extracted front end |
-| power (600 uW at tt) | 484.1 uW with the new buffers; 449.6 uW with the followers (a82b33b) | tt | 38413e4 / a82b33b |
-| offset (±100 uV, mean + 3 sigma of 16 samples) | -9.20 uV (mean -7.35, sigma 0.62; -7.38 tt, -6.39 slow, -6.85 fast) | cold | 38413e4, extracted front end |
-| offset with the followers (16 samples) | -11.17 uV at cold (-8.39 tt, -7.89 slow, -7.55 fast); offset_uncancelled -7933 uV at fast | cold | final, extracted front end |
-| offset_stretch (±50 uV) / offset_uncancelled | -9.20 uV / -6966 uV | cold / fast | 38413e4, extracted front end |
-| pm_ota1 / pm_ota2 (55 deg) | 84.4 / 81.0 deg | fast | 38413e4 and final, extracted front end |
-| pm_cm1 / pm_cm2 (55 deg) | 90.9 / 87.9 deg | fast | 38413e4 and final, extracted front end |
-| settle (0.05 %, slow and cold) | 0.0075 % | slow | 38413e4, extracted front end |
-| noise, stretch (30 uVrms, an estimate from .noise) | 9.89 uVrms (7.12 to 9.89) | slow | 38413e4, extracted front end |
-| inl (2 LSB of 13 bits over ±400 mV, 1024 clocks) | 0.107 LSB (0.089 to 0.107) | slow | 38413e4, model, parameters from block runs |
-| agree (3 mV, model against transistors) | 0.496 mV (model ±1292, transistors ±1290) at slow ±0.32 V; 0 elsewhere | slow | 38413e4, model and extracted front end |
-| logic_bench / logic_reset (0 / 0) | 0 / 0 | one run | 38413e4, RTL in Icarus |
-| flow_setup / flow_hold (0 ns), flow_route (0) | 198.9 ns / 0.108 ns, 0 violations | slow and fast, 5 % derate | 38413e4, routed logic |
-| first10 (own, R2: 9 of 10) | 10 | tt | 38413e4 |
-| cm_wake (own, R15 and R17: 20 mV) | 7.0 mV | slow | 38413e4 |
-| int1_sign_d0 / _d1 (own, R3) | +0.4776 / -0.3179 V | slow / fast | 38413e4 |
-| int1_sign_dd / _nn (own, R4: ±10 mV) | -0.51 / -0.55 mV | fast | 38413e4 |
-| ota1_start_hi / _lo (own, R10: ±100 mV) | 64.2 / 64.2 mV | fast | 38413e4 and final (tt, fast) |
-| ota2_start_hi / _lo (own, R10) | 20.5 / 20.5 mV | fast | 38413e4 and final (tt, fast) |
-| ota1_vicm_rst (own, R15: 0 to 1.9 V at cold) | 1.318 V | cold | 38413e4 |
-| strobe_margin (own, R20: 20 ns at 45 % duty) | 64.8 ns | slow | 38413e4 |
-| pm_vcmi / pm_vcmo / pm_vcmc (own, R21: 55 deg) | 60.0 / 88.7 / 88.4 deg (with the new buffers 60.1 / 62.7 / 62.6) | fast | final (each corner) / 38413e4 |
-| vcm_start_hi / _lo (own, R21: 20 mV) | 983 / 1033 mV: not met, on signoff/pending (with the new buffers 14.1 / 16.6 mV) | cold / fast | final (each corner) / 38413e4 |
+| conv_typ (3 mV at tt), conv_all (4 mV) | 0.0595 mV at ±0.32 V, 0 at 0 V (code ±1290 and 0, decode_diff 0), all twelve points | every corner | extracted front end |
+| power (600 uW at tt) | 456.9 uW (390.1 slow, 409.9 cold, 537.4 fast) | tt | extracted front end |
+| offset (±100 uV, mean + 3 sigma of 16 samples) | 1.55 uV (mean +1.29, sigma 0.09; tt +0.24, slow -0.48, cold -0.55) | fast | extracted front end |
+| offset_stretch (±50 uV) / offset_uncancelled | 1.55 uV / -7914 uV (mean - 3 sigma) | fast | extracted front end |
+| pm_ota1 / pm_ota2 (55 deg) | 84.4 / 81.0 deg | fast | extracted front end |
+| pm_cm1 / pm_cm2 (55 deg) | 90.9 / 87.9 deg | fast | extracted front end |
+| settle (0.05 %, slow and cold) | 0.0075 % | slow | extracted front end |
+| noise, stretch (30 uVrms, an estimate from .noise) | 9.89 uVrms (7.12 to 9.89) | slow | extracted front end |
+| inl (2 LSB of 13 bits over ±400 mV, 1024 clocks) | 0.105 LSB (0.091 to 0.105) | cold | model, parameters from block runs |
+| agree (3 mV, model against transistors) | 0.496 mV (model ±1292, transistors ±1290) at slow ±0.32 V; 0 elsewhere | slow | model and extracted front end |
+| logic_bench / logic_reset (0 / 0) | 0 / 0 | one run | RTL in Icarus |
+| flow_setup / flow_hold (0 ns), flow_route (0) | 198.95 ns / 0.114 ns, 0 violations | slow and fast, 5 % derate | routed logic |
+| first10 (own, R2: 9 of 10) | 10 | tt | extracted front end |
+| cm_wake (own, R15 and R17: 20 mV) | 6.17 mV | slow | extracted front end |
+| int1_sign_d0 / _d1 (own, R3) | +0.4776 / -0.3179 V | slow / fast | extracted front end |
+| int1_sign_dd / _nn (own, R4: ±10 mV) | -0.50 / -0.55 mV | fast | extracted front end |
+| ota1_start_hi / _lo (own, R10: ±100 mV) | 59.6 / 59.6 mV | fast | extracted front end |
+| ota2_start_hi / _lo (own, R10) | 21.0 / 21.0 mV | fast | extracted ota, schematic int2_sc |
+| ota1_vicm_rst (own, R15: 0 to 1.9 V at cold) | 1.304 V | cold | extracted front end |
+| strobe_margin (own, R20: 20 ns at 45 % duty) | 64.6 ns (77.2 cold, 97.8 tt, 124.3 fast) | slow | schematic clkgen and comparator |
+| pm_vcmi / pm_vcmo / pm_vcmc (own, R21: 55 deg) | 60.0 / 88.5 / 88.0 deg | fast | schematic bias cell |
+| vcm_start_hi / _lo (own, R21: 20 mV at the end of the wake) | 2.83 / 2.15 mV | slow | schematic bias cell |
 | ota_ugf (signoff/ota.toml, 9 MHz) | 15.9 MHz | slow | extracted layout |
 | c1p / c1n (signoff/int1_sc.toml, 0.39 to 0.41) | 0.398 / 0.398 | every corner | extracted layout |
 
-Conversion points (38413e4): the code is the RTL filter's (rtl/coi_filter.sv in d_cosim beside the sequencer) and
-decode_diff, its distance from the reference decode of the strobed decisions, is 0 at every point that ran;
-first10_equal, dl_mismatch and the model's code as before. The cancelled offset's mean over the samples (-4.6 to -7.3
-uV) is a time term of the first conversion after power-up, not a polarity term: the states run in the other order
-flip its sign (docs/design-notes.md, section Offset bench); signoff/pending, offset_time_term.
+Conversion points: the code is the RTL filter's (rtl/coi_filter.sv in d_cosim beside the sequencer) and
+decode_diff, its distance from the reference decode of the strobed decisions, is 0 at every point. The offset
+samples read the product's first conversion after power-up (12-clock wake, CMFB recharge in its first 4 clocks);
+its time term is -0.39 uV at tt and -0.59 uV at cold (docs/design-notes.md, section Offset bench).
 
 Run times in that run (8 cores, `signoff run -j 8`), from the start of `.ci/run`: set-up, pytest and
-signoff/int1_sc.toml and signoff/ota.toml under a minute each; each conversion point 27.6 to 32.7 minutes with eight
-side by side (block runs of the model first), in a wave of eight that ended 27 to 32 minutes in and one of four that
-ended 63.5 minutes in; the 64 offset samples 1.6 to 2.5 minutes each (125 CPU-minutes, against about 320 before)
-from 32 minutes on, ending 60 minutes in; then stability 1.2 to 1.6 minutes a corner, model 0.9 to 1.1, noise 0.6 to
-0.7, logic 1 s, flow 2.1 minutes, int1_sign 0.2 to 0.3, ota1_start 0.8 to 1.0, ota2_start 0.3 to 0.4, clkgen_t 1.2
-to 1.4 (two runs a corner: duty 0.5 and 0.45), bias_start 1 to 3 s, first10 3.8 to 4.7 minutes; settle 3.1 minutes at
-slow and 18.5 at cold, started 60 minutes in and ending 78.5 minutes in; the three planted faults 117 s.
+signoff/int1_sc.toml and signoff/ota.toml about a minute together; each conversion point 29.9 to 36.0 minutes with
+eight side by side (block runs of the model first), in a wave of eight that ended 30.8 to 36.3 minutes in and one of
+four that ended 66.6 to 70.1 minutes in; the 64 offset samples 1.8 to 2.4 minutes each (106 to 141 s of CPU, 131
+CPU-minutes together) from 34.7 minutes on, ending 68.7 minutes in; then stability 0.9 to 1.2 minutes a corner,
+model 0.7 to 0.8, noise 0.6, logic 2 s, flow 2.0 minutes, int1_sign 0.2 to 0.3, ota1_start 1.0 to 1.4, ota2_start
+0.4 to 0.5, clkgen_t 1.3 to 1.5 (two runs a corner: duty 0.5 and 0.45), bias_start 3 to 6 s, first10 5.3 to 6.3
+minutes; settle 2.8 minutes at slow and 17.2 at cold, started 67.9 minutes in and ending 85.1 minutes in (the run's
+tail); the three planted faults 117 s.
 
-Still open (signoff/pending): rows vcm_start_hi and vcm_start_lo (review R21, above); the offset's time term (review
-R19, with the known answer of R8 read 5.8 uV low at the product's timing); the p1 side at 45 % duty, not simulated;
-the CI time (review R17: 80 minutes against the 45 it aims at; the specification aims at 30).
+Still open (signoff/pending): the p1 side at 45 % duty, not simulated; the CI time (review R17: 87 minutes against
+the 45 it aims at; the specification aims at 30).
 
 ## Set-up and use
 

@@ -54,47 +54,64 @@ Logic (rtl/tempbridge_logic.sv: rtl/sequencer.sv and rtl/coi_filter.sv, sg13g2 s
 
 ## Results
 
-All from the whole sign-off run of a82b33b (`bash .ci/run` on a clean clone with an empty HOME, 91 minutes on 8
-cores, SIGNOFF PASS for each configuration). Corners: tt (3.3 V, 27 C), slow (ss, 3.0 V, 125 C), cold (ss, 3.0 V,
--40 C), fast (ff, 3.6 V, -40 C); worst over the corners unless named. signoff writes "on the schematic" for every
-run with a schematic cell in it, which is every transistor run here.
+All from the whole sign-off run of aa66750 (`bash .ci/run` on a clean clone with an empty HOME, 87 minutes on 8
+cores with nothing else running; SIGNOFF PASS for signoff/tempbridge.toml, signoff/ota.toml and
+signoff/int1_sc.toml, the three planted faults caught). Corners: tt (3.3 V, 27 C), slow (ss, 3.0 V, 125 C), cold
+(ss, 3.0 V, -40 C), fast (ff, 3.6 V, -40 C); worst over the corners unless named. signoff writes "on the schematic"
+for every run with a schematic cell in it, which is every transistor run here.
 
 | figure | limit | value | source |
 |---|---|---|---|
 | conversion error, 128 clocks, -0.32, 0, +0.32 V | 3 mV tt, 4 mV every corner | 0.0595 mV (codes ±1290 and 0 at every corner) | transistors, extracted front end |
-| supply power during conversion, bias included | 600 uW at tt | 449.6 uW at tt (383.7 slow, 403.2 cold, 529.0 fast) | transistors, extracted front end |
-| cancelled input offset, mean + 3 sigma of 16 mismatch draws | ±100 uV (stretch ±50) | -21.8 uV at cold (mean -18.5, sigma 1.1) | transistors, extracted front end |
-| offset of one polarity state, mean + 3 sigma | printed | -7.87 mV at tt | transistors, extracted front end |
+| supply power during conversion, bias included | 600 uW at tt | 456.9 uW at tt (390.1 slow, 409.9 cold, 537.4 fast) | transistors, extracted front end |
+| cancelled input offset, \|mean\| + 3 sigma of 16 mismatch draws | ±100 uV (stretch ±50) | 1.55 uV at fast (mean +1.29, sigma 0.09); tt +0.24, slow -0.48, cold -0.55 | transistors, extracted front end |
+| offset of one polarity state, mean ± 3 sigma | printed | -7.91 to +5.38 mV | transistors, extracted front end |
 | phase margin, OTA1 / OTA2 differential | 55 deg | 84.4 / 81.0 deg (fast) | transistors, extracted front end |
 | phase margin, OTA1 / OTA2 common mode | 55 deg | 90.9 / 87.9 deg (fast) | transistors, extracted front end |
-| first integrator's error 200 ns into phase 2, largest step | 0.05 % at slow and cold | 0.0076 % (slow) | transistors, extracted front end |
+| phase margin, vcmi / vcmo / vcmc buffers, worst of p1, p2 and reset | 55 deg | 60.0 / 88.5 / 88.0 deg (fast) | transistors, schematic bias cell |
+| CM levels' error at the end of the wake, started at vdda / vss | 20 mV | 2.83 / 2.15 mV (slow) | transistors, schematic bias cell |
+| first integrator's error 200 ns into phase 2, largest step | 0.05 % at slow and cold | 0.0075 % (slow) | transistors, extracted front end |
+| strobe margin: comparator resolved to p1e's fall, clk duty 45 % | 20 ns | 64.6 ns (slow); 77.2 cold, 97.8 tt, 124.3 fast | transistors, schematic clkgen and comparator |
 | input-referred noise, 1024-clock conversion | 30 uVrms (stretch) | 9.89 uVrms at slow (8.37 tt, 7.12 cold, 7.24 fast): an estimate from .noise, since ngspice has no periodic noise analysis and its devices are silent in transient | transistors, extracted front end |
-| INL, 1024 clocks, 401 inputs over ±400 mV, fit line, 13-bit LSB (97.7 uV) | ±2 LSB | 0.107 LSB at tt (0.106 slow, 0.098 cold, 0.093 fast); the model at its ideal defaults over the same inputs reads 0.113 (a run of model_tb by hand), so the figure is the conversions' own quantization |  model, parameters from block runs of the extracted front end |
-| model against transistors, 128-clock conversion | 3 mV | 0.496 mV at slow, ±0.32 V (model 2 codes from the transistors' ±1290); 0 at tt, cold and fast and at 0 V |  model and transistors |
-| logic bench failures / unknown outputs after reset | 0 / 0 | 0 / 0 (59 conversions in 31,650 clocks; 27 output bits sampled 1,940 times around resets) |  RTL in Icarus |
-| routed logic: worst setup / hold slack, slow and fast, 5 % derate; violations | ≥ 0 / ≥ 0; 0 | 198.9 ns (slow) / 0.108 ns (fast); 0 violations; 835 cells |  OpenROAD flow |
+| INL, 1024 clocks, 401 inputs over ±400 mV, fit line, 13-bit LSB (97.7 uV) | ±2 LSB | 0.105 LSB at cold (0.100 tt, 0.091 slow, 0.096 fast); the model at its ideal defaults over the same inputs reads 0.113 (a run of model_tb by hand), so the figure is the conversions' own quantization | model, parameters from block runs of the extracted front end |
+| model against transistors, 128-clock conversion | 3 mV | 0.496 mV at slow, ±0.32 V (model ±1292, transistors ±1290); 0 at tt, cold and fast and at 0 V | model and transistors |
+| logic bench failures / unknown outputs after reset | 0 / 0 | 0 / 0 | RTL in Icarus |
+| routed logic: worst setup / hold slack, slow and fast, 5 % derate; violations | ≥ 0 / ≥ 0; 0 | 198.95 ns / 0.114 ns; 0 violations | OpenROAD flow |
+
+Not met, or not simulated (signoff/pending and the design notes):
+
+| item | state |
+|---|---|
+| the first integrator's p1 side at 45 % clock duty | not simulated; settle reads p2 only (55 % duty, 0.0075 % at slow, a run outside CI) |
+| the whole `.ci/run` in 45 minutes (review R17) | not met: 87 minutes on 8 cores in the run above |
+| conversions at inputs other than -0.32, 0, +0.32 V on transistors | not in CI; the model's INL covers ±400 mV |
+| the over-range behaviour beyond ±400 mV on transistors | not simulated |
+| the input and reference CM extremes and ibias ±20 % | a run outside CI (docs/crossings.md), on cells of an earlier commit |
+| supply ripple, and conversions with mismatch on transistors | not simulated |
+| vdda ramps shorter or longer than the benches' 1 us | not simulated; at cold the comparator's latch iterates far off the rails during the ramp and comes back (docs/design-notes.md, section Whole chip) |
 
 The model's parameters at each corner, from the block runs of python/tempbridge/blockruns.py at that corner on the
 extracted front end (bench model of the same run; `tools/datasheet_plots.py --params` prints this table from its
 logs). c1 and c2 are charge transfers a clock, a1, a2 and ksum the summer's weights and gain, a_ota the OTAs' DC
 gains in their integrators, xsw the differential swing where each OTA's gain has halved (V), vos1 and vos2 each
-integrator's offset a clock referred to its input, vos_cmp the comparator's (at nominal, without mismatch):
+integrator's offset a clock referred to its input, vos_cmp the comparator's trip point as the block run's search
+resolves it (its half-step, about 2.9 uV, sets the figure: review R28, open):
 
 | parameter | tt | slow | cold | fast |
 |---|---|---|---|---|
 | c1 | 0.39781 | 0.3977 | 0.39798 | 0.39778 |
-| c2 | 0.62442 | 0.62435 | 0.62429 | 0.6245 |
-| a1 | 4.9937 | 4.9962 | 4.9912 | 4.9897 |
-| a2 | 3.9956 | 3.9973 | 3.9932 | 3.9925 |
-| ksum | 0.19166 | 0.19217 | 0.1924 | 0.19103 |
-| a_ota1 | 1808.5 | 1199.5 | 1756.2 | 2429 |
-| a_ota2 | 3237.4 | 2848.1 | 3058.8 | 3531.8 |
-| xsw1 | 1.9443 | 1.5787 | 1.8002 | 2.2264 |
-| xsw2 | 1.9034 | 1.5391 | 1.7639 | 2.1849 |
-| vos1_uv | 255.59 | 33.491 | 330.79 | 388.49 |
-| vos2_uv | -111.6 | -166.9 | -93.791 | -142.43 |
-| vos_cmp_uv | -2.9244 | 2.9322 | -2.9357 | 2.9149 |
-| inl_lsb | 0.1066 | 0.1064 | 0.0983 | 0.0925 |
+| c2 | 0.62442 | 0.62435 | 0.62428 | 0.6245 |
+| a1 | 4.9937 | 4.9963 | 4.9913 | 4.9897 |
+| a2 | 3.9956 | 3.9973 | 3.9932 | 3.9926 |
+| ksum | 0.19166 | 0.19217 | 0.1924 | 0.19102 |
+| a_ota1 | 1808.6 | 1199.7 | 1756.2 | 2429.1 |
+| a_ota2 | 3237.5 | 2848.4 | 3058.9 | 3531.8 |
+| xsw1 | 1.9447 | 1.5793 | 1.8005 | 2.2266 |
+| xsw2 | 1.9038 | 1.5396 | 1.7642 | 2.1852 |
+| vos1_uv | 263.15 | 42.288 | 334.13 | 391.19 |
+| vos2_uv | -112.17 | -168.39 | -94.165 | -143.42 |
+| vos_cmp_uv | -2.9245 | 2.9322 | 2.9357 | 2.9148 |
+| inl_lsb | 0.1004 | 0.0913 | 0.1048 | 0.096 |
 
 ## Curves
 

@@ -99,3 +99,13 @@ What is now at hand for the step limit near the edges (review R23): the runaway 
 project (tools/osdiwrap.c, read by python/tempbridge/runaway.py) with a stress deck of the strobe
 (tools/strobe_stress.py; docs/design-notes.md, section Whole chip). On that deck at fast a 0.7 ns step limit took 10 %
 more time points and a 0.5 ns limit 24 %; a larger limit between the edges was not tried in this cut.
+
+The whole `.ci/run` of aa66750 (the same circuits and benches as b169c3b; a clean clone, empty HOME, nothing else
+running, on the machine of this record) took 87 minutes (5221 s) with 36,469 s of user CPU and ended SIGNOFF PASS for
+each configuration. Its shares of the time, from the run folders: the twelve conversion points 29.9 to 36.0 minutes
+each (a wave of eight ending 30.8 to 36.3 minutes in, one of four ending 66.6 to 70.1 minutes in), the 64 offset
+samples 7847 s of CPU together (106 to 141 s each) from 34.7 to 68.7 minutes in, and settle at cold 17.2 minutes,
+started 67.9 minutes in: the last 15 minutes of the run are settle at cold alone with the planted faults after it.
+Against the run of bcbbe66 on this machine (34,442 s) this is 6 % more user CPU; in that run one offset sample
+stopped early and the offset deck's phase lines were driven through 50 Ohm, not 1 kOhm. How much of the 6 % each
+accounts for, and how much is the spread between runs, was not measured.
