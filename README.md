@@ -86,8 +86,8 @@ compiled for d_cosim):
     make conv          # one two-half 128-clock transistor conversion at typical, vin = 0.32 V (VIN=... to change),
                        # with the model's block runs and its conversion at the same vin: code, err_mv, power_uw,
                        # agree_mv, decode_diff (the RTL filter's code against the reference decode); 29 minutes on a
-                       # clean clone with an empty HOME, set-up included (run of 1548280: code 1290, err_mv 0.0595,
-                       # agree_mv 0, every row it feeds met; exit 0)
+                       # clean clone with an empty HOME, set-up included (run of aa66750: code 1290, err_mv 0.0595,
+                       # agree_mv 0, power_uw 456.9, every row it feeds met; exit 0)
     make check         # the tests: pytest, then signoff run on each configuration in signoff/, then signoff/pending
 
 `make help` lists the design targets (`gmid`, `scaling`, `rtl`, `test`, `layout`, `layout-png`, `crossings`, `flow`,
