@@ -47,11 +47,11 @@ Figures from single-corner `signoff sim` runs on the extracted front end unless 
 | finding | state | what covers it |
 |---|---|---|
 | R19 offset cannot tell the polarity swap from elapsed time | repaired | bench offset's `order` and `wait` parameters (the rows keep order 0, wait 0, the sequencer's shortest timing). Cause found: not the power-up but the end of the OTAs' CMFB recharge, whose rest charge differs from the running loop's state by the CMFB's own offset; the term stayed at -5.29 uV (tt) and -5.86 uV (cold) with a 12-clock wake recharging throughout. Removed in the product: cmrst high in the wake's first 4 clocks only (rtl/sequencer.sv), 11 clocks before half A. Nominal runs in both orders (`signoff sim ... offset --samples 0`, front end extracted): a time term of -0.39 uV at tt and -0.59 uV at cold, a polarity term of +0.44 and +0.31 uV; the known answer of R8 reads 99.77 uV for +100 uV and 199.45 uV for +200 uV at tt (docs/design-notes.md, section Offset bench). Test `tests/test_slopefit.py`: a planted drift of 2 uV a clock on a 100 uV input over the deck's windows (clocks 15..30 and 33..48) reads vos_a 146, vos_b -18, cancelled 82 uV, in the other order 182, -54 and 118 uV; the post script on generated records in both orders; `tests/test_sequencer.py` and the logic bench hold cmrst to the wake's first 4 clocks |
-| R20 the clock's duty range stated nowhere | repaired | clkgen_t's parameter duty and row strobe_margin (20 ns at 45 % duty, every corner): 64.8 ns at slow, 77.4 cold, 97.9 tt, 124.4 fast (decision time from clkgen_t's own comparator at its trip point, 3.85 ns at slow against comparator_t's 3.905); conv and first10 take duty (SIGNOFF_DUTY, 0.45 to 0.55, default 0.5); settle takes duty: 0.0075 % at slow and 0.0022 % at cold at 55 % (not in CI); the design notes' strobe figures are today's (section clkgen). The p1 side at 45 % is not simulated: signoff/pending, settle_p1_duty45 |
+| R20 the clock's duty range stated nowhere | repaired | clkgen_t's parameter duty and row strobe_margin (20 ns at 45 % duty, every corner): 64.6 ns at slow, 77.2 cold, 97.8 tt, 124.3 fast in the whole run of aa66750 (decision time from clkgen_t's own comparator at its trip point, 3.85 ns at slow against comparator_t's 3.905); conv and first10 take duty (SIGNOFF_DUTY, 0.45 to 0.55, default 0.5); settle takes duty: 0.0075 % at slow and 0.0022 % at cold at 55 % (not in CI); the design notes' strobe figures are today's (section clkgen). The p1 side at 45 % is not simulated: signoff/pending, settle_p1_duty45 |
 | R21 CM-level buffers' stability and start-up | repaired | rows pm_vcmi, pm_vcmo, pm_vcmc (bench stability, each buffer's loop opened at its inverting gate with the p1, p2 and reset loads; 55 deg) and vcm_start_hi, vcm_start_lo (bench bias_start, two unshared copies started at vdda and at vss, read at the end of the product's wake; 20 mV), each met at every corner in the whole run of aa66750 (README, Results): 60.0, 88.5 and 88.0 deg at fast, 2.83 and 2.15 mV at slow. The vcmo and vcmc followers run at 2 uA (0.5 V/us on their 4 pF) and the wake is 12 clocks: bias_start prints each level's time to within 20 mV from each rail, 3.56 us after the ramp at worst (slow, vcmc from vss; 4.49 us with ibias 20 % low) against the 6.5 us to the wake's end. The current-mirror buffers of 38413e4 are not in (docs/design-notes.md, section Common-mode levels after power-up). Test `tests/test_bias_benches.py` holds the deck's copy of the bias cell to cells/bias.spice and reads known two-pole loops with the deck's loop lines |
 | R22 offset deck's nominal run stops at cold | repaired | the deck on clkgen-like edges (0.40 ns 10-90 % shaped ramps) through 1 kOhm, about clkgen's drivers (through 50 Ohm one fast draw stopped at a p2 edge in the whole run of bcbbe66, the gate line's iterate at -13.5 V), a uic start from the all-zero state, abstol 1e-10: the nominal run and all 16 samples at each corner finished (`signoff sim ... offset` on this commit's cells, and the whole run of aa66750: cancelled 1.55 uV at worst, fast), no transient-fallback note |
 | R23 CI time | offset repaired; conv's step limit not changed | the 64 offset runs took 131 CPU-minutes in the whole run of aa66750 (106 to 141 s each, with the wake 8 clocks longer), against about 320 before the deck was reworked (0.41; 0.39 in the whole run of 38413e4 with the 4-clock wake); conv's 1 ns limit only near the edges was not tried; the runaway diagnosis it needed is now in the project (tools/osdiwrap.c, tools/strobe_stress.py) and shows the strobe at fast as the place where iterates leave the rails (docs/design-notes.md, section Whole chip; docs/attempts/ci_time.md); the whole run of aa66750 took 87 minutes on 8 cores (README, Results, with each bench's time) |
-| R24 lesser points | repaired but two | conv's code is the RTL filter's (rtl/coi_filter.sv with the sequencer in d_cosim, benches/conv_logic.sv) and conv prints decode_diff: 0 at tt, +0.32 V (code 1290); test `tests/test_cosim.py` runs the logic in d_cosim on a fixed pseudo-random decision stream and checks its code against the reference decode (and that one clock later reads another code). The swing scaling at 7.9 mV uncancelled: the same c1, c2, a1, a2 (python/tempbridge/scaling.py). The second moments of the OTA's sinks and of int1_sc's Sn and Sp groups: left, with the reason, in the layout notes (both sit after the cross-over). The layout pictures carry whole, wrapped titles (layout/png.py). Not changed: the reference decode on the p side only, and the CM levels' decoupling split between the rails (which passes 40 to 50 % of vdda ripple above the followers' bandwidth); neither was simulated here |
+| R24 lesser points | repaired but two | conv's code is the RTL filter's (rtl/coi_filter.sv with the sequencer in d_cosim, benches/conv_logic.sv) and conv prints decode_diff: 0 at all twelve points of the whole run of aa66750 (codes ±1290 and 0); test `tests/test_cosim.py` runs the logic in d_cosim on a fixed pseudo-random decision stream and checks its code against the reference decode (and that one clock later reads another code). The swing scaling at 7.9 mV uncancelled: the same c1, c2, a1, a2 (python/tempbridge/scaling.py). The second moments of the OTA's sinks and of int1_sc's Sn and Sp groups: left, with the reason, in the layout notes (both sit after the cross-over). The layout pictures carry whole, wrapped titles (layout/png.py). Not changed: the reference decode on the p side only, and the CM levels' decoupling split between the rails (which passes 40 to 50 % of vdda ripple above the followers' bandwidth); neither was simulated here |
 
 ## Review of the model, the logic, the flow and the power-up (R25 to R29)
 

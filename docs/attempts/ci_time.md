@@ -109,3 +109,10 @@ started 67.9 minutes in: the last 15 minutes of the run are settle at cold alone
 Against the run of bcbbe66 on this machine (34,442 s) this is 6 % more user CPU; in that run one offset sample
 stopped early and the offset deck's phase lines were driven through 50 Ohm, not 1 kOhm. How much of the 6 % each
 accounts for, and how much is the spread between runs, was not measured.
+
+The ratio of this run's CPU to the last landing's (e6a8e04) on one machine was not measured: no whole run of e6a8e04
+was made on the machine of this record, and a second whole run did not fit the session. What is at hand is an
+estimate from the parts that grew: the twelve conversion points simulate 8 clocks more of about 150 (some 5 % more
+points), each offset run takes about 61 thousand time points against 51 thousand (the offset runs are about a fifth
+of the whole run's CPU), and first10 runs 8 clocks more; together some 8 % more CPU than e6a8e04, a ratio of about
+1.08, not measured. The wall time, 87 minutes against 80 at that landing, was on machines that may differ.
