@@ -101,6 +101,8 @@ cdl dl 0 10f
 .control
 set num_threads=1
 run
+* the run's cost as ngspice counts it, printed by benches/cost_post.py (tran_points, tran_iterations, tran_cpu_s)
+rusage traniter tranpoints trantime > rusage.txt
 let vh = v(hd)[0]
 let va = v(ha)[0]
 meas tran tck when v(clk)=$&vh rise=1 td=1510n

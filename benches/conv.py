@@ -35,10 +35,14 @@ cells are extracted:
   vicm1_low_v     OTA1's input common mode ((vgp + vgn)/2), settled at the end of each phase of each whole clock from
   vicm1_high_v    the start of reset A to the end of half B (python/tempbridge/phaseends.py): its lowest and
                   highest (review R12: inside the input pair's range at the common-mode extremes)
+  tran_points     the transient's cost as ngspice counts it (its rusage): time points (rejected ones included),
+  tran_iterations Newton iterations, and ngspice's own timer of the transient in seconds (a clock: longer than
+  tran_cpu_s      the CPU time on a shared core; python/tempbridge/spicerun.py, read_cost)
+  ngspice_cpu_s   the ngspice run's CPU time (user and system), as the operating system counts it
 
 With --first N (bench first10, review R2 and R16) the run stops after half A's first N clocks and prints only
-first10_equal over those N decisions, and vcm_wake_mv with each level's error: the short deck that shows which
-clock gives v[0] without the long run.
+first10_equal over those N decisions, vcm_wake_mv with each level's error, and the run's cost: the short deck that
+shows which clock gives v[0] without the long run.
 
 Parameters besides vin (signoff's SIGNOFF_<NAME>; each default leaves the run as it was): duty, the clock's high
 time over its period (0.5; 0.45 to 0.55, the architecture's range, section Timing); ib, the bias current in A
@@ -170,6 +174,8 @@ let x1 = v(xdut.x1p) - v(xdut.x1n)
 let x2 = v(xdut.x2p) - v(xdut.x2n)
 let vicm1 = (v(xdut.xi1.vgp) + v(xdut.xi1.vgn)) / 2
 wrdata waves.txt v(xdut.pc) v(xdut.d) v(dl) v(xdut.rsth) v(xdut.polh) i(vdda) i(vddd) i(vrefp) x1 x2 v(vdda) v(xdut.vcmc) v(xdut.vcmo) v(xdut.vcmi) vicm1
+* the run's cost as ngspice counts it (printed as tran_points, tran_iterations, tran_cpu_s)
+rusage traniter tranpoints trantime > rusage.txt
 .endc
 .end
 """
@@ -214,7 +220,10 @@ def first(env, vin, folder, n):
     """Half A's first n decisions against the ideal reference loop at the same vin (review R2)."""
     path = folder / "conv.sp"
     path.write_text(deck(env, vin, folder, stop_after_first(n)))
+    before = spicerun.children_cpu()
     spicerun.run(path)
+    cost = spicerun.read_cost(folder / "rusage.txt")
+    cost_lines = spicerun.cost_lines(cost) + [f"ngspice_cpu_s = {spicerun.children_cpu() - before:.1f}"]
     w = spicerun.read_wrdata(folder / "waves.txt", WAVES)
     (half_a,) = decisions(w, env["vdd"], env["vddd"], n_halves=1, m=n)
     if set(half_a["pol"]) != {0}:
@@ -224,6 +233,7 @@ def first(env, vin, folder, n):
           f"ideal loop {''.join(str(b) for b in ideal)}")
     print(f"first10_equal = {sum(int(a == b) for a, b in zip(half_a['bits'], ideal))}")
     print_levels(w, half_a)
+    print("\n".join(cost_lines))
 
 
 def main():
@@ -245,7 +255,10 @@ def main():
     print(blockruns.report(params))
     path = folder / "conv.sp"
     path.write_text(deck(env, vin, folder))
+    before = spicerun.children_cpu()
     spicerun.run(path)
+    cost = spicerun.read_cost(folder / "rusage.txt")
+    cost_lines = spicerun.cost_lines(cost) + [f"ngspice_cpu_s = {spicerun.children_cpu() - before:.1f}"]
     w = spicerun.read_wrdata(folder / "waves.txt", WAVES)
     half_a, half_b = decisions(w, env["vdd"], env["vddd"])
     if set(half_a["pol"]) != {0} or set(half_b["pol"]) != {1}:
@@ -301,6 +314,7 @@ def main():
         level, phase, rise = vicm[side]
         print(f"vicm1_{side}_v = {level:.4f}")
         print(f"OTA1's input CM at its {side}est: end of {phase} of the clock from {rise * 1e6:.3f} us")
+    print("\n".join(cost_lines))
 
 
 if __name__ == "__main__":

@@ -19,7 +19,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
-from tempbridge import slopefit  # noqa: E402
+from tempbridge import slopefit, spicerun  # noqa: E402
 
 T = 500e-9             # clock period of the deck
 VREF = 1.0             # refp - refn of the deck, volts
@@ -50,25 +50,12 @@ def read_wave(path):
     return t, data[:, 1], data[:, 3], data[:, 5]
 
 
-RUSAGE = {"Transient iterations": "tran_iterations", "Transient timepoints": "tran_points",
-           "Transient analysis time": "tran_cpu_s"}
-
-
 def read_cost(path):
-    """ngspice's `rusage traniter tranpoints trantime` lines as {figure name: value}."""
-    if not path.is_file():
-        raise PostError(f"offset_post: {path} is missing (the deck wrote no rusage)")
-    found = {}
-    for line in path.read_text().splitlines():
-        key, sep, value = line.partition("=")
-        if sep and key.strip() in RUSAGE:
-            try:
-                found[RUSAGE[key.strip()]] = float(value)
-            except ValueError:
-                raise PostError(f"offset_post: {path}: {line!r} is garbled") from None
-    if set(found) != set(RUSAGE.values()):
-        raise PostError(f"offset_post: {path} lacks {sorted(set(RUSAGE.values()) - set(found))}")
-    return found
+    """The run's cost (python/tempbridge/spicerun.py, read_cost); anything missing or garbled stops the post."""
+    try:
+        return spicerun.read_cost(path)
+    except spicerun.SpiceError as error:
+        raise PostError(f"offset_post: {error}") from None
 
 
 def states(t, pol, rst):
@@ -137,10 +124,7 @@ def main():
     print(f"vos_b_uv = {found['vos_b'] * 1e6:.4f}")
     print(f"vos_cancelled_uv = {found['cancelled'] * 1e6:.4f}")
     print(f"vos_uncancelled_uv = {found['uncancelled'] * 1e6:.4f}")
-    cost = read_cost(folder / "rusage.txt")
-    print(f"tran_points = {cost['tran_points']:.0f}")
-    print(f"tran_iterations = {cost['tran_iterations']:.0f}")
-    print(f"tran_cpu_s = {cost['tran_cpu_s']:.1f}")
+    print("\n".join(spicerun.cost_lines(read_cost(folder / "rusage.txt"))))
 
 
 if __name__ == "__main__":

@@ -103,6 +103,8 @@ set num_threads=1
 save v(xhp) v(xhn) v(xlp) v(xln) v(vcmoh) v(vcmol) v(xh.vgp) v(xh.vgn) v(xl.vgp) v(xl.vgn)
 save v(xh.xota.sap) v(xh.cm1) v(xl.xota.sap) v(xl.cm1) v(vdda) v(vbn1h) v(vbn1l)
 tran 0.5n 13.5u 0 2n
+* the run's cost as ngspice counts it, printed by benches/cost_post.py (tran_points, tran_iterations, tran_cpu_s)
+rusage traniter tranpoints trantime > rusage.txt
 let vcm_h = (v(xhp) + v(xhn))/2 - v(vcmoh)
 let vcm_l = (v(xlp) + v(xln))/2 - v(vcmol)
 let vcs_h = v(xh.xota.sap) - v(xh.cm1)

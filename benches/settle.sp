@@ -96,6 +96,8 @@ xcmps sps sns pcs pcbs ds dbs dls vdda vddd 0 comparator
 .save v(x1pa) v(x1na) v(x1ps) v(x1ns) v(p2ea) v(xi1a.xsc.seln) v(da)
 .control
 run
+* the run's cost as ngspice counts it, printed by benches/cost_post.py (tran_points, tran_iterations, tran_cpu_s)
+rusage traniter tranpoints trantime > rusage.txt
 * sentinels: a measure that fails keeps them, and the checks below then fail the run
 let tref = 0
 let tend = 0

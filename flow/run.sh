@@ -2,7 +2,8 @@
 # The tempbridge logic (rtl/) through the kit's stock OpenROAD flow (ORFS, platform ihp-sg13g2) on one thread, then
 # the routed design timed at the slow and at the fast corner, each alone with its extracted parasitics and the
 # SDC's 5 % derate. Prints setup_slack_ns, hold_slack_ns (worst of the two corners), violations (detailed routing
-# DRC plus antenna), and each corner's slacks and cell count. Writes only in $SIGNOFF_DIR (default build/flow).
+# DRC plus antenna), each corner's slacks and cell count, and flow_cpu_s (CPU seconds of the tools it ran). Writes
+# only in $SIGNOFF_DIR (default build/flow).
 set -euo pipefail
 here=$(cd "$(dirname "$0")" && pwd)
 out=$(mkdir -p "${SIGNOFF_DIR:-$here/../build/flow}" && cd "${SIGNOFF_DIR:-$here/../build/flow}" && pwd)
@@ -43,3 +44,9 @@ for corner in slow fast; do
   echo "hold_slack_${corner}_ns = ${v[hold_slack_$corner]}"
   echo "cells_$corner = ${v[cells_$corner]}"
 done
+# the run's cost: CPU seconds (user and system) of the tools this script ran, from bash's times (its second line)
+times > "$out/times.txt"
+cpu=$(awk 'NR == 2 && NF == 2 {n = 0; for (i = 1; i <= 2; i++) {if (split($i, a, /[ms]/) < 2) exit 1; n += a[1] * 60 + a[2]}
+           printf "%.1f", n; ok = 1} END {if (!ok) exit 1}' "$out/times.txt") ||
+  { echo "flow: bash's times gave no CPU line ($out/times.txt)" >&2; exit 1; }
+echo "flow_cpu_s = $cpu"

@@ -9,6 +9,7 @@ from __future__ import annotations
 
 import os
 import re
+import resource
 import subprocess
 from pathlib import Path
 
@@ -84,6 +85,43 @@ def measures(text: str) -> dict:
         except ValueError:
             continue
     return found
+
+
+# ngspice's `rusage traniter tranpoints trantime` lines and the figure each becomes
+RUSAGE = {"Transient iterations": "tran_iterations", "Transient timepoints": "tran_points",
+          "Transient analysis time": "tran_cpu_s"}
+
+
+def read_cost(path: Path) -> dict:
+    """The transient's cost as ngspice counted it: {tran_points, tran_iterations, tran_cpu_s} from the file a deck's
+    `rusage traniter tranpoints trantime > rusage.txt` wrote; a missing file, figure or number raises SpiceError."""
+    path = Path(path)
+    if not path.is_file():
+        raise SpiceError(f"{path} is missing (the deck wrote no rusage)")
+    found = {}
+    for line in path.read_text().splitlines():
+        key, sep, value = line.partition("=")
+        if sep and key.strip() in RUSAGE:
+            try:
+                found[RUSAGE[key.strip()]] = float(value)
+            except ValueError:
+                raise SpiceError(f"{path}: {line!r} is garbled") from None
+    if set(found) != set(RUSAGE.values()):
+        raise SpiceError(f"{path} lacks {sorted(set(RUSAGE.values()) - set(found))}")
+    return found
+
+
+def children_cpu() -> float:
+    """User and system CPU seconds of this process's finished children (the difference across run() is that
+    ngspice run's own CPU time)."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def cost_lines(cost: dict) -> list[str]:
+    """The cost as a bench prints it: tran_points, tran_iterations (whole numbers) and tran_cpu_s."""
+    return [f"tran_points = {cost['tran_points']:.0f}", f"tran_iterations = {cost['tran_iterations']:.0f}",
+            f"tran_cpu_s = {cost['tran_cpu_s']:.1f}"]
 
 
 def edges(t: np.ndarray, v: np.ndarray, level: float, rising: bool = True) -> np.ndarray:
