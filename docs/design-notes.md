@@ -165,6 +165,15 @@ Each design failure met while building tempbridge: what failed, its cause, its f
   0 V before. So the fix makes a stop rarer and does not remove the hazard; what does is not found yet.
   Left: at cold, during the supply ramp (0.39 us, vdda about 1.2 V), the comparator's SR latch and down-shifter take
   iterates to 596 V and back (first10 at cold with the wrapper), a hazard at which no run has stopped yet.
+- Failed (the CPU cut): conv's 1 ns step limit held only near the edges (from 3 ns before each clock edge to 200 ns
+  after a rise and 50 ns after a fall, through a bench-only limiter of two 1 pF capacitors driven by a gated
+  97 MHz sine and cosine, with a 10 ns limit between) took 1 % more Newton iterations over first10's 14.3 us at tt:
+  the quiet 200 ns of a clock fell from 197 points to about 50, but 28 % more steps were rejected. Cause: a clock's
+  cost is its edges (about 1000 of 1450 accepted points in the 50 ns after clk's two edges and at the strobe:
+  clkgen's chain, the comparator), not the limit between them; and the steps that grow between the edges are
+  rejected as they meet the next edge. Not kept (docs/attempts/ci_time.md, attempt 4). The same 10 ns limit on the
+  offset deck stopped at tt and cold (9.25 us, node p1, no iterate beyond 10 V) and moved vos_cancelled_uv at fast
+  by 2 uV (attempt 5).
 
 ## Settle bench (benches/settle.sp)
 
