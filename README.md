@@ -22,15 +22,17 @@ Coefficients c1 = 0.4, c2 = 0.625, a1 = 5, a2 = 4 come from the coefficient scal
 
 ## Results
 
-The last whole sign-off run is that of commit aa66750 (`bash .ci/run` on a clean clone with an empty HOME, on this
-project's 8-core machine with nothing else running): 87 minutes (5221 s, 36,469 s of user CPU), exit 0.
+The last whole sign-off run is that of commit f946741 (`bash .ci/run` on a clean clone with an empty HOME, on this
+project's 8-core machine, with fourteen conv runs beside it at the lowest priority): 93 minutes (5590 s, 37,105 s of
+user CPU), exit 0. The run before it with nothing else on the machine, of aa66750 (the same circuits and benches
+but for the cm_wake row's reading), took 87 minutes (36,469 s of user CPU) and printed the same figures.
 signoff/int1_sc.toml, signoff/ota.toml and signoff/tempbridge.toml each ended SIGNOFF PASS; every row was met at
 every corner and the three planted faults were caught. Only SIGNOFF PASS is signed off.
 
 Figures. ota and int1_sc are simulated from their extracted layouts (capacitance; the ota's fingers joined by
 layout/reduce.py); bias, int2_sc, summer, comparator, level shifters and clkgen from their schematics. signoff writes
 "on the schematic" for any run with a schematic cell in it. Corners: tt, slow (ss, 3.0 V, 125 C), cold (ss, 3.0 V,
--40 C), fast (ff, 3.6 V, -40 C). Every figure below is from the whole run of aa66750. The datasheet
+-40 C), fast (ff, 3.6 V, -40 C). Every figure below is from the whole run of f946741. The datasheet
 (docs/datasheet.md) has the model's parameters at each corner and the curves.
 
 | row (limit) | worst figure | where | source |
@@ -48,7 +50,7 @@ layout/reduce.py); bias, int2_sc, summer, comparator, level shifters and clkgen 
 | logic_bench / logic_reset (0 / 0) | 0 / 0 | one run | RTL in Icarus |
 | flow_setup / flow_hold (0 ns), flow_route (0) | 198.95 ns / 0.114 ns, 0 violations | slow and fast, 5 % derate | routed logic |
 | first10 (own, R2: 9 of 10) | 10 | tt | extracted front end |
-| cm_wake (own, R15 and R17: 20 mV) | 6.17 mV | slow | extracted front end |
+| cm_wake (own, R15 and R17: 20 mV) | 6.18 mV at -0.32 V (3.87 to 6.18 over the corners and inputs) | slow | extracted front end |
 | int1_sign_d0 / _d1 (own, R3) | +0.4776 / -0.3179 V | slow / fast | extracted front end |
 | int1_sign_dd / _nn (own, R4: ±10 mV) | -0.50 / -0.55 mV | fast | extracted front end |
 | ota1_start_hi / _lo (own, R10: ±100 mV) | 59.6 / 59.6 mV | fast | extracted front end |
@@ -65,18 +67,21 @@ decode_diff, its distance from the reference decode of the strobed decisions, is
 samples read the product's first conversion after power-up (12-clock wake, CMFB recharge in its first 4 clocks);
 its time term is -0.39 uV at tt and -0.59 uV at cold (docs/design-notes.md, section Offset bench).
 
-Run times in that run (8 cores, `signoff run -j 8`), from the start of `.ci/run`: set-up, pytest and
-signoff/int1_sc.toml and signoff/ota.toml about a minute together; each conversion point 29.9 to 36.0 minutes with
-eight side by side (block runs of the model first), in a wave of eight that ended 30.8 to 36.3 minutes in and one of
-four that ended 66.6 to 70.1 minutes in; the 64 offset samples 1.8 to 2.4 minutes each (106 to 141 s of CPU, 131
-CPU-minutes together) from 34.7 minutes on, ending 68.7 minutes in; then stability 0.9 to 1.2 minutes a corner,
-model 0.7 to 0.8, noise 0.6, logic 2 s, flow 2.0 minutes, int1_sign 0.2 to 0.3, ota1_start 1.0 to 1.4, ota2_start
-0.4 to 0.5, clkgen_t 1.3 to 1.5 (two runs a corner: duty 0.5 and 0.45), bias_start 3 to 6 s, first10 5.3 to 6.3
-minutes; settle 2.8 minutes at slow and 17.2 at cold, started 67.9 minutes in and ending 85.1 minutes in (the run's
-tail); the three planted faults 117 s.
+Run times in the run of f946741 (8 cores, `signoff run -j 8`), from the start of `.ci/run` (tools/bench_times.py on
+its folder; each bench's share of the CPU is in docs/attempts/ci_time.md): set-up, pytest and signoff/int1_sc.toml and
+signoff/ota.toml about a minute together; each conversion point 31.2 to 38.8 minutes with eight side by side (block
+runs of the model first; ngspice's own CPU 1,783 to 2,213 s a point, 261 to 302 thousand time points), in a wave of
+eight that ended 32 to 38 minutes in and one of four that ended 71 to 74 minutes in; the 64 offset samples 1.9 to
+2.8 minutes each from 36 minutes on, ending 74 minutes in; then stability 1.3 to 1.6 minutes a corner, model 0.8 to
+1.0, noise 0.7 to 0.8, logic 1 s, flow 2.6 minutes, int1_sign 0.3, ota1_start 1.2 to 1.7, ota2_start 0.5 to 0.6,
+clkgen_t 1.3 to 1.5 (two runs a corner: duty 0.5 and 0.45), bias_start 2 to 3 s, first10 5.9 minutes (tt only);
+settle 3.4 minutes at slow and 18.3 at cold, started 73 minutes in and ending 92 minutes in (the run's tail); the
+three planted faults 1.7 minutes. The whole run's CPU is 1.00 times that of e6a8e04's run on the same machine
+(docs/attempts/ci_time.md).
 
-Still open (signoff/pending): the p1 side at 45 % duty, not simulated; the CI time (review R17: 87 minutes against
-the 45 it aims at; the specification aims at 30).
+Still open (signoff/pending): the p1 side at 45 % duty, not simulated; the CI time (review R17: 93 minutes against
+the 45 it aims at, the specification's 30, and a CPU ratio of 1.00 to e6a8e04 against 0.5); conv at fast at -0.4 V,
+an input no row uses, stopped at a strobe (conv_stop_fast; docs/design-notes.md, section Whole chip).
 
 ## Set-up and use
 
@@ -104,7 +109,9 @@ only SIGNOFF PASS is signed off. SIGNOFF OPEN means every failing item is on sig
   above (int1, int2, tempbridge), hand-written SPICE with the reason for each size beside it.
 - benches/: ngspice decks and command benches (conv, offset, stability, settle, noise, model, logic, int1_sign,
   clkgen_t, the start-up decks ota1_start, ota2_start and bias_start, block benches) and the SystemVerilog benches of
-  the model and the logic; conv_logic.sv is the logic as conv runs it in d_cosim (the filter writes its code).
+  the model and the logic; conv_logic.sv is the logic as conv runs it in d_cosim (the filter writes its code). The
+  benches that take more than a minute print their cost as ngspice counts it (tran_points, tran_iterations,
+  tran_cpu_s; cost_post.py for the decks), the flow its CPU seconds (flow_cpu_s).
 - rtl/: the logic in synthesisable SystemVerilog: sequencer.sv (wake, reset A, half A, reset B, half B, done),
   coi_filter.sv (the CoI filter, code and over-range), tempbridge_logic.sv (the two together, the flow's top).
 - model/loop_model.sv: the real-number loop model; its parameters come from block runs at the same corner
@@ -119,4 +126,7 @@ only SIGNOFF PASS is signed off. SIGNOFF OPEN means every failing item is on sig
 - layout/: the drawing scripts of ota and int1_sc (gdstk with the kit's PCells), reduce.py (the ota's extracted
   fingers as one instance each), png.py (the pictures in docs/).
 - crossings/, tools/crossings.py: `make crossings`, outside CI; docs/crossings.md its results.
+- tools/bench_times.py: each bench's share of a whole run, from its run folders (docs/attempts/ci_time.md);
+  tools/osdiwrap.c, python/tempbridge/runaway.py and tools/strobe_stress.py: the diagnosis of Newton iterates that
+  leave the rails (docs/design-notes.md, section Whole chip), outside CI.
 - tests/: pytest tests, tests/cases (inputs the project writes), tests/faults (planted bugs).

@@ -54,9 +54,9 @@ Logic (rtl/tempbridge_logic.sv: rtl/sequencer.sv and rtl/coi_filter.sv, sg13g2 s
 
 ## Results
 
-All from the whole sign-off run of aa66750 (`bash .ci/run` on a clean clone with an empty HOME, 87 minutes on 8
-cores with nothing else running; SIGNOFF PASS for signoff/tempbridge.toml, signoff/ota.toml and
-signoff/int1_sc.toml, the three planted faults caught). Corners: tt (3.3 V, 27 C), slow (ss, 3.0 V, 125 C), cold
+All from the whole sign-off run of f946741 (`bash .ci/run` on a clean clone with an empty HOME, 93 minutes on 8
+cores; SIGNOFF PASS for signoff/tempbridge.toml, signoff/ota.toml and signoff/int1_sc.toml, the three planted faults
+caught); the run of aa66750 before it, with the same circuits, printed the same figures. Corners: tt (3.3 V, 27 C), slow (ss, 3.0 V, 125 C), cold
 (ss, 3.0 V, -40 C), fast (ff, 3.6 V, -40 C); worst over the corners unless named. signoff writes "on the schematic"
 for every run with a schematic cell in it, which is every transistor run here.
 
@@ -83,8 +83,8 @@ Not met, or not simulated (signoff/pending and the design notes):
 | item | state |
 |---|---|
 | the first integrator's p1 side at 45 % clock duty | not simulated; settle reads p2 only (55 % duty, 0.0075 % at slow, a run outside CI) |
-| the whole `.ci/run` in 45 minutes (review R17) | not met: 87 minutes on 8 cores in the run above |
-| conversions at inputs other than -0.32, 0, +0.32 V on transistors | not in CI; the model's INL covers ±400 mV |
+| the whole `.ci/run` in 45 minutes (review R17) | not met: 93 minutes on 8 cores in the run above |
+| conversions at inputs other than -0.32, 0, +0.32 V on transistors | not in CI; the model's INL covers ±400 mV. At fast, -0.4 V, a run outside CI stopped in the simulator at a comparator strobe (Newton iterates off the rails; not a circuit failure shown, and not a conversion shown either: docs/design-notes.md, section Whole chip) |
 | the over-range behaviour beyond ±400 mV on transistors | not simulated |
 | the input and reference CM extremes and ibias ±20 % | a run outside CI (docs/crossings.md), on cells of an earlier commit |
 | supply ripple, and conversions with mismatch on transistors | not simulated |

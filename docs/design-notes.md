@@ -165,6 +165,24 @@ Each design failure met while building tempbridge: what failed, its cause, its f
   0 V before. So the fix makes a stop rarer and does not remove the hazard; what does is not found yet.
   Left: at cold, during the supply ramp (0.39 us, vdda about 1.2 V), the comparator's SR latch and down-shifter take
   iterates to 596 V and back (first10 at cold with the wrapper), a hazard at which no run has stopped yet.
+- Failed (five inputs that no row uses, -0.4, -0.2, 0.1, 0.25 and 0.4 V at tt, cold and fast, each the conv deck of
+  the whole run of aa66750 with only vin changed, under the wrapper at 10 V, at the lowest priority beside other
+  runs): fast at -0.4 V stopped with 'timestep too small' at 10.60 us, 100 ns after a rising clock edge, where pc
+  rises at fast. The first iterate beyond 10 V: the isolation inverter's output s1 at -27.9 V with its input, the
+  StrongARM's precharged output o1, at 6.3 V; then s1b and the NAND latch (la, dn) in the same step, and the
+  runaway spread through the summer, both integrators, clkgen and the bias cell (575,726 evaluations out of
+  bounds, up to 8.1e7 V). Cause: the runaway of the earlier stops at fast, at the strobe's onset, here with the
+  largest input the loop takes (the summer's output far from zero, a fast decision). Short runs of the same deck
+  to 11.2 us (deterministic: the copy stopped at the same time): with 2 fF (1 fF on la and lb) on each comparator
+  net that carries no wire load (s1b, s2b, la, lb, dm, dbm, dlb) it ran past 10.6 us, but an iterate reached 10.95 V
+  on o1 at 9.60 us and came back; with pc's inverter at half width (N 0.5u / P 1u) it ran with no iterate beyond
+  10 V, but that change does not slow pc's edge (its rise is 2.0 ns at 10-90 % either way, set by the detector
+  before it; pc crossed vdda/2 0.55 ns earlier, from the detector's lighter load), so it only moved where the
+  steps fall: one run that ends proves nothing here. Not fixed in this cut: signoff/pending, conv_stop_fast. The
+  other fourteen runs were stopped unfinished for the whole run of f946741 and started again beside it at the
+  lowest priority (results below, with their run). Before they were stopped, fast at -0.2 V logged an iterate of
+  10.8 V in the comparator's NAND latch at 2.10 us (the wake) that came back, and cold at 0.1 V the supply ramp's
+  (0.39 us) known one.
 - Failed (the CPU cut): conv's 1 ns step limit held only near the edges (from 3 ns before each clock edge to 200 ns
   after a rise and 50 ns after a fall, through a bench-only limiter of two 1 pF capacitors driven by a gated
   97 MHz sine and cosine, with a 10 ns limit between) took 1 % more Newton iterations over first10's 14.3 us at tt:

@@ -37,7 +37,7 @@ signoff/tempbridge.toml or of the locked limits; "test" a pytest test under test
 | R14 noise estimate | repaired | test `tests/test_coinoise.py` (white, RC, correlated RC and 1/f spectra against closed forms and a brute-force sum, chopping, garbled spectra; the bench's sign cases and leakage bound); row noise (bench noise, every corner; its held operating point starts from the free one, so it runs at cold too, test `tests/test_coinoise.py`): single-corner runs on the extracted front end at 48c2d32 read 8.37 uVrms at tt, 9.89 at slow (the worst), 7.12 at cold and 7.24 at fast; an estimate from .noise |
 | R15 OTA output CM in reset | repaired | the CMFB recharge is on its own line, the sequencer's cmrst gated into the non-overlap gaps (cells/clkgen.spice), not on rst; row ota1_vicm_rst (ota1_start at cold: 1.46 V against the pair's 1.9 V top); rows ota1_start_hi/_lo and ota2_start_hi/_lo on two copies with their own bias cells, started at opposite rails (the deck stops unless the starts differ): within 72 mV at the first p2 after reset at tt; bench stability counts the CM loops in reset; the CM levels after power-up: each buffered from its string tap (cells/bias.spice), row cm_wake 4.5 to 8.0 mV over the corners in the whole run of 9dd52ef (194 mV at tt before) |
 | R16 figures never produced | repaired | every figure this table names was printed by the run it names; conv finished at every corner in the whole run of 28cc462 and printed first10_equal, irefp_peak_ua, qrefp_max_pc and dl_mismatch at each point (R1, R2, R4 above); the short R2 deck is bench first10 (row first10 at tt) |
-| R17 whole chip in CI time | not met after three attempts | docs/attempts/ci_time.md; the whole run of aa66750 (front end extracted, with the model, logic and flow benches, nothing else on the machine) took 87 minutes on 8 cores against 45, a conv point 29.9 to 36.0 minutes with eight side by side; signoff/pending, ci_time |
+| R17 whole chip in CI time | not met after six attempts | docs/attempts/ci_time.md; the whole run of f946741 (front end extracted, with the model, logic and flow benches) took 93 minutes on 8 cores against 45, a conv point 31.2 to 38.8 minutes with eight side by side, and 1.00 times the CPU of e6a8e04's whole run on the same machine against the 0.5 aimed at; each bench's share of the CPU there; signoff/pending, ci_time |
 | R18 lesser points | repaired | conv decodes dl and prints dl_mismatch (0 at every point of the whole run of 28cc462); clkgen's comments say which shifter edge sets the latch; single-stage line drivers; the swing scaling at the measured 5.2 mV (same coefficients, python/tempbridge/scaling.py); offset, int1_sign, ota1_start and ota2_start start from a supply ramp and their tt logs show no transient fallback; in the whole runs of 9dd52ef and 3640d0e signoff noted the transient fallback again for offset (with the buffered bias levels): not yet looked into (review R22) |
 
 ## Review of the drawn front end (R19 to R24)
@@ -50,7 +50,7 @@ Figures from single-corner `signoff sim` runs on the extracted front end unless 
 | R20 the clock's duty range stated nowhere | repaired | clkgen_t's parameter duty and row strobe_margin (20 ns at 45 % duty, every corner): 64.6 ns at slow, 77.2 cold, 97.8 tt, 124.3 fast in the whole run of aa66750 (decision time from clkgen_t's own comparator at its trip point, 3.85 ns at slow against comparator_t's 3.905); conv and first10 take duty (SIGNOFF_DUTY, 0.45 to 0.55, default 0.5); settle takes duty: 0.0075 % at slow and 0.0022 % at cold at 55 % (not in CI); the design notes' strobe figures are today's (section clkgen). The p1 side at 45 % is not simulated: signoff/pending, settle_p1_duty45 |
 | R21 CM-level buffers' stability and start-up | repaired | rows pm_vcmi, pm_vcmo, pm_vcmc (bench stability, each buffer's loop opened at its inverting gate with the p1, p2 and reset loads; 55 deg) and vcm_start_hi, vcm_start_lo (bench bias_start, two unshared copies started at vdda and at vss, read at the end of the product's wake; 20 mV), each met at every corner in the whole run of aa66750 (README, Results): 60.0, 88.5 and 88.0 deg at fast, 2.83 and 2.15 mV at slow. The vcmo and vcmc followers run at 2 uA (0.5 V/us on their 4 pF) and the wake is 12 clocks: bias_start prints each level's time to within 20 mV from each rail, 3.56 us after the ramp at worst (slow, vcmc from vss; 4.49 us with ibias 20 % low) against the 6.5 us to the wake's end. The current-mirror buffers of 38413e4 are not in (docs/design-notes.md, section Common-mode levels after power-up). Test `tests/test_bias_benches.py` holds the deck's copy of the bias cell to cells/bias.spice and reads known two-pole loops with the deck's loop lines |
 | R22 offset deck's nominal run stops at cold | repaired | the deck on clkgen-like edges (0.40 ns 10-90 % shaped ramps) through 1 kOhm, about clkgen's drivers (through 50 Ohm one fast draw stopped at a p2 edge in the whole run of bcbbe66, the gate line's iterate at -13.5 V), a uic start from the all-zero state, abstol 1e-10: the nominal run and all 16 samples at each corner finished (`signoff sim ... offset` on this commit's cells, and the whole run of aa66750: cancelled 1.55 uV at worst, fast), no transient-fallback note |
-| R23 CI time | offset repaired; conv's step limit not changed | the 64 offset runs took 131 CPU-minutes in the whole run of aa66750 (106 to 141 s each, with the wake 8 clocks longer), against about 320 before the deck was reworked (0.41; 0.39 in the whole run of 38413e4 with the 4-clock wake); conv's 1 ns limit only near the edges was not tried; the runaway diagnosis it needed is now in the project (tools/osdiwrap.c, tools/strobe_stress.py) and shows the strobe at fast as the place where iterates leave the rails (docs/design-notes.md, section Whole chip; docs/attempts/ci_time.md); the whole run of aa66750 took 87 minutes on 8 cores (README, Results, with each bench's time) |
+| R23 CI time | offset repaired; conv's step limit near the edges tried, not kept | the 64 offset runs took 131 CPU-minutes in the whole run of aa66750 (106 to 141 s each, with the wake 8 clocks longer), against about 320 before the deck was reworked; conv's 1 ns limit only near the edges (attempt 4 of docs/attempts/ci_time.md, first10's deck at tt under the runaway wrapper) took 1 % more Newton iterations: 6 % fewer accepted time points, 28 % more rejected; a 10 ns limit on the offset deck stopped at tt and cold (attempt 5); conv and the benches over a minute now print their cost (tran_points, tran_iterations, tran_cpu_s), and tools/bench_times.py gives each bench's share of a whole run (run of f946741: conv 68.8 % of the CPU, the offset samples 24.3 %) |
 | R24 lesser points | repaired but two | conv's code is the RTL filter's (rtl/coi_filter.sv with the sequencer in d_cosim, benches/conv_logic.sv) and conv prints decode_diff: 0 at all twelve points of the whole run of aa66750 (codes ±1290 and 0); test `tests/test_cosim.py` runs the logic in d_cosim on a fixed pseudo-random decision stream and checks its code against the reference decode (and that one clock later reads another code). The swing scaling at 7.9 mV uncancelled: the same c1, c2, a1, a2 (python/tempbridge/scaling.py). The second moments of the OTA's sinks and of int1_sc's Sn and Sp groups: left, with the reason, in the layout notes (both sit after the cross-over). The layout pictures carry whole, wrapped titles (layout/png.py). Not changed: the reference decode on the p side only, and the CM levels' decoupling split between the rails (which passes 40 to 50 % of vdda ripple above the followers' bandwidth); neither was simulated here |
 
 ## Review of the model, the logic, the flow and the power-up (R25 to R29)
@@ -59,7 +59,7 @@ Figures from single-corner `signoff sim` runs on the extracted front end unless 
 |---|---|---|
 | R25 the first conversion after power-up is unguarded | repaired | the wake is 12 clocks (rtl/sequencer.sv), sized from bias_start's settling times at the slowest corner (3.56 us after the supply ramp at slow, 4.49 us with ibias 20 % low, against 6.5 us to the wake's end in the benches); rows vcm_start_hi and vcm_start_lo read at the end of that wake (7.5 us from the ramp's start) and met at every corner; the offset row reads the product's first conversion after it (time term -0.39 uV at tt, -0.59 uV at cold; R8's +100 uV reads 99.77 uV); the datasheet's rst_n row states the power-up condition (the supplies and ibias in range before rst_n rises, as every bench here releases it 0.6 us after them); logic bench, `tests/test_sequencer.py`, bench seq_cosim (wake_clocks 12, cmrst falling 8 clocks before busy, a run by hand) |
 | R26 the time term attributed on a front end that is not the chip's | open | the term's cause was found and removed on the deck as it is (R19 above); the attribution runs with int2, the summer and the comparator wired as in the chip are not made, and the deck's loads are as before (front end: bias, ota, int1_sc, 0.45 pF of MIM a side) |
-| R27 the datasheet states an earlier design as signed off | repaired | docs/datasheet.md: results and the model's parameters from the whole run of aa66750 (its curves too, `make datasheet-plots`), a table of what is not met or not simulated, the duty sentence, the code step (496 uV at M = 64, 7.6 uV at M = 512) |
+| R27 the datasheet states an earlier design as signed off | repaired | docs/datasheet.md: results and the model's parameters from the whole run of f946741 (its curves too, `make datasheet-plots`; the same figures as the run of aa66750 before it), a table of what is not met or not simulated (with the stop at fast, -0.4 V), the duty sentence, the code step (496 uV at M = 64, 7.6 uV at M = 512) |
 | R28 two model parameters are not the measurements they are printed as | open | not changed in this cut |
 | R29 lesser points | open | not changed in this cut |
 
