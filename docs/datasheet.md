@@ -84,7 +84,7 @@ Not met, or not simulated (signoff/pending and the design notes):
 |---|---|
 | the first integrator's p1 side at 45 % clock duty | not simulated; settle reads p2 only (55 % duty, 0.0075 % at slow, a run outside CI) |
 | the whole `.ci/run` in 45 minutes (review R17) | not met: 93 minutes on 8 cores in the run above |
-| conversions at inputs other than -0.32, 0, +0.32 V on transistors | not in CI; the model's INL covers ±400 mV. At fast, -0.4 V, a run outside CI stopped in the simulator at a comparator strobe (Newton iterates off the rails; not a circuit failure shown, and not a conversion shown either: docs/design-notes.md, section Whole chip) |
+| conversions at inputs other than -0.32, 0, +0.32 V on transistors | not in CI; the model's INL covers ±400 mV. Runs outside CI at -0.4, -0.2, 0.1, 0.25 and 0.4 V at tt, cold and fast: 14 of 15 converted within 0.5 mV; at fast, -0.4 V, the simulator stopped at a comparator strobe (Newton iterates off the rails; not a circuit failure shown, and not a conversion shown either: docs/design-notes.md, section Whole chip) |
 | the over-range behaviour beyond ±400 mV on transistors | not simulated |
 | the input and reference CM extremes and ibias ±20 % | a run outside CI (docs/crossings.md), on cells of an earlier commit |
 | supply ripple, and conversions with mismatch on transistors | not simulated |

@@ -179,10 +179,15 @@ Each design failure met while building tempbridge: what failed, its cause, its f
   10 V, but that change does not slow pc's edge (its rise is 2.0 ns at 10-90 % either way, set by the detector
   before it; pc crossed vdda/2 0.55 ns earlier, from the detector's lighter load), so it only moved where the
   steps fall: one run that ends proves nothing here. Not fixed in this cut: signoff/pending, conv_stop_fast. The
-  other fourteen runs were stopped unfinished for the whole run of f946741 and started again beside it at the
-  lowest priority (results below, with their run). Before they were stopped, fast at -0.2 V logged an iterate of
-  10.8 V in the comparator's NAND latch at 2.10 us (the wake) that came back, and cold at 0.1 V the supply ramp's
-  (0.39 us) known one.
+  other fourteen (the same decks, started again at the lowest priority beside the whole run of f946741, whose
+  circuits are those of aa66750) all converted: the RTL filter's codes -1612, -806, +402/+404, +1006/+1008,
+  +1612/+1614 at -0.4, -0.2, 0.1, 0.25 and 0.4 V, |error| 0 to 0.496 mV (tt 0 to 0.298, cold 0.099 to 0.496, fast
+  0 to 0.298), 2,242 to 2,431 s of CPU each with the wrapper. Iterates beyond 10 V that came back: none at tt; at
+  cold only the supply ramp's (0.1 V: 10.7 V at 0.39 us, in the comparator's output buffer); at fast five, each at
+  a strobe (100 ns after a clock edge) in the comparator's isolation inverters, NAND latch, output buffer or
+  down-shifter: -0.2 V 81 V at 2.10 us, 0.25 V 17.9 V at 61.60 us and 64.9 V at 71.60 us, 0.4 V 161 V at 25.60 us
+  and 129 V at 66.60 us; 0.1 V none. So the hazard at fast's strobe remains at every input, and it ends a run only
+  where the steps happen to fall.
 - Failed (the CPU cut): conv's 1 ns step limit held only near the edges (from 3 ns before each clock edge to 200 ns
   after a rise and 50 ns after a fall, through a bench-only limiter of two 1 pF capacitors driven by a gated
   97 MHz sine and cosine, with a 10 ns limit between) took 1 % more Newton iterations over first10's 14.3 us at tt:
