@@ -6,8 +6,9 @@ BUILD_SIGNOFF is the build/signoff folder of a whole run (a clean clone's `.ci/r
 bench is a folder NAME/spec/BENCH/RUN (a corner, an input point or a mismatch sample) and every planted fault a
 folder NAME/faults/FAULT. A run starts when signoff writes its first file (the cells, the header, the command) and
 ends with the last file written anywhere under it; its time is the difference. signoff runs at most as many runs
-at once as the machine has cores (`-j 8` on 8 cores), so a run's time is its CPU time within a few per cent;
-that is what the table assumes, and it says so. With --cpu (the whole run's user CPU, from /usr/bin/time -v) it
+at once as the machine has cores (`-j 8` on 8 cores), so on a machine that nothing else shares a run's time is
+its CPU time within a few per cent; where other work shared the machine, run-seconds add up to more than the CPU
+(the last rows, with --cpu, show by how much). With --cpu (the whole run's user CPU, from /usr/bin/time -v) it
 also prints each bench's share of it and what the runs do not account for (set-up, pytest, layout, extraction,
 the signoff tool's own work).
 

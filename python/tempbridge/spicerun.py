@@ -94,7 +94,10 @@ RUSAGE = {"Transient iterations": "tran_iterations", "Transient timepoints": "tr
 
 def read_cost(path: Path) -> dict:
     """The transient's cost as ngspice counted it: {tran_points, tran_iterations, tran_cpu_s} from the file a deck's
-    `rusage traniter tranpoints trantime > rusage.txt` wrote; a missing file, figure or number raises SpiceError."""
+    `rusage traniter tranpoints trantime > rusage.txt` wrote: time points (the rejected ones included), Newton
+    iterations, and ngspice's own timer of the transient (tran_cpu_s; ngspice 45 reads a clock there, not the
+    process's CPU, so on a shared core it runs longer than the CPU time; children_cpu gives the CPU). A missing
+    file, figure or number raises SpiceError."""
     path = Path(path)
     if not path.is_file():
         raise SpiceError(f"{path} is missing (the deck wrote no rusage)")
